@@ -1,0 +1,43 @@
+BUILD := build
+CMAKE_BUILD := $(BUILD)/cmake
+TEMPLATE := template/sg13g2_slice.toml
+CELLS := drs_th22_1
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+
+.PHONY: study check setup tools cells views unit signoff pending clean
+
+study: setup cells signoff pending
+
+check: setup unit signoff pending
+
+setup:
+	bash scripts/setup.sh
+
+tools:
+	bash scripts/build_tools.sh $(CMAKE_BUILD) $(JOBS)
+
+cells: tools
+	mkdir -p $(BUILD)/gds $(BUILD)/lef
+	for cell in $(CELLS); do \
+	  $(CMAKE_BUILD)/drsgen --template $(TEMPLATE) --cell cells/$$cell \
+	    --gds $(BUILD)/gds/$$cell.gds --lef $(BUILD)/lef/$$cell.lef || exit 1; \
+	done
+
+# refresh the committed abstracts from a fresh build
+views: cells
+	cp $(BUILD)/lef/*.lef lef/
+
+unit: cells
+	ctest --test-dir $(CMAKE_BUILD) --output-on-failure
+	DRS_BUILD=$(CMAKE_BUILD) $(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/regstudy.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$' || true
+
+clean:
+	rm -rf $(BUILD)

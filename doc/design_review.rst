@@ -1,0 +1,201 @@
+Design review
+=============
+
+The plan of the study was reviewed against the specification before any design
+work began. The reviewers had only the specification and the plan. They worked
+concrete cases through the plan at the worst corner with real loads, recomputed
+its budgets, and reported a fault only when they could give a case that fails.
+Every fault in rows DR1 to DR10 was fixed in the plan, and no requirement of the
+specification was eased to fix one. Rows R2.1 and R2.2 hold the cases of a
+second review, which read the plan and the specification and simulated nothing.
+
+A row is covered when the test or run that covers it is part of the build and
+runs in CI. An open row names the test or run to come and the key under which
+its missing part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 26 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covering test or run
+     - status
+   * - DR1
+     - high
+     - The balance figures were recomputed under pytest before ``signoff run``
+       had written a raw file. On a fresh clone the recomputation failed, and
+       the 1% comparison was never made on the run that gates CI.
+     - The unit cases of tests/test_balance.py run ahead of the sign-off. The
+       recomputation runs after it on that run's report.json and bench run
+       folders, and fails when they are missing.
+     - .ci/run from a fresh clone with empty build/ and HOME, which prints the
+       number of figures compared, and a second run with one raw file deleted,
+       which must fail (own:test:balance_recompute).
+     - open
+   * - DR2
+     - high
+     - A 256-transition bench split into chunks gave wrong locked figures. One
+       chunk of an even register showed a bit spread of 14.9%, and two chunks
+       at 3.0% and 3.4% hid a variance of 5.5% over the whole sequence. On 2
+       cores the split saved no time.
+     - Each locked figure is taken from one bench run, never from chunks. The
+       cost is cut with lighter loads and phase lengths set for each corner.
+     - A drsmeasure unit case with its maximum early in the sequence and its
+       minimum late (own:tool:drsmeasure), and the register benches
+       timed under ``taskset -c 0,1`` (own:bench:balance_dffreg4,
+       own:bench:balance_nclreg4,
+       own:bench:balance_pchbreg4).
+     - open
+   * - DR3
+     - high
+     - The feedback cut in drs_th22_1 went undetected. It was planted in a
+       generator that also writes the schematic, so the schematic lost the
+       feedback as well and LVS matched. With its feedback gates floating at
+       about 0.6 V to 0.7 V the cell behaves as an OR gate, which still holds
+       Y at 1 in the one hold case that the bench applied.
+     - The cut is planted in the emit stage of drsgen and leaves the schematic
+       whole. The hold bench applies all four hold cases and reports the hold
+       current, which rises from tens of nA to microamps with the cut.
+     - tests/faults/th22_feedback_cut.patch as a [[fault]] with
+       fails = "lvs". To come are the [[fault]] against spec:th22_null_hold at
+       tt and ss (own:fault:th22_feedback_cut_hold) and the hold
+       bench on the intact cell (own:bench:th22_null_hold).
+     - covered for LVS, open for the hold
+   * - DR4
+     - medium
+     - A Metal1 signal wire of 0.16 um on track 1 or 8 lies 0.12 um from the
+       0.44 um supply rail. The spacing rule is 0.18 um, so any route on those
+       tracks fails DRC.
+     - The template allows signal Metal1 on tracks 2 to 7 only, and the router
+       takes its grid from that list.
+     - tests/test_template.py, whose planted copy with a wire on track 1 must
+       fail, and the kit DRC of the sign-off on drs_th22_1. To come are the
+       z3 router on the template grid (own:tool:placer_router) and
+       the kit DRC on the other slices (own:cell:drs_nclbit_1,
+       own:cell:drs_pchbbit_1, own:cell:drs_dffbit_1).
+     - covered for the template and drs_th22_1, open for the router and the
+       other slices
+   * - DR5
+     - medium
+     - The PCHB NULL delay was measured from the inputs returning to NULL,
+       although that return does not start the precharge. With RACK falling
+       first the cycle delay came out near -1 ns, so the figure measured the
+       environment's schedule.
+     - The DATA delay starts at the latest of the last input rail, RACK rising
+       and EN rising. The NULL delay starts at the later of RACK falling and EN
+       falling. A delay of zero or less fails the run.
+     - Unit cases in which both orders of the environment's edges give the
+       same NULL delay, and a case with a negative delay that must fail
+       (own:test:balance_units, own:tool:drsmeasure).
+     - open
+   * - DR6
+     - high
+     - The dual-rail stages power up in illegal states. An NCL bit with D at
+       NULL and KI at 1 keeps both rails high, and a PCHB bit can keep a stale
+       rail and a stale validity. The first transitions then measure garbage
+       that still passes the phase check.
+     - Each bench opens with an unmeasured preamble in which the stage's own
+       inputs drive it into its legal idle state. drsmeasure fails any sample
+       after the preamble with both rails of a pair high. Resettable variants
+       are the first cells after the study's.
+     - A PCHB slice run started from an .ic with a stale R1B and VN, which must
+       be legal after the preamble (own:bench:slice_drs_pchbbit_1),
+       and an NCL run without a preamble, which must be rejected
+       (own:test:balance_units). The resettable cells are
+       own:cell:th22_with_reset and
+       own:cell:pchbbit_with_reset.
+     - open
+   * - DR7
+     - medium
+     - Exchanging D1 and KI at the rail-1 TH22 alone plants no fault, because
+       a TH22 gives the same output for either order of its inputs.
+     - The patch exchanges the ports D1 and KI of drs_nclbit_1, in schematic
+       and layout alike, so the change reaches both TH22 gates.
+     - The swap [[fault]], which must fail the logic item of drs_nclbit_1 at tt
+       and ss (own:fault:data_ki_swap,
+       own:cell:drs_nclbit_1).
+     - open
+   * - DR8
+     - high
+     - A jog of one track adds 0.035 fF to a rail of about 10 fF, which moves
+       the slope by 0.3% and is not flagged. Rails of equal length on each
+       layer can still differ, because one rail can run beside a feed-through
+       and pick up 0.2 fF to 0.6 fF of coupling that its twin lacks. A single
+       worst-pair figure passes whichever pair is the one flagged.
+     - Dual-rail slices are drawn as mirror halves, and the solver matches the
+       parallel run of each rail beside every neighbour. railcheck.py
+       estimates coupling and fails a pair whose rails differ by more than
+       0.1 fF. The planted jog is at least 1.2 fF, and its patch states the
+       arithmetic. Delay and slope are reported for each pair, peak and energy
+       for the slice, and a project check passes only when the Q pair alone is
+       flagged.
+     - The rail-jog [[fault]] entries (own:fault:rail_jog,
+       own:check:q_pair_alone), a railcheck.py case with one rail
+       beside a feed-through (own:tool:railcheck), the matched
+       parallel runs of the solver (own:tool:placer_router), and a
+       ``signoff sim`` sweep of 0.3 fF, 0.6 fF and 1.2 fF on Q1 that shows
+       where the pair is flagged (own:run:q1_jog_sweep).
+     - open
+   * - DR9
+     - medium
+     - With one ngspice process for each grid point, models were loaded about
+       1,100 times at 1.5 s to 2 s each, and characterisation alone took 14 to
+       18 minutes on 2 cores.
+     - drschar starts one ngspice process for each cell, arc and corner and
+       steps the grid and the bisections inside ``.control``, which needs
+       about 50 model loads.
+     - A ctest that counts the processes a dry run of drschar would start, and
+       the characterise step timed under ``taskset -c 0,1``
+       (own:tool:drschar).
+     - open
+   * - DR10
+     - high
+     - The CI budget added up to 75 minutes on 2 cores against the limit of 60
+       minutes, and the balance benches alone took 38 CPU-minutes.
+     - The budget is counted in CPU-minutes. The cost of each step is measured
+       on 2 cores before the step lands, and loads and phases are cut until
+       the total fits.
+     - .ci/run prints the time of each step, and ``make check`` under
+       ``taskset -c 0,1`` must end within 60 minutes
+       (own:ci:budget).
+     - open
+   * - R2.1
+     - high
+     - Both cycle delays end at the output rail. Suppose Q0 and Q1 switch
+       alike but KO rises 60 ps after Q0 falls and 100 ps after Q1 falls,
+       since the series PMOS stack of the NOR2 makes its inputs unequal. The
+       sender waits for KO, so the cycle depends on the data while the delay
+       variance reads 0%. The slice rows cover dual-rail pairs only and miss
+       KO as well. In PCHB the delay starts at the later of RACK and EN, so
+       when EN is later any data-dependent delay through VN and the tree is
+       taken off the result.
+     - Not simulated, because the benches are not built. The benches will
+       also measure both phases of the cycle delay from the external inputs
+       to KO or LACK (to VN in the PCHB slice bench), and the locked delay
+       figure will report the worse of the output-rail and acknowledge
+       variances.
+     - The acknowledge delays of balance_nclreg4, balance_pchbreg4,
+       slice_drs_nclbit_1 and slice_drs_pchbbit_1
+       (own:rule:handshake_delay).
+     - not built yet, open (own:rule:handshake_delay)
+   * - R2.2
+     - high
+     - The bench loads each R rail with one PCHB evaluate stack, a single NMOS
+       gate. In a pipeline R0 and R1 drive L0 and L1 of the next bit, and each
+       of these also drives one input of NOR(L0, L1). With the sizes assumed
+       in the case (a 1 um stack device and a NOR input of 0.5 um NMOS and
+       1 um PMOS), the real load is 2.5 um of gate against 1 um in the bench.
+       The missing NOR is also unbalanced, because one of its inputs drives
+       the PMOS at the supply and the other the PMOS at the output. Slope,
+       delay, peak and energy can then pass at about 40% of the real load and
+       without the rail imbalance that the next stage adds.
+     - Not simulated, because the benches are not built. Each R0/R1 pair will
+       be loaded with the complete L0/L1 input circuit of drs_pchbbit_1,
+       evaluate stacks and validity NOR included, in the macro bench and in
+       the slice bench.
+     - The output loads of balance_pchbreg4 and slice_drs_pchbbit_1
+       (own:rule:pchb_output_load).
+     - not built yet, open (own:rule:pchb_output_load)

@@ -1,0 +1,71 @@
+#include "cellfile.hpp"
+#include "geometry.hpp"
+#include "gds/gds_writer.hpp"
+#include "lef/lef_writer.hpp"
+#include "netlist.hpp"
+#include "template.hpp"
+
+#include <cstdio>
+#include <iostream>
+#include <string>
+
+namespace {
+
+int usage()
+{
+    std::cerr << "usage: drsgen --template FILE --cell FOLDER --gds FILE --lef FILE\n";
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::string template_path, cell_folder, gds_path, lef_path;
+    for (int i = 1; i < argc; ++i) {
+        const std::string option = argv[i];
+        if (i + 1 >= argc)
+            return usage();
+        const std::string value = argv[++i];
+        if (option == "--template")
+            template_path = value;
+        else if (option == "--cell")
+            cell_folder = value;
+        else if (option == "--gds")
+            gds_path = value;
+        else if (option == "--lef")
+            lef_path = value;
+        else
+            return usage();
+    }
+    if (template_path.empty() || cell_folder.empty() || gds_path.empty() || lef_path.empty())
+        return usage();
+    while (cell_folder.size() > 1 && cell_folder.back() == '/')
+        cell_folder.pop_back();
+    const std::string name = cell_folder.substr(cell_folder.find_last_of('/') + 1);
+
+    // a failed run leaves no output, old or partial
+    std::remove(gds_path.c_str());
+    std::remove(lef_path.c_str());
+    try {
+        const drs::Template tmpl = drs::load_template(template_path);
+        const drs::Netlist netlist = drs::load_netlist(cell_folder + "/" + name + ".spice", name);
+        const drs::CellFile file = drs::load_cell_file(cell_folder + "/" + name + ".toml");
+        const drs::CellViews views = drs::build_cell(tmpl, netlist, file);
+
+        drs::Library library;
+        library.name = name;
+        library.cells.push_back(views.layout);
+        drs::write_gds(library, gds_path);
+        try {
+            drs::write_lef(views.abstract, lef_path);
+        } catch (...) {
+            std::remove(gds_path.c_str());
+            throw;
+        }
+    } catch (const drs::Error& error) {
+        std::cerr << "drsgen: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}
