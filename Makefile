@@ -4,6 +4,8 @@ TEMPLATE := template/sg13g2_slice.toml
 CELLS := drs_th22_1
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+# prints how long a recipe took, for the step table of CI
+timed = start=$$(date +%s); $(1); status=$$?; echo "time: $@ $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: study check setup tools cells views unit signoff pending clean
 
@@ -12,28 +14,28 @@ study: setup cells signoff pending
 check: setup unit signoff pending
 
 setup:
-	bash scripts/setup.sh
+	@$(call timed,bash scripts/setup.sh)
 
 tools:
-	bash scripts/build_tools.sh $(CMAKE_BUILD) $(JOBS)
+	@$(call timed,bash scripts/build_tools.sh $(CMAKE_BUILD) $(JOBS))
 
 cells: tools
-	mkdir -p $(BUILD)/gds $(BUILD)/lef
-	for cell in $(CELLS); do \
+	@mkdir -p $(BUILD)/gds $(BUILD)/lef
+	@$(call timed,for cell in $(CELLS); do \
 	  $(CMAKE_BUILD)/drsgen --template $(TEMPLATE) --cell cells/$$cell \
 	    --gds $(BUILD)/gds/$$cell.gds --lef $(BUILD)/lef/$$cell.lef || exit 1; \
-	done
+	done)
 
 # refresh the committed abstracts from a fresh build
 views: cells
 	cp $(BUILD)/lef/*.lef lef/
 
 unit: cells
-	ctest --test-dir $(CMAKE_BUILD) --output-on-failure
-	DRS_BUILD=$(CMAKE_BUILD) $(PYTHON) -m pytest -q tests
+	@$(call timed,ctest --test-dir $(CMAKE_BUILD) --output-on-failure && \
+	  DRS_BUILD=$(CMAKE_BUILD) $(PYTHON) -m pytest -q tests)
 
 signoff: cells
-	signoff run signoff/regstudy.toml
+	@$(call timed,signoff run signoff/regstudy.toml)
 
 pending:
 	@echo "signoff/pending:"
