@@ -39,7 +39,7 @@ signoff: cells
 
 pending:
 	@echo "signoff/pending:"
-	@grep -v '^#' signoff/pending | grep -v '^ *$$' || true
+	@awk '!/^#/ && NF' signoff/pending
 
 clean:
 	rm -rf $(BUILD)

@@ -34,7 +34,7 @@ END {
 cd "$run"
 if ! PDK=ihp-sg13g2 ngspice -b ../../../benches/sizing/th22.sp > ngspice.log 2>&1; then
     tail -n 20 ngspice.log >&2
-    cat th22_sizing.txt >&2 2>/dev/null || true
+    if [ -f th22_sizing.txt ]; then cat th22_sizing.txt >&2; fi
     echo "run_th22.sh: ngspice failed, see $run/ngspice.log" >&2
     exit 1
 fi
