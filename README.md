@@ -39,7 +39,7 @@ scripts/setup.sh installs the Debian and PyPI packages where they are missing an
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| drs_th22_1 | TH22 hysteresis gate, 12 transistors | 4.32 by 3.78 | drawn checks signed off; no Liberty yet |
+| drs_th22_1 | TH22 hysteresis gate, 12 transistors | 4.32 by 3.78 | passes drc, abutment, lvs, pex, lef, original and logic; no Liberty yet |
 
 The size is from `signoff run signoff/regstudy.toml` (figure drs_th22_1.area_um2 = 16.33 um2). Everything else that the specification names stands in signoff/pending.
 
@@ -47,4 +47,16 @@ The size is from `signoff run signoff/regstudy.toml` (figure drs_th22_1.area_um2
 
 .ci/run installs its packages, runs `make check`, prints the time of each step and the pending list, and fails unless the sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
 
-STEP_TIMES
+The step times below were measured on this landing with `bash .ci/run` from a fresh clone and an empty HOME, once on 8 cores and once under `taskset -c 0,1`. The packages were already installed, so the install step only checked them.
+
+| step | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| install | 5 | 7 |
+| make setup | 5 | 4 |
+| make tools | 24 | 45 |
+| make cells | 0 | 0 |
+| make unit | 2 | 2 |
+| make signoff | 99 | 125 |
+| total | 135 | 183 |
+
+Of the sign-off's time, the planted feedback-cut fault takes about 75 s and the kit DRC and the abutment check about 25 s each on 8 cores.
