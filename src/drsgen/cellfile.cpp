@@ -2,6 +2,9 @@
 
 #include "units.hpp"
 
+#include <fstream>
+#include <limits>
+
 #include <toml++/toml.hpp>
 
 namespace drs {
@@ -29,42 +32,6 @@ struct Reader {
         throw Error(at(node) + ": '" + std::string(key) + "' must be a string");
     }
 
-    int whole(const toml::node& node, const std::string& what) const
-    {
-        if (auto value = node.value_exact<int64_t>())
-            return static_cast<int>(*value);
-        throw Error(at(node) + ": " + what + " must be a whole number");
-    }
-
-    int whole(const toml::table& table, const char* key) const { return whole(need(table, key), key); }
-
-    // a route end: a string reference or a metal2 column number
-    std::string end(const toml::table& table, const char* key) const
-    {
-        const auto& node = need(table, key);
-        if (auto value = node.value_exact<std::string>())
-            return *value;
-        if (auto value = node.value_exact<int64_t>())
-            return std::to_string(*value);
-        throw Error(at(node) + ": '" + std::string(key) + "' must be a region, a gate or a column");
-    }
-
-    std::vector<std::string> names(const toml::table& table, const char* key) const
-    {
-        const auto& node = need(table, key);
-        const toml::array* list = node.as_array();
-        if (!list)
-            throw Error(at(node) + ": '" + std::string(key) + "' must be a list of names");
-        std::vector<std::string> result;
-        for (const auto& item : *list) {
-            auto value = item.value_exact<std::string>();
-            if (!value)
-                throw Error(at(item) + ": '" + std::string(key) + "' holds something that is not a name");
-            result.push_back(*value);
-        }
-        return result;
-    }
-
     const toml::table& table_of(const toml::table& root, const char* key) const
     {
         const toml::node* node = root.get(key);
@@ -72,28 +39,14 @@ struct Reader {
             throw Error(path + ": missing table [" + std::string(key) + "]");
         return *node->as_table();
     }
-
-    template <typename Each>
-    void each(const toml::table& root, const char* key, Each each_table) const
-    {
-        const toml::node* node = root.get(key);
-        if (!node)
-            return;
-        const toml::array* list = node->as_array();
-        if (!list)
-            throw Error(at(*node) + ": [[" + std::string(key) + "]] must be an array of tables");
-        for (const auto& item : *list) {
-            if (!item.is_table())
-                throw Error(at(item) + ": [[" + std::string(key) + "]] entry is not a table");
-            each_table(*item.as_table());
-        }
-    }
 };
 
 }  // namespace
 
 CellFile load_cell_file(const std::string& path)
 {
+    if (!std::ifstream(path))
+        throw Error(path + ": can't read the generator file");
     toml::table root;
     try {
         root = toml::parse_file(path);
@@ -108,9 +61,6 @@ CellFile load_cell_file(const std::string& path)
 
     const auto& cell = read.table_of(root, "cell");
     file.name = read.text(cell, "name");
-    file.width_columns = read.whole(cell, "width");
-    if (file.width_columns <= 0)
-        throw Error(read.at(read.need(cell, "width")) + ": width must be a positive number of metal2 columns");
     const auto& pins = read.need(cell, "pins");
     if (!pins.is_table())
         throw Error(read.at(pins) + ": 'pins' must map each signal pin to its direction");
@@ -120,68 +70,79 @@ CellFile load_cell_file(const std::string& path)
             throw Error(read.at(direction) + ": pin " + std::string(name.str()) + " needs INPUT, OUTPUT or INOUT");
         file.pin_directions[std::string(name.str())] = *value;
     }
-    if (const toml::node* pairs = cell.get("pairs")) {
-        const toml::array* list = pairs->as_array();
-        if (!list)
-            throw Error(read.at(*pairs) + ": 'pairs' must be a list of two-net lists");
-        for (const auto& item : *list) {
+    // twins of either list, with no net in two twins
+    auto twins = [&](const char* key, std::vector<std::pair<std::string, std::string>>& list, std::vector<int>& lines) {
+        const toml::node* node = cell.get(key);
+        if (!node)
+            return;
+        const toml::array* items = node->as_array();
+        if (!items)
+            throw Error(read.at(*node) + ": '" + std::string(key) + "' must be a list of two-net lists");
+        for (const auto& item : *items) {
             const toml::array* pair = item.as_array();
             if (!pair || pair->size() != 2 || !(*pair)[0].is_string() || !(*pair)[1].is_string())
-                throw Error(read.at(item) + ": a pair is a list of two net names");
-            file.pairs.emplace_back(*(*pair)[0].value<std::string>(), *(*pair)[1].value<std::string>());
-            file.pair_lines.push_back(static_cast<int>(item.source().begin.line));
+                throw Error(read.at(item) + ": each of '" + std::string(key) + "' is a list of two net names");
+            const std::string first = *(*pair)[0].value<std::string>(), second = *(*pair)[1].value<std::string>();
+            if (first == second)
+                throw Error(read.at(item) + ": " + first + "/" + second + " names one net twice");
+            for (const auto* known : {&file.pairs, &file.images})
+                for (const auto& [a, b] : *known)
+                    for (const auto& net : {first, second})
+                        if (net == a || net == b)
+                            throw Error(read.at(item) + ": net " + net + " is already in " + a + "/" + b);
+            list.emplace_back(first, second);
+            lines.push_back(static_cast<int>(item.source().begin.line));
         }
+    };
+    twins("pairs", file.pairs, file.pair_lines);
+    twins("images", file.images, file.image_lines);
+    if (const toml::node* mirror = cell.get("mirror")) {
+        auto value = mirror->value_exact<bool>();
+        if (!value)
+            throw Error(read.at(*mirror) + ": 'mirror' must be true or false");
+        file.mirror = *value;
     }
+    for (const auto& [key, value] : root)
+        if (key.str() != "cell" && key.str() != "solver")
+            throw Error(read.at(value) + ": unknown table '" + std::string(key.str()) + "'");
+    for (const auto& [key, value] : cell)
+        if (key.str() != "name" && key.str() != "pins" && key.str() != "pairs" && key.str() != "images" &&
+            key.str() != "mirror")
+            throw Error(read.at(value) + ": [cell] has no key '" + std::string(key.str()) + "'");
 
-    const auto& placement = read.table_of(root, "placement");
-    file.nmos = read.names(placement, "nmos");
-    file.pmos = read.names(placement, "pmos");
-    if (const toml::node* widen = placement.get("widen")) {
-        if (!widen->is_table())
-            throw Error(read.at(*widen) + ": 'widen' must map region numbers to extra width in um");
-        for (const auto& [key, value] : *widen->as_table()) {
-            int region = -1;
-            try {
-                region = std::stoi(std::string(key.str()));
-            } catch (const std::exception&) {
+    if (const toml::node* node = root.get("solver")) {
+        if (!node->is_table())
+            throw Error(read.at(*node) + ": [solver] must be a table");
+        const auto& solver = *node->as_table();
+        for (const auto& [key, value] : solver) {
+            const std::string name(key.str());
+            if (name == "contact_offsets") {
+                const toml::array* list = value.as_array();
+                if (!list || list->empty())
+                    throw Error(read.at(value) + ": [solver] contact_offsets must be a list of lengths in um");
+                for (const auto& item : *list) {
+                    auto length = item.value<double>();
+                    if (!length || *length < 0)
+                        throw Error(read.at(item) + ": [solver] contact_offsets holds something that is not a length");
+                    file.contact_offsets.push_back(to_dbu(*length, read.at(item) + ": [solver] contact_offsets"));
+                }
+                continue;
             }
-            auto extra = value.value<double>();
-            if (region < 0 || !extra || *extra < 0)
-                throw Error(read.at(value) + ": widen needs a region number and a width in um");
-            file.widen[region] = to_dbu(*extra, read.at(value) + ": widen");
+            if (name != "placement_rlimit" && name != "routing_rlimit" && name != "placement_tries" &&
+                name != "improve_rounds")
+                throw Error(read.at(value) + ": [solver] has no key '" + name + "'");
+            auto number = value.value_exact<int64_t>();
+            if (!number || *number <= 0 || static_cast<std::uint64_t>(*number) > std::numeric_limits<unsigned>::max())
+                throw Error(read.at(value) + ": [solver] " + name + " must be a positive whole number no larger than " +
+                            std::to_string(std::numeric_limits<unsigned>::max()));
+            if (name == "placement_tries")
+                file.placement_tries = static_cast<int>(*number);
+            else if (name == "improve_rounds")
+                file.improve_rounds = static_cast<int>(*number);
+            else
+                (name == "placement_rlimit" ? file.placement_rlimit : file.routing_rlimit) = static_cast<std::uint64_t>(*number);
         }
     }
-    const auto& tracks = read.need(placement, "gate_tracks");
-    if (!tracks.is_array())
-        throw Error(read.at(tracks) + ": 'gate_tracks' must list one metal1 track for each gate column");
-    for (const auto& item : *tracks.as_array())
-        file.gate_tracks.push_back(read.whole(item, "a gate track"));
-
-    read.each(root, "metal1", [&](const toml::table& entry) {
-        Metal1Route route;
-        route.net = read.text(entry, "net");
-        route.track = read.whole(entry, "track");
-        route.from = read.end(entry, "from");
-        route.to = read.end(entry, "to");
-        route.line = static_cast<int>(entry.source().begin.line);
-        file.metal1.push_back(route);
-    });
-    read.each(root, "metal2", [&](const toml::table& entry) {
-        Metal2Route route;
-        route.net = read.text(entry, "net");
-        route.column = read.whole(entry, "column");
-        route.from = read.whole(entry, "from");
-        route.to = read.whole(entry, "to");
-        route.line = static_cast<int>(entry.source().begin.line);
-        file.metal2.push_back(route);
-    });
-    read.each(root, "link", [&](const toml::table& entry) {
-        Link link;
-        link.net = read.text(entry, "net");
-        link.region = read.whole(entry, "region");
-        link.line = static_cast<int>(entry.source().begin.line);
-        file.links.push_back(link);
-    });
     return file;
 }
 

@@ -1,46 +1,28 @@
 #pragma once
 
-#include "gds/layout.hpp"
-
+#include <cstdint>
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace drs {
 
-struct Metal1Route {
-    std::string net;
-    int track = 0;
-    std::string from, to;  // nK, pK (diffusion region K), gK (gate K) or a metal2 column number
-    int line = 0;
-};
-
-struct Metal2Route {
-    std::string net;
-    int column = 0;
-    int from = 0, to = 0;  // metal1 tracks, with a via at each end
-    int line = 0;
-};
-
-struct Link {
-    std::string net;
-    int region = 0;  // metal1 from the n strap straight up to the p strap
-    int line = 0;
-};
-
 struct CellFile {
     std::string path;
     std::string name;
-    int width_columns = 0;
     std::map<std::string, std::string> pin_directions;
     std::vector<std::pair<std::string, std::string>> pairs;
     std::vector<int> pair_lines;
-    std::vector<std::string> nmos, pmos;
-    std::map<int, Coord> widen;
-    std::vector<int> gate_tracks;
-    std::vector<Metal1Route> metal1;
-    std::vector<Metal2Route> metal2;
-    std::vector<Link> links;
+    // nets that are each other's mirror image but not matched rails, such as nodes inside the diffusion
+    std::vector<std::pair<std::string, std::string>> images;
+    std::vector<int> image_lines;
+    bool mirror = false;
+    std::uint64_t placement_rlimit = 0;  // 0 takes the template's
+    std::uint64_t routing_rlimit = 0;
+    std::vector<std::int64_t> contact_offsets;  // nm; empty takes the template's
+    int placement_tries = 0;
+    int improve_rounds = 0;
 };
 
 CellFile load_cell_file(const std::string& path);

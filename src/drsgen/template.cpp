@@ -3,6 +3,8 @@
 #include "units.hpp"
 
 #include <algorithm>
+#include <fstream>
+#include <limits>
 #include <toml++/toml.hpp>
 
 namespace drs {
@@ -60,6 +62,18 @@ bool flag(const toml::table& table, const std::string& path, const char* group, 
     throw Error(where(path, node->source()) + ": [" + group + "] " + key + " is not true or false");
 }
 
+std::uint64_t limit(const toml::table& table, const std::string& path, const char* key)
+{
+    const toml::node* node = table.get(key);
+    if (!node)
+        throw Error(where(path, table.source()) + ": [solver] has no key '" + key + "'");
+    auto value = node->value_exact<int64_t>();
+    if (!value || *value <= 0 || static_cast<std::uint64_t>(*value) > std::numeric_limits<unsigned>::max())
+        throw Error(where(path, node->source()) + ": [solver] " + key + " must be a positive whole number no larger than " +
+                    std::to_string(std::numeric_limits<unsigned>::max()));
+    return static_cast<std::uint64_t>(*value);
+}
+
 }  // namespace
 
 bool Template::is_signal_track(int track) const
@@ -69,6 +83,8 @@ bool Template::is_signal_track(int track) const
 
 Template load_template(const std::string& path)
 {
+    if (!std::ifstream(path))
+        throw Error(path + ": can't read the template");
     toml::table root;
     try {
         root = toml::parse_file(path);
@@ -150,6 +166,28 @@ Template load_template(const std::string& path)
     t.psd_top = length(devices, path, "devices", "psd_top");
     t.poly_pad = length(devices, path, "devices", "poly_pad");
     t.metal1_contact_endcap = length(devices, path, "devices", "metal1_contact_endcap");
+    t.activ_space = length(devices, path, "devices", "activ_space");
+    t.poly_space = length(devices, path, "devices", "poly_space");
+    t.edge_clearance = length(row, path, "row", "edge_clearance");
+    t.metal2_space = length(wires, path, "wires", "metal2_space");
+    t.via1_space = length(wires, path, "wires", "via1_space");
+    t.coupling_space = length(wires, path, "wires", "coupling_space");
+
+    const auto& solver = section(root, path, "solver");
+    t.placement_rlimit = limit(solver, path, "placement_rlimit");
+    t.routing_rlimit = limit(solver, path, "routing_rlimit");
+    t.route_margin = length(solver, path, "solver", "route_margin");
+    t.placement_tries = static_cast<int>(limit(solver, path, "placement_tries"));
+    t.improve_rounds = static_cast<int>(limit(solver, path, "improve_rounds"));
+    const toml::array* offsets = solver["contact_offsets"].as_array();
+    if (!offsets || offsets->empty())
+        throw Error(where(path, solver.source()) + ": [solver] contact_offsets must be a list of lengths in um");
+    for (const auto& item : *offsets) {
+        auto value = item.value<double>();
+        if (!value || *value < 0)
+            throw Error(where(path, item.source()) + ": [solver] contact_offsets holds something that is not a length");
+        t.contact_offsets.push_back(to_dbu(*value, path + ": [solver] contact_offsets"));
+    }
 
     return t;
 }

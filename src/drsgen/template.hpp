@@ -2,6 +2,7 @@
 
 #include "gds/layout.hpp"
 
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -55,6 +56,20 @@ struct Template {
     Coord psd_top = 0;
     Coord poly_pad = 0;
     Coord metal1_contact_endcap = 0;
+    Coord activ_space = 0;
+    Coord poly_space = 0;
+    Coord edge_clearance = 0;  // activ and inner metal1 from the left and right cell edges
+
+    Coord metal2_space = 0;
+    Coord via1_space = 0;
+    Coord coupling_space = 0;  // facing edges closer than this count as a parallel run
+
+    std::uint64_t placement_rlimit = 0;
+    std::uint64_t routing_rlimit = 0;
+    Coord route_margin = 0;
+    std::vector<Coord> contact_offsets;  // tried in turn until the cell routes
+    int placement_tries = 0;             // placements tried at each offset, best first
+    int improve_rounds = 0;              // searches for a better route after the first  // a net may route this far beyond its outermost terminals
 
     Coord track_y(int track) const { return metal1_pitch * track; }
     Coord column_x(int column) const { return metal2_offset + metal2_pitch * column; }

@@ -1,0 +1,504 @@
+#include "placement.hpp"
+
+#include "solver.hpp"
+
+#include <algorithm>
+#include <array>
+#include <tuple>
+
+namespace drs {
+
+std::map<std::string, std::string> mirror_map(const std::string& where,
+                                              const std::vector<std::pair<std::string, std::string>>& pairs)
+{
+    std::map<std::string, std::string> image;
+    for (const auto& [first, second] : pairs) {
+        if (first == second)
+            throw Error(where + ": pair " + first + "/" + second + " names one net twice");
+        for (const auto& net : {first, second})
+            if (image.count(net))
+                throw Error(where + ": net " + net + " is in two pairs");
+        image[first] = second;
+        image[second] = first;
+    }
+    return image;
+}
+
+std::set<std::string> series_nodes(const std::vector<PlaceDevice>& devices, const std::set<std::string>& ports,
+                                   const std::set<std::string>& supplies)
+{
+    std::map<std::string, int> terminals;
+    std::set<std::string> gates;
+    for (const auto& device : devices) {
+        ++terminals[device.drain];
+        ++terminals[device.source];
+        gates.insert(device.gate);
+    }
+    std::set<std::string> series;
+    for (const auto& [net, count] : terminals)
+        if (count == 2 && !gates.count(net) && !ports.count(net) && !supplies.count(net))
+            series.insert(net);
+    return series;
+}
+
+namespace {
+
+std::string image_of(const std::map<std::string, std::string>& image, const std::string& net)
+{
+    auto found = image.find(net);
+    return found == image.end() ? net : found->second;
+}
+
+}  // namespace
+
+class Placer::Search {
+public:
+    explicit Search(const PlaceProblem& problem) : p(problem), budget(problem.where, "placement", problem.rlimit)
+    {
+        split_rows();
+        std::vector<std::pair<std::string, std::string>> twins = p.pairs;
+        twins.insert(twins.end(), p.images.begin(), p.images.end());
+        image = mirror_map(p.where, twins);
+        for (const auto& [net, twin] : image)
+            if (!nets.count(net))
+                throw Error(p.where + ": stage placement: a pair or image names net " + net + ", which no transistor has");
+        group_classes();
+        series = series_nodes(p.devices, p.ports, p.supplies);
+        build();
+    }
+
+    Placement next()
+    {
+        if (budget.check(problem) != z3::sat)
+            throw Unsat(budget.place() + (found ? ": unsat, no placement is left to try"
+                                                : ": unsat, no placement meets the constraints"),
+                        budget.spent());
+        ++found;
+        const z3::model model = problem.get_model();
+
+        // the next call gives the next best, neither this one nor, unmirrored, its reversal
+        z3::expr_vector chosen(context), reversed(context);
+        for (std::size_t c = 0; c < classes.size(); ++c)
+            for (std::size_t k = 0; k < free_columns; ++k)
+                for (int o = 0; o < 2; ++o)
+                    if (model.eval(at[c][k][o], true).is_true()) {
+                        chosen.push_back(at[c][k][o]);
+                        if (!p.mirror)
+                            reversed.push_back(at[c][columns - 1 - k][1 - o]);
+                    }
+        problem.add(!z3::mk_and(chosen));
+        if (!p.mirror)
+            problem.add(!z3::mk_and(reversed));
+        return read(model);
+    }
+
+private:
+    // transistors of one row with one gate and one pair of diffusion nets, which can stand in for each other
+    struct Class {
+        bool pmos = false;
+        std::string gate, first, second;  // first is on the left in orientation 0
+        std::vector<int> members;
+        int image = -1;
+    };
+
+    const PlaceProblem& p;
+    Budget budget;
+    z3::context context;
+    z3::optimize problem{context};
+    std::vector<int> row_devices[2];
+    std::set<std::string> nets;
+    std::map<std::string, std::string> image;
+    std::set<std::string> series;
+    std::size_t columns = 0;
+    std::size_t free_columns = 0;  // columns the solver chooses; a mirrored cell's right half follows the left
+    std::vector<Class> classes;
+    std::vector<int> row_classes[2];
+    // at[c][k][o]: a transistor of class c in column k, orientation o
+    std::vector<std::vector<std::array<z3::expr, 2>>> at;
+    int found = 0;
+
+    void split_rows()
+    {
+        for (std::size_t d = 0; d < p.devices.size(); ++d) {
+            const auto& device = p.devices[d];
+            row_devices[device.pmos ? 1 : 0].push_back(static_cast<int>(d));
+            nets.insert(device.gate);
+            nets.insert(device.drain);
+            nets.insert(device.source);
+        }
+        if (row_devices[0].size() != row_devices[1].size())
+            throw Error(p.where + ": stage placement: " + std::to_string(row_devices[0].size()) + " n and " +
+                        std::to_string(row_devices[1].size()) +
+                        " p transistors; every column holds one of each on one poly line");
+        columns = row_devices[0].size();
+        if (columns == 0)
+            throw Error(p.where + ": stage placement: no transistors");
+
+        std::multiset<std::string> gates[2];
+        for (int r = 0; r < 2; ++r)
+            for (int d : row_devices[r])
+                gates[r].insert(p.devices[d].gate);
+        if (gates[0] != gates[1])
+            throw Error(p.where + ": stage placement: the n and p rows have different gate nets, so no column "
+                                  "order shares every poly line");
+    }
+
+    int class_index(bool pmos, const std::string& gate, std::string a, std::string b) const
+    {
+        if (b < a)
+            std::swap(a, b);
+        for (std::size_t c = 0; c < classes.size(); ++c)
+            if (classes[c].pmos == pmos && classes[c].gate == gate && classes[c].first == a && classes[c].second == b)
+                return static_cast<int>(c);
+        return -1;
+    }
+
+    void group_classes()
+    {
+        for (std::size_t d = 0; d < p.devices.size(); ++d) {
+            const auto& device = p.devices[d];
+            int c = class_index(device.pmos, device.gate, device.drain, device.source);
+            if (c < 0) {
+                classes.push_back({device.pmos, device.gate, std::min(device.drain, device.source),
+                                   std::max(device.drain, device.source), {}, -1});
+                c = static_cast<int>(classes.size()) - 1;
+                row_classes[device.pmos ? 1 : 0].push_back(c);
+            }
+            classes[c].members.push_back(static_cast<int>(d));
+        }
+        free_columns = columns;
+        if (!p.mirror)
+            return;
+
+        if (columns % 2 != 0)
+            throw Error(p.where + ": stage placement: mirror axis cuts a transistor, because the rows hold an odd "
+                                  "number of columns (" + std::to_string(columns) + ")");
+        free_columns = columns / 2;
+        for (auto& c : classes) {
+            c.image = class_index(c.pmos, image_of(image, c.gate), image_of(image, c.first), image_of(image, c.second));
+            const std::string& name = p.devices[c.members.front()].name;
+            if (c.image < 0 || classes[c.image].members.size() != c.members.size())
+                throw Unsat(p.where + ": stage placement: unsat, " + name + " has no mirror image among the transistors");
+            if (&classes[c.image] == &c && c.members.size() % 2 != 0)
+                throw Error(p.where + ": stage placement: mirror axis cuts " + name + ", which is its own mirror image");
+        }
+    }
+
+    z3::expr any(const std::vector<z3::expr>& terms)
+    {
+        if (terms.empty())
+            return context.bool_val(false);
+        z3::expr_vector vector(context);
+        for (const auto& term : terms)
+            vector.push_back(term);
+        return z3::mk_or(vector);
+    }
+
+    // the net on one side of a column: left, right or the gate; a mirrored right half is the image of the left
+    z3::expr left(int r, std::size_t k, const std::string& net) { return slot_net(r, k, net, 0); }
+    z3::expr right(int r, std::size_t k, const std::string& net) { return slot_net(r, k, net, 1); }
+    z3::expr gate(int r, std::size_t k, const std::string& net) { return slot_net(r, k, net, 2); }
+
+    z3::expr slot_net(int r, std::size_t k, const std::string& net, int side)
+    {
+        if (k >= free_columns)
+            return slot_net(r, columns - 1 - k, image_of(image, net), side == 2 ? 2 : 1 - side);
+        std::vector<z3::expr> terms;
+        for (int c : row_classes[r])
+            for (int o = 0; o < 2; ++o) {
+                const Class& cls = classes[c];
+                const std::string& candidate = side == 2 ? cls.gate
+                                               : (side == 0) == (o == 0) ? cls.first
+                                                                          : cls.second;
+                if (candidate == net)
+                    terms.push_back(at[c][k][o]);
+            }
+        return any(terms);
+    }
+
+    z3::expr_vector vector_of(const std::vector<z3::expr>& literals)
+    {
+        z3::expr_vector vector(context);
+        for (const auto& literal : literals)
+            vector.push_back(literal);
+        return vector;
+    }
+
+    void build()
+    {
+        at.resize(classes.size());
+        for (std::size_t c = 0; c < classes.size(); ++c)
+            for (std::size_t k = 0; k < free_columns; ++k) {
+                const std::string stem = "class" + std::to_string(c) + "@" + std::to_string(k);
+                at[c].push_back({context.bool_const((stem + "a").c_str()), context.bool_const((stem + "b").c_str())});
+            }
+
+        // one transistor a column, and each class placed as often as it has members
+        for (int r = 0; r < 2; ++r) {
+            for (std::size_t k = 0; k < free_columns; ++k) {
+                std::vector<z3::expr> choices;
+                for (int c : row_classes[r])
+                    for (int o = 0; o < 2; ++o)
+                        choices.push_back(at[c][k][o]);
+                problem.add(z3::atleast(vector_of(choices), 1));
+                problem.add(z3::atmost(vector_of(choices), 1));
+            }
+            for (int c : row_classes[r]) {
+                z3::expr_vector literals(context);
+                std::vector<int> weights;
+                std::vector<int> sharing{c};
+                if (p.mirror)
+                    sharing.push_back(classes[c].image);
+                for (int member : sharing)
+                    for (std::size_t k = 0; k < free_columns; ++k)
+                        for (int o = 0; o < 2; ++o) {
+                            literals.push_back(at[member][k][o]);
+                            weights.push_back(1);
+                        }
+                // a mirrored class and its image share the left half, and the right half holds their images; a
+                // class that is its own image is counted twice, so half of it is on the left
+                problem.add(z3::pbeq(literals, weights.data(), static_cast<int>(classes[c].members.size())));
+            }
+        }
+
+        // a mirrored cell and its reversal are the same layout with the pairs exchanged, so one is kept
+        if (p.mirror)
+            for (std::size_t c = 0; c < classes.size(); ++c)
+                if (classes[c].image != static_cast<int>(c)) {
+                    z3::expr_vector literals(context);
+                    std::vector<int> weights;
+                    for (std::size_t k = 0; k < free_columns; ++k)
+                        for (int o = 0; o < 2; ++o) {
+                            literals.push_back(at[c][k][o]);
+                            weights.push_back(1);
+                            literals.push_back(at[classes[c].image][k][o]);
+                            weights.push_back(-1);
+                        }
+                    problem.add(z3::pbge(literals, weights.data(), 0));
+                    break;
+                }
+
+        // one poly line for both rows
+        for (std::size_t k = 0; k < free_columns; ++k)
+            for (const auto& net : nets)
+                problem.add(gate(0, k, net) == gate(1, k, net));
+
+        // width: each gap and each end pays its least cost, and a boolean for every dearer level it reaches
+        for (std::size_t k = 1; k < columns; ++k) {
+            std::vector<std::pair<z3::expr, Coord>> cases;
+            for (int r = 0; r < 2; ++r) {
+                std::vector<z3::expr> shared, shared_series, shared_signal, before_signal, after_signal;
+                for (const auto& net : nets) {
+                    z3::expr meet = right(r, k - 1, net) && left(r, k, net);
+                    shared.push_back(meet);
+                    if (series.count(net))
+                        shared_series.push_back(meet);
+                    if (!p.supplies.count(net)) {
+                        shared_signal.push_back(meet);
+                        before_signal.push_back(right(r, k - 1, net));
+                        after_signal.push_back(left(r, k, net));
+                    }
+                }
+                const z3::expr is_shared = any(shared), is_series = any(shared_series), is_signal = any(shared_signal);
+                const z3::expr before = any(before_signal), after = any(after_signal);
+                const Coord o = p.costs.offset;
+                cases.emplace_back(is_shared && is_series, p.costs.uncontacted);
+                cases.emplace_back(is_shared && !is_series && !is_signal, p.costs.contacted);
+                cases.emplace_back(is_shared && !is_series && is_signal, p.costs.contacted + 2 * o);
+                cases.emplace_back(!is_shared && !before && !after, p.costs.broken);
+                cases.emplace_back(!is_shared && (before != after), p.costs.broken + o);
+                cases.emplace_back(!is_shared && before && after, p.costs.broken + 2 * o);
+            }
+            levels(cases, "gap" + std::to_string(k));
+        }
+        for (int side = 0; side < 2; ++side) {
+            std::vector<z3::expr> outer;
+            for (int r = 0; r < 2; ++r)
+                for (const auto& net : nets)
+                    if (!p.supplies.count(net))
+                        outer.push_back(side == 0 ? left(r, 0, net) : right(r, columns - 1, net));
+            levels({{!any(outer), p.costs.end}, {any(outer), p.costs.end + p.costs.offset}}, "end" + std::to_string(side));
+        }
+
+        // spans, in half columns: a net crosses the cut after position c when it appears on both sides of it
+        const int positions = static_cast<int>(2 * columns + 1);
+        std::map<std::string, std::vector<z3::expr>> crossings;
+        for (const auto& net : nets) {
+            if (p.supplies.count(net))
+                continue;
+            std::vector<std::vector<z3::expr>> present(positions);
+            for (std::size_t k = 0; k < columns; ++k) {
+                present[2 * k + 1].push_back(gate(0, k, net));
+                for (int r = 0; r < 2; ++r) {
+                    present[2 * k].push_back(left(r, k, net));
+                    present[2 * k + 2].push_back(right(r, k, net));
+                }
+            }
+            std::vector<z3::expr> before, after;
+            for (int c = 0; c < positions; ++c) {
+                z3::expr here = context.bool_const((net + "@before" + std::to_string(c)).c_str());
+                problem.add(here == (c > 0 ? before.back() || any(present[c]) : any(present[c])));
+                before.push_back(here);
+            }
+            for (int c = positions - 1; c >= 0; --c) {
+                z3::expr here = context.bool_const((net + "@after" + std::to_string(c)).c_str());
+                problem.add(here == (c < positions - 1 ? after.back() || any(present[c]) : any(present[c])));
+                after.push_back(here);
+            }
+            std::reverse(after.begin(), after.end());
+            auto& crossing = crossings[net];
+            for (int c = 0; c + 1 < positions; ++c) {
+                z3::expr cross = context.bool_const((net + "@cross" + std::to_string(c)).c_str());
+                problem.add(cross == (before[c] && after[c + 1]));
+                crossing.push_back(cross);
+            }
+        }
+        for (const auto& [first, second] : p.pairs)
+            if (crossings.count(first) && crossings.count(second)) {
+                z3::expr_vector literals(context);
+                std::vector<int> weights;
+                for (const auto& cross : crossings.at(first)) {
+                    literals.push_back(cross);
+                    weights.push_back(1);
+                }
+                for (const auto& cross : crossings.at(second)) {
+                    literals.push_back(cross);
+                    weights.push_back(-1);
+                }
+                problem.add(z3::pbeq(literals, weights.data(), 0));
+            }
+        for (const auto& [net, crossing] : crossings)
+            for (const auto& cross : crossing)
+                soft(!cross, 1, "wirelength");
+    }
+
+    // a cost that is the largest of the cases that hold, as a ladder of booleans with one soft constraint a rung
+    void levels(const std::vector<std::pair<z3::expr, Coord>>& cases, const std::string& name)
+    {
+        std::vector<Coord> values;
+        for (const auto& [condition, cost] : cases)
+            values.push_back(cost);
+        std::sort(values.begin(), values.end());
+        values.erase(std::unique(values.begin(), values.end()), values.end());
+        std::vector<z3::expr> rungs;
+        for (std::size_t j = 1; j < values.size(); ++j) {
+            rungs.push_back(context.bool_const((name + "@" + std::to_string(values[j])).c_str()));
+            if (j > 1)
+                problem.add(z3::implies(rungs[j - 1], rungs[j - 2]));
+            soft(!rungs.back(), static_cast<unsigned>(values[j] - values[j - 1]), "width");
+        }
+        for (const auto& [condition, cost] : cases) {
+            const std::size_t j = std::lower_bound(values.begin(), values.end(), cost) - values.begin();
+            if (j > 0)
+                problem.add(z3::implies(condition, rungs[j - 1]));
+        }
+    }
+
+    // soft constraints of one group form one objective; groups are minimised in the order they are first used
+    void soft(const z3::expr& literal, unsigned weight, const char* group)
+    {
+        Z3_optimize_assert_soft(context, problem, literal, std::to_string(weight).c_str(),
+                                Z3_mk_string_symbol(context, group));
+        context.check_error();
+    }
+
+    Placement read(const z3::model& model)
+    {
+        Placement result;
+        for (int r = 0; r < 2; ++r) {
+            result.rows[r].resize(columns);
+            std::map<int, std::size_t> used;
+            auto take = [&](int c, std::size_t k, const std::string& left_net, const std::string& right_net) {
+                const Class& cls = classes[c];
+                const int device = cls.members.at(used[c]++);
+                result.rows[r][k] = {device, p.devices[device].drain != left_net, left_net, right_net};
+            };
+            for (int c : row_classes[r])
+                for (std::size_t k = 0; k < free_columns; ++k)
+                    for (int o = 0; o < 2; ++o)
+                        if (model.eval(at[c][k][o], true).is_true()) {
+                            const Class& cls = classes[c];
+                            const std::string& l = o == 0 ? cls.first : cls.second;
+                            const std::string& rt = o == 0 ? cls.second : cls.first;
+                            take(c, k, l, rt);
+                            if (p.mirror)
+                                take(cls.image, columns - 1 - k, image_of(image, rt), image_of(image, l));
+                        }
+        }
+        finish(result, p, series);
+        result.rlimit_spent = budget.spent();
+        return result;
+    }
+
+    static void finish(Placement& result, const PlaceProblem& p, const std::set<std::string>& series)
+    {
+        const std::size_t columns = result.rows[0].size();
+        for (int r = 0; r < 2; ++r) {
+            result.regions[r].assign(columns + 1, Region::end);
+            for (std::size_t k = 1; k < columns; ++k) {
+                const auto& before = result.rows[r][k - 1];
+                const auto& after = result.rows[r][k];
+                if (before.right != after.left)
+                    result.regions[r][k] = Region::broken;
+                else
+                    result.regions[r][k] = series.count(after.left) ? Region::uncontacted : Region::contacted;
+            }
+        }
+        auto extra = [&](const std::string& net) { return p.supplies.count(net) ? Coord(0) : p.costs.offset; };
+        auto cost = [&](int r, std::size_t k) {
+            const Slot& before = result.rows[r][k - 1];
+            const Slot& after = result.rows[r][k];
+            switch (result.regions[r][k]) {
+            case Region::contacted:
+                return p.costs.contacted + 2 * extra(after.left);
+            case Region::uncontacted:
+                return p.costs.uncontacted;
+            default:
+                return p.costs.broken + extra(before.right) + extra(after.left);
+            }
+        };
+        result.gaps.clear();
+        result.ends[0] = p.costs.end + std::max(extra(result.rows[0][0].left), extra(result.rows[1][0].left));
+        result.ends[1] = p.costs.end + std::max(extra(result.rows[0][columns - 1].right), extra(result.rows[1][columns - 1].right));
+        result.width = result.ends[0] + result.ends[1] + static_cast<Coord>(columns) * p.costs.gate;
+        for (std::size_t k = 1; k < columns; ++k) {
+            const Coord gap = std::max(cost(0, k), cost(1, k));
+            result.gaps.push_back(gap);
+            result.width += gap;
+        }
+
+        std::map<std::string, std::pair<int, int>> extent;
+        auto mark = [&](const std::string& net, int position) {
+            if (p.supplies.count(net))
+                return;
+            auto found = extent.find(net);
+            if (found == extent.end())
+                extent[net] = {position, position};
+            else
+                found->second = {std::min(found->second.first, position), std::max(found->second.second, position)};
+        };
+        for (std::size_t k = 0; k < columns; ++k) {
+            mark(p.devices[result.rows[0][k].device].gate, static_cast<int>(2 * k + 1));
+            for (int r = 0; r < 2; ++r) {
+                mark(result.rows[r][k].left, static_cast<int>(2 * k));
+                mark(result.rows[r][k].right, static_cast<int>(2 * k + 2));
+            }
+        }
+        result.wirelength = 0;
+        for (const auto& [net, range] : extent)
+            result.wirelength += range.second - range.first;
+    }
+};
+
+Placer::Placer(const PlaceProblem& problem) : search(std::make_unique<Search>(problem)) {}
+
+Placer::~Placer() = default;
+
+Placement Placer::next() { return search->next(); }
+
+Placement place(const PlaceProblem& problem)
+{
+    return Placer(problem).next();
+}
+
+}  // namespace drs

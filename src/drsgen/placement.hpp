@@ -1,0 +1,85 @@
+#pragma once
+
+#include "gds/layout.hpp"
+
+#include <cstdint>
+#include <map>
+#include <memory>
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace drs {
+
+struct PlaceDevice {
+    std::string name;
+    bool pmos = false;
+    std::string gate, drain, source;
+};
+
+struct PlaceCosts {
+    Coord gate = 0;
+    Coord contacted = 0;    // gap across a shared region with a contact
+    Coord uncontacted = 0;  // gap across a shared series node
+    Coord broken = 0;       // gap across a diffusion break
+    Coord end = 0;          // outer gate edge to the end of the diffusion
+    Coord offset = 0;       // extra room between a contact of a signal net and each gate beside it
+};
+
+struct PlaceProblem {
+    std::string where;  // cell or case, for messages
+    std::vector<PlaceDevice> devices;
+    std::set<std::string> ports;
+    std::set<std::string> supplies;
+    std::vector<std::pair<std::string, std::string>> pairs;
+    // more nets that are each other's mirror image, with no matching
+    std::vector<std::pair<std::string, std::string>> images;
+    bool mirror = false;
+    PlaceCosts costs;
+    std::uint64_t rlimit = 0;
+};
+
+enum class Region { end, contacted, uncontacted, broken };
+
+struct Slot {
+    int device = -1;      // index into PlaceProblem::devices
+    bool flipped = false; // source on the left
+    std::string left, right;
+};
+
+struct Placement {
+    std::vector<Slot> rows[2];       // 0 n, 1 p; one slot for each column
+    std::vector<Region> regions[2];  // columns + 1; region k is left of column k
+    std::vector<Coord> gaps;         // columns - 1
+    Coord ends[2] = {0, 0};          // left and right, outer gate edge to the end of the diffusion
+    Coord width = 0;                 // diffusion length
+    int wirelength = 0;              // summed spans, in half columns
+    std::uint64_t rlimit_spent = 0;
+
+    std::size_t columns() const { return rows[0].size(); }
+};
+
+// nets of each pair are each other's image; every other net is its own
+std::map<std::string, std::string> mirror_map(const std::string& where,
+                                              const std::vector<std::pair<std::string, std::string>>& pairs);
+
+// a net with two diffusion terminals that is no gate, port or supply needs no contact where both meet
+std::set<std::string> series_nodes(const std::vector<PlaceDevice>& devices, const std::set<std::string>& ports,
+                                   const std::set<std::string>& supplies);
+
+// gives the best placement first and then the next best, each one once
+class Placer {
+public:
+    explicit Placer(const PlaceProblem& problem);
+    ~Placer();
+    Placement next();
+
+private:
+    class Search;
+    std::unique_ptr<Search> search;
+};
+
+Placement place(const PlaceProblem& problem);
+
+}  // namespace drs

@@ -1,0 +1,499 @@
+#include "routing.hpp"
+
+#include "solver.hpp"
+
+#include <algorithm>
+#include <functional>
+#include <map>
+#include <set>
+
+namespace drs {
+
+namespace {
+
+class Router {
+public:
+    explicit Router(const RouteProblem& problem) : p(problem), budget(problem.where, "routing", problem.rlimit) {}
+
+    RouteResult run()
+    {
+        validate();
+        build();
+        RouteResult result;
+        // any matched route first
+        if (!solve(result))
+            throw Unsat(budget.place() + ": unsat, no matched route exists for every net", budget.spent());
+
+        // then shorter ones, and then ones with fewer vias, until none is better or the rounds run out
+        int rounds = 0;
+        for (const auto* terms : {&length_costs, &via_costs}) {
+            result.optimal = false;
+            while (p.improve_rounds == 0 || rounds < p.improve_rounds) {
+                ++rounds;
+                const Coord best = weigh(*terms, result);
+                if (best == 0) {
+                    result.optimal = true;
+                    break;
+                }
+                problem.push();
+                bound(*terms, best - 1);
+                RouteResult better;
+                const bool found = solve(better);
+                problem.pop();
+                if (!found) {
+                    result.optimal = true;
+                    break;
+                }
+                better.solves += result.solves;
+                result = better;
+            }
+            bound(*terms, weigh(*terms, result));
+            if (!result.optimal)
+                break;
+        }
+        finish(result);
+        result.rlimit_spent = budget.spent();
+        return result;
+    }
+
+private:
+    const RouteProblem& p;
+    Budget budget;
+    z3::context context;
+    z3::solver problem{context, "QF_FD"};
+    struct Term {
+        int net, edge, weight;
+    };
+    std::vector<Term> length_costs, via_costs;
+    std::vector<std::map<int, z3::expr>> edge_use, node_use;
+    std::vector<std::vector<int>> incident;
+    bool mirrored = false;
+
+    void validate()
+    {
+        const int node_count = static_cast<int>(p.nodes.size());
+        const int edge_count = static_cast<int>(p.edges.size());
+        const int net_count = static_cast<int>(p.nets.size());
+        for (const auto& edge : p.edges) {
+            const bool fixed = edge.kind == EdgeKind::fixed;
+            if (fixed != (edge.a < 0 && edge.b < 0))
+                throw Error(p.where + ": stage routing: internal error, a fixed shape with nodes or a wire without");
+            if (!fixed && (edge.a >= node_count || edge.b >= node_count || edge.a < 0 || edge.b < 0))
+                throw Error(p.where + ": stage routing: internal error, an edge ends off the graph");
+            if (fixed && (edge.fixed_net < 0 || edge.fixed_net >= net_count))
+                throw Error(p.where + ": stage routing: internal error, a fixed shape of no net");
+        }
+        for (const auto& net : p.nets) {
+            for (int terminal : net.terminals)
+                if (terminal < 0 || terminal >= node_count)
+                    throw Error(p.where + ": stage routing: internal error, a terminal of " + net.name + " is off the graph");
+            if (!net.allowed.empty() && static_cast<int>(net.allowed.size()) != edge_count)
+                throw Error(p.where + ": stage routing: internal error, the edge list of " + net.name + " is short");
+        }
+        for (const auto& [first, second] : p.pairs)
+            if (first < 0 || second < 0 || first >= net_count || second >= net_count)
+                throw Error(p.where + ": stage routing: internal error, a pair names no net");
+        mirrored = !p.net_image.empty();
+        if (mirrored && (p.node_image.size() != p.nodes.size() || p.edge_image.size() != p.edges.size() ||
+                         p.net_image.size() != p.nets.size()))
+            throw Error(p.where + ": stage routing: internal error, the mirror maps do not cover the graph");
+    }
+
+    // a net's use of an edge: a variable, or a constant for fixed shapes and edges it may not use
+    z3::expr uses(int net, int edge)
+    {
+        const RouteEdge& e = p.edges[edge];
+        if (e.kind == EdgeKind::fixed)
+            return context.bool_val(e.fixed_net == net);
+        auto found = edge_use[net].find(edge);
+        return found == edge_use[net].end() ? context.bool_val(false) : found->second;
+    }
+
+    z3::expr any(const std::vector<z3::expr>& terms)
+    {
+        if (terms.empty())
+            return context.bool_val(false);
+        z3::expr_vector vector(context);
+        for (const auto& term : terms)
+            vector.push_back(term);
+        return z3::mk_or(vector);
+    }
+
+    // the weighted sum of the first list equals that of the second, plus a constant
+    void balance(const std::vector<std::pair<z3::expr, int>>& first, const std::vector<std::pair<z3::expr, int>>& second,
+                 int constant = 0)
+    {
+        z3::expr_vector literals(context);
+        std::vector<int> weights;
+        auto add = [&](const std::pair<z3::expr, int>& term, int sign) {
+            z3::expr simple = term.first.simplify();
+            if (simple.is_true())
+                constant -= sign * term.second;
+            else if (!simple.is_false()) {
+                literals.push_back(term.first);
+                weights.push_back(sign * term.second);
+            }
+        };
+        for (const auto& term : first)
+            add(term, 1);
+        for (const auto& term : second)
+            add(term, -1);
+        if (literals.empty()) {
+            if (constant != 0)
+                problem.add(context.bool_val(false));
+            return;
+        }
+        problem.add(z3::pbeq(literals, weights.data(), constant));
+    }
+
+    // false when no route exists; loops and loose pieces are cut and the solve repeated
+    bool solve(RouteResult& result)
+    {
+        for (;;) {
+            ++result.solves;
+            if (budget.check(problem) == z3::unsat)
+                return false;
+            read(problem.get_model(), result);
+            if (!cut(result))
+                return true;
+        }
+    }
+
+    static Coord weigh(const std::vector<Term>& terms, const RouteResult& result)
+    {
+        std::set<std::pair<int, int>> used;
+        for (std::size_t n = 0; n < result.edges.size(); ++n)
+            for (int e : result.edges[n])
+                used.emplace(static_cast<int>(n), e);
+        Coord total = 0;
+        for (const auto& term : terms)
+            if (used.count({term.net, term.edge}))
+                total += term.weight;
+        return total;
+    }
+
+    void bound(const std::vector<Term>& terms, Coord most)
+    {
+        if (terms.empty())
+            return;
+        z3::expr_vector literals(context);
+        std::vector<int> weights;
+        for (const auto& term : terms) {
+            literals.push_back(edge_use[term.net].at(term.edge));
+            weights.push_back(term.weight);
+        }
+        problem.add(z3::pble(literals, weights.data(), static_cast<int>(most)));
+    }
+
+    z3::expr variable(const std::string& name) { return context.bool_const(name.c_str()); }
+
+    void build()
+    {
+        const int net_count = static_cast<int>(p.nets.size());
+        edge_use.assign(net_count, {});
+        node_use.assign(net_count, {});
+        incident.assign(p.nodes.size(), {});
+        for (std::size_t e = 0; e < p.edges.size(); ++e)
+            if (p.edges[e].kind != EdgeKind::fixed) {
+                incident[p.edges[e].a].push_back(static_cast<int>(e));
+                incident[p.edges[e].b].push_back(static_cast<int>(e));
+            }
+
+        for (int n = 0; n < net_count; ++n) {
+            const RouteNet& net = p.nets[n];
+            const bool alone = net.terminals.size() < 2 && net.needs_edge.empty();
+            for (std::size_t e = 0; e < p.edges.size(); ++e) {
+                const RouteEdge& edge = p.edges[e];
+                if (edge.kind == EdgeKind::fixed || alone || (!net.allowed.empty() && !net.allowed[e]))
+                    continue;
+                edge_use[n].emplace(static_cast<int>(e), variable(net.name + "@e" + std::to_string(e)));
+                for (int node : {edge.a, edge.b})
+                    if (!node_use[n].count(node))
+                        node_use[n].emplace(node, variable(net.name + "@v" + std::to_string(node)));
+            }
+            for (int terminal : net.terminals) {
+                if (!node_use[n].count(terminal))
+                    node_use[n].emplace(terminal, variable(net.name + "@v" + std::to_string(terminal)));
+                problem.add(node_use[n].at(terminal));
+            }
+        }
+
+        // edges hold their nodes, and a node is held only through an edge or as a terminal
+        for (int n = 0; n < net_count; ++n) {
+            const auto& terminals = p.nets[n].terminals;
+            const auto& needs = p.nets[n].needs_edge;
+            for (const auto& [e, use] : edge_use[n])
+                problem.add(z3::implies(use, node_use[n].at(p.edges[e].a) && node_use[n].at(p.edges[e].b)));
+            for (const auto& [v, held] : node_use[n]) {
+                std::vector<z3::expr> edges;
+                for (int e : incident[v])
+                    if (edge_use[n].count(e))
+                        edges.push_back(edge_use[n].at(e));
+                const bool terminal = std::find(terminals.begin(), terminals.end(), v) != terminals.end();
+                if (!terminal || std::find(needs.begin(), needs.end(), v) != needs.end())
+                    problem.add(z3::implies(held, any(edges)));
+            }
+            flows(n);
+        }
+
+        // one net a node
+        for (std::size_t v = 0; v < p.nodes.size(); ++v) {
+            z3::expr_vector holders(context);
+            for (int n = 0; n < net_count; ++n)
+                if (node_use[n].count(static_cast<int>(v)))
+                    holders.push_back(node_use[n].at(static_cast<int>(v)));
+            if (holders.size() > 1)
+                problem.add(z3::atmost(holders, 1));
+        }
+
+        for (const auto& conflict : p.conflicts)
+            add_conflict(conflict);
+
+        for (const auto& [first, second] : p.pairs)
+            match(first, second);
+
+        if (mirrored)
+            for (int n = 0; n < net_count; ++n) {
+                if (!p.unmirrored.empty() && p.unmirrored[n])
+                    continue;
+                for (const auto& [e, use] : edge_use[n]) {
+                    const int image = p.edge_image[e];
+                    if (image < 0)
+                        throw Error(p.where + ": stage routing: internal error, edge " + std::to_string(e) +
+                                    " has no mirror image");
+                    problem.add(use == uses(p.net_image[n], image));
+                }
+            }
+
+        // least length, then fewest vias and pads
+        for (int n = 0; n < net_count; ++n)
+            for (const auto& [e, use] : edge_use[n]) {
+                const RouteEdge& edge = p.edges[e];
+                if ((edge.kind == EdgeKind::metal1 || edge.kind == EdgeKind::metal2) && edge.length > 0)
+                    length_costs.push_back({n, e, static_cast<int>(edge.length)});
+                else if (edge.kind == EdgeKind::via || edge.kind == EdgeKind::pad)
+                    via_costs.push_back({n, e, 1});
+            }
+    }
+
+    // one unit of flow from the first terminal to each other terminal, on used edges only
+    void flows(int n)
+    {
+        const auto& terminals = p.nets[n].terminals;
+        if (terminals.size() < 2 || edge_use[n].empty())
+            return;
+        const int root = terminals.front();
+        const std::string& name = p.nets[n].name;
+        for (std::size_t i = 1; i < terminals.size(); ++i) {
+            const int sink = terminals[i];
+            // forward runs from a to b
+            std::map<int, std::pair<z3::expr, z3::expr>> flow;
+            for (const auto& [e, use] : edge_use[n]) {
+                const std::string stem = name + "@f" + std::to_string(i) + "e" + std::to_string(e);
+                z3::expr forward = variable(stem + "+"), backward = variable(stem + "-");
+                problem.add(z3::implies(forward || backward, use));
+                problem.add(!(forward && backward));
+                flow.emplace(e, std::make_pair(forward, backward));
+            }
+            for (const auto& [v, held] : node_use[n]) {
+                std::vector<std::pair<z3::expr, int>> in, out;
+                for (int e : incident[v]) {
+                    auto found = flow.find(e);
+                    if (found == flow.end())
+                        continue;
+                    const bool from_a = p.edges[e].a == v;
+                    out.emplace_back(from_a ? found->second.first : found->second.second, 1);
+                    in.emplace_back(from_a ? found->second.second : found->second.first, 1);
+                }
+                const int demand = v == sink ? 1 : v == root ? -1 : 0;
+                balance(in, out, demand);
+            }
+        }
+    }
+
+    void add_conflict(const Conflict& conflict)
+    {
+        const RouteEdge& first = p.edges[conflict.first];
+        const RouteEdge& second = p.edges[conflict.second];
+        if (first.kind == EdgeKind::fixed && second.kind == EdgeKind::fixed)
+            return;
+        const int net_count = static_cast<int>(p.nets.size());
+        for (int n = 0; n < net_count; ++n) {
+            z3::expr mine = uses(n, conflict.first);
+            if (mine.is_false())
+                continue;
+            for (int m = 0; m < net_count; ++m) {
+                if (m == n)
+                    continue;
+                z3::expr theirs = uses(m, conflict.second);
+                if (!theirs.is_false())
+                    problem.add(!(mine && theirs));
+            }
+            if (conflict.spacing) {
+                z3::expr both = mine && uses(n, conflict.second);
+                if (both.simplify().is_false())
+                    continue;
+                std::vector<z3::expr> closing;
+                for (int bridge : conflict.bridges)
+                    closing.push_back(uses(n, bridge));
+                problem.add(z3::implies(both, any(closing)));
+            }
+        }
+    }
+
+    std::vector<std::pair<z3::expr, int>> length_terms(int net, EdgeKind kind)
+    {
+        std::vector<std::pair<z3::expr, int>> terms;
+        for (const auto& [e, use] : edge_use[net])
+            if (p.edges[e].kind == kind)
+                terms.emplace_back(use, kind == EdgeKind::via ? 1 : static_cast<int>(p.edges[e].length));
+        return terms;
+    }
+
+    // run of net beside every edge of neighbour
+    std::vector<std::pair<z3::expr, int>> run_terms(int net, int neighbour)
+    {
+        std::vector<std::pair<z3::expr, int>> terms;
+        for (const auto& parallel : p.parallels)
+            for (int side = 0; side < 2; ++side) {
+                const int mine = side == 0 ? parallel.first : parallel.second;
+                const int theirs = side == 0 ? parallel.second : parallel.first;
+                z3::expr term = uses(net, mine) && uses(neighbour, theirs);
+                if (!term.simplify().is_false())
+                    terms.emplace_back(term, static_cast<int>(parallel.run));
+            }
+        return terms;
+    }
+
+    int twin_of(int net) const
+    {
+        for (const auto& [a, b] : p.pairs) {
+            if (net == a)
+                return b;
+            if (net == b)
+                return a;
+        }
+        return net;
+    }
+
+    void match(int first, int second)
+    {
+        for (EdgeKind kind : {EdgeKind::metal1, EdgeKind::metal2, EdgeKind::via})
+            balance(length_terms(first, kind), length_terms(second, kind));
+        for (int m = 0; m < static_cast<int>(p.nets.size()); ++m)
+            if (m != first)
+                balance(run_terms(first, m), run_terms(second, twin_of(m)));
+    }
+
+    void read(const z3::model& model, RouteResult& result)
+    {
+        result.edges.assign(p.nets.size(), {});
+        for (std::size_t n = 0; n < p.nets.size(); ++n)
+            for (const auto& [e, use] : edge_use[n])
+                if (model.eval(use, true).is_true())
+                    result.edges[n].push_back(e);
+    }
+
+    // cuts every loop and every piece not joined to the first terminal; false when each net is a tree
+    bool cut(const RouteResult& result)
+    {
+        bool added = false;
+        for (std::size_t n = 0; n < p.nets.size(); ++n) {
+            const auto& net = p.nets[n];
+            if (result.edges[n].empty())
+                continue;
+            std::map<int, int> parent;
+            std::function<int(int)> find = [&](int v) {
+                auto it = parent.find(v);
+                if (it == parent.end())
+                    return parent[v] = v;
+                return it->second == v ? v : it->second = find(it->second);
+            };
+            std::vector<int> closing;
+            for (int e : result.edges[n]) {
+                const int a = find(p.edges[e].a), b = find(p.edges[e].b);
+                if (a == b)
+                    closing.push_back(e);
+                else
+                    parent[a] = b;
+            }
+            const int root = net.terminals.empty() ? find(p.edges[result.edges[n].front()].a) : find(net.terminals.front());
+            std::map<int, std::vector<int>> pieces;
+            for (const auto& [v, unused] : parent)
+                pieces[find(v)].push_back(v);
+            for (const auto& [head, members] : pieces)
+                if (head != root) {
+                    add_cut(static_cast<int>(n), members);
+                    added = true;
+                }
+            for (int e : closing) {
+                add_loop_cut(static_cast<int>(n), result.edges[n], e);
+                added = true;
+            }
+        }
+        return added;
+    }
+
+    // a used node of the piece needs a used edge that leaves it
+    void add_cut(int net, const std::vector<int>& members)
+    {
+        const std::set<int> inside(members.begin(), members.end());
+        std::vector<z3::expr> leaving;
+        for (const auto& [e, use] : edge_use[net])
+            if ((inside.count(p.edges[e].a) > 0) != (inside.count(p.edges[e].b) > 0))
+                leaving.push_back(use);
+        const z3::expr out = any(leaving);
+        for (int v : members)
+            if (node_use[net].count(v))
+                problem.add(z3::implies(node_use[net].at(v), out));
+    }
+
+    // the loop that the closing edge makes through the other used edges
+    void add_loop_cut(int net, const std::vector<int>& used, int closing)
+    {
+        std::map<int, std::vector<std::pair<int, int>>> adjacent;
+        for (int e : used)
+            if (e != closing) {
+                adjacent[p.edges[e].a].emplace_back(p.edges[e].b, e);
+                adjacent[p.edges[e].b].emplace_back(p.edges[e].a, e);
+            }
+        const int start = p.edges[closing].a, goal = p.edges[closing].b;
+        std::map<int, std::pair<int, int>> from{{start, {-1, -1}}};
+        std::vector<int> queue{start};
+        for (std::size_t i = 0; i < queue.size() && !from.count(goal); ++i)
+            for (const auto& [next, e] : adjacent[queue[i]])
+                if (!from.count(next)) {
+                    from[next] = {queue[i], e};
+                    queue.push_back(next);
+                }
+        z3::expr_vector loop(context);
+        loop.push_back(edge_use[net].at(closing));
+        if (from.count(goal))
+            for (int v = goal; from.at(v).first >= 0; v = from.at(v).first)
+                loop.push_back(edge_use[net].at(from.at(v).second));
+        problem.add(!z3::mk_and(loop));
+    }
+
+    void finish(RouteResult& result)
+    {
+        for (const auto& edges : result.edges)
+            for (int e : edges) {
+                const RouteEdge& edge = p.edges[e];
+                if (edge.kind == EdgeKind::metal1 || edge.kind == EdgeKind::metal2)
+                    result.length += edge.length;
+                else if (edge.kind == EdgeKind::via)
+                    ++result.vias;
+                else if (edge.kind == EdgeKind::pad)
+                    ++result.pads;
+            }
+    }
+};
+
+}  // namespace
+
+RouteResult route(const RouteProblem& problem)
+{
+    return Router(problem).run();
+}
+
+}  // namespace drs

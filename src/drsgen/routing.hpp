@@ -1,0 +1,74 @@
+#pragma once
+
+#include "gds/layout.hpp"
+
+#include <cstdint>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace drs {
+
+enum class EdgeKind { metal1, metal2, via, pad, fixed };
+
+struct RouteNode {
+    std::string name;  // for messages
+};
+
+struct RouteEdge {
+    int a = -1, b = -1;  // nodes; none for a fixed shape
+    EdgeKind kind = EdgeKind::metal1;
+    Coord length = 0;
+    int fixed_net = -1;  // a fixed shape always belongs to this net
+};
+
+// two edges whose shapes are too close: never of two nets, and with spacing set,
+// never both used unless one of the bridges of the same net closes the gap
+struct Conflict {
+    int first = -1, second = -1;
+    bool spacing = false;
+    std::vector<int> bridges;
+};
+
+struct Parallel {
+    int first = -1, second = -1;
+    Coord run = 0;
+};
+
+struct RouteNet {
+    std::string name;
+    std::vector<int> terminals;      // nodes the tree must hold
+    std::vector<int> needs_edge;     // terminals that must have a used edge even when alone
+    std::vector<bool> allowed;       // per edge; empty allows every edge that is not fixed
+};
+
+struct RouteProblem {
+    std::string where;
+    std::vector<RouteNode> nodes;
+    std::vector<RouteEdge> edges;
+    std::vector<RouteNet> nets;
+    std::vector<Conflict> conflicts;
+    std::vector<Parallel> parallels;
+    std::vector<std::pair<int, int>> pairs;  // net indices
+    // mirror images, empty when the problem is not mirrored
+    std::vector<int> node_image, edge_image, net_image;
+    // nets whose routes need not mirror their twins', because the two cross the centre line
+    std::vector<bool> unmirrored;
+    std::uint64_t rlimit = 0;
+    // rounds that look for a shorter route or one with fewer vias; 0 searches until the best is proved
+    int improve_rounds = 0;
+};
+
+struct RouteResult {
+    std::vector<std::vector<int>> edges;  // used edges of each net
+    Coord length = 0;                     // metal1 and metal2 of every net
+    int vias = 0;
+    int pads = 0;
+    int solves = 0;
+    bool optimal = false;  // proved: no shorter route, nor one as short with fewer vias and poly contacts
+    std::uint64_t rlimit_spent = 0;
+};
+
+RouteResult route(const RouteProblem& problem);
+
+}  // namespace drs
