@@ -1,0 +1,5 @@
+[cell]
+name = "drs_test_invpair_2"
+pins = { A0 = "INPUT", A1 = "INPUT", Y0 = "OUTPUT", Y1 = "OUTPUT" }
+pairs = [["A0", "A1"], ["Y0", "Y1"]]
+mirror = true
