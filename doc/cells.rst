@@ -54,8 +54,8 @@ MP6     PMOS  0.78    0.13    output inverter, pull-up of Y
 Sizing
 ~~~~~~
 
-All NMOS share one width and all PMOS share one width, because the layout places
-each row on one continuous diffusion strip. The slice template allows 0.30 um to
+All NMOS share one width and all PMOS share one width, because drsgen draws each
+row of diffusion at one width. The slice template allows 0.30 um to
 0.50 um for the NMOS, which keeps one contact per diffusion region, and 0.30 um
 to 0.96 um for the PMOS. The NMOS is set at its 0.50 um limit, and the PMOS width
 is chosen for equal rise and fall delay of Y at the tt corner (25 C, 1.20 V).
@@ -109,6 +109,16 @@ ss      mos_ss   1.08        125              117.4                  274.4      
 The transient runs with a 5 ps maximum step. At a PMOS width of 0.96 um a 1 ps
 step moved the rise and fall delays by less than 0.05 ps.
 
+Layout
+~~~~~~
+
+drsgen places and routes the gate from its schematic and a generator file that
+gives only the pin directions (doc/generator.rst). The cell is 4.32 um by
+3.78 um, nine Metal2 columns, with 13.815 um of wire and five vias, proved the
+least by drsgen. The placements at a contact offset of 0 um with a narrower
+diffusion were proved unroutable, and the seventh placement, whose diffusion
+is broken once, routed. The figures and the run are in the README.
+
 Simulation model
 ~~~~~~~~~~~~~~~~
 
@@ -120,3 +130,176 @@ model is a behavioural always block rather than a user-defined primitive because
 Yosys does not read primitives. Yosys reads the block as a latch ($dlatch) with a
 warning that a latch was inferred. The latch is intended, since it holds the
 gate's state.
+
+drs_nclbit_1
+------------
+
+drs_nclbit_1 is one bit of the NCL register stage. Each rail is a TH22 of its
+data input and KI, so Q0 = TH22(D0, KI) and Q1 = TH22(D1, KI), and the bit's
+completion signal is KO = NOR(Q0, Q1). With KI at rfd (1) the bit takes DATA0 or
+DATA1 from D0 and D1 and lowers KO. With KI at rfn (0) it returns to NULL once D
+is NULL and raises KO again. While D and KI disagree, each rail holds its state.
+
+The cell has 32 transistors. Each rail is the 12-transistor TH22 of drs_th22_1
+with A on the data input, B on KI and Y on the rail output. The internal nodes
+of rail 0 are Z0, N1_0, N2_0, P1_0 and P2_0, and those of rail 1 carry the
+suffix 1. KO is a balanced NOR2 of eight transistors. The cell has no reset.
+After power-up the rails hold whatever state they woke in, both high included,
+until D is NULL and KI is 0 at the same time.
+
+The netlist maps onto itself when D0 and D1, Q0 and Q1, X0 and X1 and the
+internal nodes of the two rails are exchanged, with KI, KO, VDD and VSS kept.
+Device names follow the same exchange (suffix _0 against _1). The generator
+needs this symmetry to draw the two rails as mirror halves.
+
+Ports
+~~~~~
+
+========  =========  ==============================================================
+Port      Direction  Function
+========  =========  ==============================================================
+D0, D1    input      dual-rail data from the sender
+KI        input      acknowledge from the receiver, rfd = 1
+Q0, Q1    output     Q0 = TH22(D0, KI), Q1 = TH22(D1, KI)
+KO        output     NOR(Q0, Q1), rfd (1) while the bit holds NULL
+VDD, VSS  supply     Metal1 rails
+========  =========  ==============================================================
+
+Transistors
+~~~~~~~~~~~
+
+======  ====  ======  ======  ==================================================
+Device  Type  W (um)  L (um)  Role
+======  ====  ======  ======  ==================================================
+MN1_0   NMOS  0.50    0.13    D0 in the pull-down D0·KI of Z0, on the Z0 side
+MN2_0   NMOS  0.50    0.13    KI in the pull-down D0·KI of Z0, on the VSS side
+MN3_0   NMOS  0.50    0.13    feedback Q0 in the pull-down Q0·(D0+KI)
+MN4_0   NMOS  0.50    0.13    D0 in the pull-down Q0·(D0+KI)
+MN5_0   NMOS  0.50    0.13    KI in the pull-down Q0·(D0+KI)
+MP1_0   PMOS  0.92    0.13    D0 in the pull-up !D0·!KI of Z0, on the Z0 side
+MP2_0   PMOS  0.92    0.13    KI in the pull-up !D0·!KI of Z0, on the VDD side
+MP3_0   PMOS  0.92    0.13    feedback Q0 in the pull-up !Q0·(!D0+!KI)
+MP4_0   PMOS  0.92    0.13    D0 in the pull-up !Q0·(!D0+!KI)
+MP5_0   PMOS  0.92    0.13    KI in the pull-up !Q0·(!D0+!KI)
+MN6_0   NMOS  0.50    0.13    rail 0 output inverter, pull-down of Q0
+MP6_0   PMOS  0.92    0.13    rail 0 output inverter, pull-up of Q0
+MN1_1   NMOS  0.50    0.13    D1 in the pull-down D1·KI of Z1, on the Z1 side
+MN2_1   NMOS  0.50    0.13    KI in the pull-down D1·KI of Z1, on the VSS side
+MN3_1   NMOS  0.50    0.13    feedback Q1 in the pull-down Q1·(D1+KI)
+MN4_1   NMOS  0.50    0.13    D1 in the pull-down Q1·(D1+KI)
+MN5_1   NMOS  0.50    0.13    KI in the pull-down Q1·(D1+KI)
+MP1_1   PMOS  0.92    0.13    D1 in the pull-up !D1·!KI of Z1, on the Z1 side
+MP2_1   PMOS  0.92    0.13    KI in the pull-up !D1·!KI of Z1, on the VDD side
+MP3_1   PMOS  0.92    0.13    feedback Q1 in the pull-up !Q1·(!D1+!KI)
+MP4_1   PMOS  0.92    0.13    D1 in the pull-up !Q1·(!D1+!KI)
+MP5_1   PMOS  0.92    0.13    KI in the pull-up !Q1·(!D1+!KI)
+MN6_1   NMOS  0.50    0.13    rail 1 output inverter, pull-down of Q1
+MP6_1   PMOS  0.92    0.13    rail 1 output inverter, pull-up of Q1
+MN7_0   NMOS  0.50    0.13    Q0 in the pull-down of KO
+MN8_0   NMOS  0.50    0.13    Q0 in the pull-down of KO
+MN7_1   NMOS  0.50    0.13    Q1 in the pull-down of KO
+MN8_1   NMOS  0.50    0.13    Q1 in the pull-down of KO
+MP7_0   PMOS  0.92    0.13    Q0 in the pull-up of KO through X0, on the VDD side
+MP8_0   PMOS  0.92    0.13    Q1 in the pull-up of KO through X0, on the KO side
+MP7_1   PMOS  0.92    0.13    Q1 in the pull-up of KO through X1, on the VDD side
+MP8_1   PMOS  0.92    0.13    Q0 in the pull-up of KO through X1, on the KO side
+======  ====  ======  ======  ==================================================
+
+Balanced NOR2
+~~~~~~~~~~~~~
+
+In a plain NOR2 one input gates the PMOS at VDD and the other the PMOS at KO. KO
+then rises with a delay that depends on which rail fell, so the acknowledge that
+the sender waits for depends on the data even when the two rails switch alike.
+This is the failing case of row R2.1 of the Design review. drs_nclbit_1
+therefore pulls KO up through two series stacks in opposite order. One runs from
+VDD through X0 to KO with Q0 at VDD and Q1 at KO, and the other through X1 with
+Q1 at VDD and Q0 at KO. The pull-down has two NMOS on each input. Q0 and Q1 each
+drive two NMOS gates, one PMOS gate at VDD and one at KO, so both see the same
+load and the same position in the stacks, and the NOR2 maps onto itself under
+the rail exchange.
+
+Sizing
+~~~~~~
+
+All NMOS share one width and all PMOS share one width, as in drs_th22_1,
+because drsgen draws each row of diffusion at one width. The NMOS is
+set at its 0.50 um limit, and the PMOS width is chosen for equal rise and fall
+delay of Q0 at the tt corner (25 C, 1.20 V).
+
+The bench places the bit in the environment of a register stage. D0, D1 and KI
+are each driven by a kit sg13g2_inv_1 whose own input has 100 ps edges. Q0 and
+Q1 are each loaded by input A of a drs_th22_1 (the next stage's rail) and by
+3 fF of wire, and KO by input A of a drs_th22_1 (the completion tree) and 3 fF.
+The loads are simulated at their own widths from the drs_th22_1 schematic. Input
+B of each Q load follows KI and input B of the KO load follows the inverse of
+KI, so the rail or KO is always the load's last input to arrive and every load
+switches on every edge.
+
+The stimulus starts with 1 ns of D at NULL and KI at 0, which clears every TH22
+and is not measured. It then runs one four-phase cycle on each rail, 1 ns per
+phase: KI rises, DATA0, KI falls, NULL, KI rises, DATA1, KI falls, NULL. The
+bench fails unless Q0, Q1 and KO are at their expected levels (above 90% of the
+supply for a high level, below 10% for a low one) at the end of every phase,
+which also tests the hold while KI and D disagree. Delays are taken from D at
+half the supply to Q or KO at half the supply. Q rises and KO falls after D
+rises with KI already at 1, and Q falls and KO rises after D falls with KI
+already at 0.
+
+One ngspice process steps the PMOS width from 0.30 um to 1.20 um in 0.02 um
+steps with alterparam and takes the step with the smallest difference between
+the rise and fall delays of Q0. The sweep runs past the 0.96 um PMOS limit of
+the slice template so that a clamp to the limit would show. The run script
+converts the schematics to X instances with the width parameters wn and wp, as
+the drs_th22_1 bench does, and fails unless the copy of drs_nclbit_1 holds 16
+NMOS and 16 PMOS and the copy of drs_th22_1 holds six of each. The sizes and
+delays below were made with this command, which takes about 100 s and writes its
+run folder build/sizing/nclbit::
+
+   benches/sizing/run_nclbit.sh
+
+The rise and fall delays of Q0 cross between 0.92 um and 0.94 um, and 0.92 um
+is the closer step, so no clamp applies. The chosen PMOS width of 0.92 um
+differs from the 0.78 um of drs_th22_1. At 0.78 um the fall of Q0 is 8.2 ps
+longer than its rise. Besides the load of the drs_th22_1 bench, Q0 carries the
+two NMOS and two PMOS gates of the NOR2, and it falls through the 0.50 um NMOS
+of the output inverter. A wider PMOS raises Z0, the gate of that NMOS, sooner.
+
+=====  ======
+Type   W (um)
+=====  ======
+NMOS   0.50
+PMOS   0.92
+=====  ======
+
+The run measured these delays at the chosen sizes. The ss rows are for
+information and do not enter the choice. The figures come from the schematic
+without the cell's layout parasitics. Liberty characterised on the extracted
+layout will supersede them.
+
+======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
+Corner  Process  Supply (V)  Temperature (C)  Rail  D slew 10-90% (ps)  Q rise (ps)  Q fall (ps)  KO fall (ps)  KO rise (ps)
+======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
+tt      mos_tt   1.20        25               0     45.4                161.0        161.1        226.2         241.5
+tt      mos_tt   1.20        25               1     45.4                161.0        161.1        226.2         241.5
+ss      mos_ss   1.08        125              0     56.3                257.3        254.3        362.6         384.4
+ss      mos_ss   1.08        125              1     56.3                257.3        254.3        362.6         384.4
+======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
+
+Rail 0 is measured from D0 and rail 1 from D1, and the two agree to the 0.1 ps
+of the printout, as expected of two copies of one circuit in a symmetric bench.
+The KO delays include the TH22 of the rail. The transient runs with a 5 ps
+maximum step. A copy of the bench run with a 1 ps step at 0.92 um moved every
+delay of the table by 0.1 ps or less.
+
+Simulation model
+~~~~~~~~~~~~~~~~
+
+cells/drs_nclbit_1/drs_nclbit_1.v models the bit for logic simulation as module
+drs_nclbit_1 (D0, D1, KI, Q0, Q1, KO), with no power pins and no delays. The
+delays come from the Liberty file. Each rail is a C-element of its data input
+and KI with the x handling of drs_th22_1, so an unknown input makes the rail
+unknown unless every value that input could take leaves the rail as it is. KO is
+the NOR of Q0 and Q1. Both rails start unknown, and D at NULL with KI at 0
+clears them, as in the cell. Yosys reads each rail as a latch ($dlatch) with a
+warning that a latch was inferred.
