@@ -72,11 +72,12 @@ its missing part stands in signoff/pending.
      - The template allows signal Metal1 on tracks 2 to 7 only, and the router
        takes its grid from that list.
      - tests/test_template.py, whose planted copy with a wire on track 1 must
-       fail, and the kit DRC of the sign-off on drs_th22_1. To come are the
-       z3 router on the template grid (own:tool:placer_router) and
-       the kit DRC on the other slices (own:cell:drs_nclbit_1,
-       own:cell:drs_pchbbit_1, own:cell:drs_dffbit_1).
-     - covered for the template and drs_th22_1, open for the router and the
+       fail, the z3 router, which builds its grid from the template's signal
+       tracks, and the kit DRC of the sign-off on drs_th22_1 as the router
+       draws it. To come is the kit DRC on the other slices
+       (own:cell:drs_nclbit_1, own:cell:drs_pchbbit_1,
+       own:cell:drs_dffbit_1).
+     - covered for the template, the router and drs_th22_1, open for the
        other slices
    * - DR5
      - medium
@@ -132,13 +133,19 @@ its missing part stands in signoff/pending.
        arithmetic. Delay and slope are reported for each pair, peak and energy
        for the slice, and a project check passes only when the Q pair alone is
        flagged.
-     - The rail-jog [[fault]] entries (own:fault:rail_jog,
-       own:check:q_pair_alone), a railcheck.py case with one rail
-       beside a feed-through (own:tool:railcheck), the matched
-       parallel runs of the solver (own:tool:placer_router), and a
-       ``signoff sim`` sweep of 0.3 fF, 0.6 fF and 1.2 fF on Q1 that shows
-       where the pair is flagged (own:run:q1_jog_sweep).
-     - open
+     - The geometric part: drsgen's hard constraints on every pair (equal
+       Metal1 and Metal2 length, Via1 count and parallel run beside each
+       mirrored neighbour), exercised by the solver cases of
+       tests/test_solver_cases.py, several of which are decided by the run
+       rule; tests/test_railcheck.py, whose planted pairs just past each
+       limit in both orders and whose rail beside a 3.78 um Metal2
+       feed-through that its twin lacks must fail. To come are railcheck.py
+       on a generated dual-rail slice (own:cell:drs_nclbit_1), the rail-jog
+       [[fault]] entries (own:fault:rail_jog, own:check:q_pair_alone) and a
+       ``signoff sim`` sweep of 0.3 fF, 0.6 fF and 1.2 fF on Q1
+       (own:run:q1_jog_sweep).
+     - covered for the solver and railcheck.py, open for the slices and the
+       jog
    * - DR9
      - medium
      - With one ngspice process for each grid point, models were loaded about
@@ -199,3 +206,22 @@ its missing part stands in signoff/pending.
      - The output loads of balance_pchbreg4 and slice_drs_pchbbit_1
        (own:rule:pchb_output_load).
      - not built yet, open (own:rule:pchb_output_load)
+   * - R3.1
+     - high
+     - Found while routing drs_nclbit_1, with no simulation. Under the plan's
+       exact mirror, the NOR2 that gives KO needs Q0 and Q1 on both sides of
+       the centre line, because each of its series PMOS stacks holds one
+       device of each rail and the image of one stack is the other. The route
+       of Q0 across the centre line and its mirror image, the route of Q1,
+       then lie on one track and overlap, so no mirror-symmetric route
+       exists.
+     - A pair whose terminals lie on both sides of the centre line is left
+       out of the mirror and matched by the hard constraints alone (length
+       on each layer, Via1 count, parallel run beside each mirrored
+       neighbour). Every other net keeps its mirror image. A parallel run
+       counts up to 0.28 um apart, the gap between neighbouring Metal2
+       columns, so that the straps 0.30 um under a rail on track 3 do not
+       count for it while its twin on track 4 has no such neighbour.
+     - The router's unmirrored pairs and the solver cases; the slice itself
+       is not routed yet (own:cell:drs_nclbit_1).
+     - open

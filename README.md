@@ -8,7 +8,7 @@ dualrail-regstudy is a cell library and a study on IHP SG13G2. It builds a 4-bit
 | NCL | two TH22 gates and a bit completion | completion tree driving KO |
 | PCHB | pre-charge half-buffer with keepers | LACK tree and enable buffer |
 
-Every bit is a pitch-matched full-custom slice of one CoreSite row (3.78 um), drawn by the project's own generator `drsgen` and tiled four high into a macro. The plan is in doc/, the cell reference in doc/cells.rst and the review of the plan in doc/design_review.rst.
+Every bit is a pitch-matched full-custom slice of one CoreSite row (3.78 um), drawn by the project's own generator `drsgen` and tiled four high into a macro. drsgen orders the transistors and routes every net with z3, and the two rails of each dual-rail pair are matched by hard constraints (doc/generator.rst). The plan is in doc/, the cell reference in doc/cells.rst and the review of the plan in doc/design_review.rst.
 
 ## Commands
 
@@ -30,7 +30,7 @@ The sign-off is the command `signoff`, installed on the machine. It judges what 
 | ngspice 45 | sizing benches and the sign-off's simulations |
 | CMake, g++ (C++17) | drsgen and the view writers |
 | toml++ 3.4 | TOML reader, from Debian's libtomlplusplus-dev |
-| z3-solver 4.13.3.0 | z3 C++ API for the placer-router, from PyPI |
+| z3-solver 4.13.3.0 | z3 C++ API (z3++.h and libz3 from the wheel) for the placer-router, from PyPI; CMake asks `python3` where the package lies |
 | pytest | Python tests |
 
 scripts/setup.sh installs the Debian and PyPI packages where they are missing and stops with a message when a tool above is not on PATH. The IHP kit is read from $PDK_ROOT/ihp-sg13g2.
@@ -39,9 +39,24 @@ scripts/setup.sh installs the Debian and PyPI packages where they are missing an
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| drs_th22_1 | TH22 hysteresis gate, 12 transistors | 4.32 by 3.78 | passes drc, abutment, lvs, pex, lef, original and logic; no Liberty yet |
+| drs_th22_1 | TH22 hysteresis gate, 12 transistors | 4.32 by 3.78 | placed and routed by drsgen; passes drc, abutment, lvs, pex, lef, original and logic; no Liberty yet |
+| drs_nclbit_1 | NCL register bit, two TH22 and a balanced NOR2, 32 transistors | none | schematic, sizing run, generator file and Verilog model; no layout, since no matched route has been found (signoff/pending) |
 
-The size is from `signoff run signoff/regstudy.toml` (figure drs_th22_1.area_um2 = 16.33 um2). Everything else that the specification names stands in signoff/pending.
+The size of drs_th22_1 is from `signoff run signoff/regstudy.toml` (figure drs_th22_1.area_um2 = 16.33 um2). Everything else that the specification names stands in signoff/pending.
+
+## Generator figures
+
+`make cells` printed these on this machine (8 cores; z3 runs on one). drsgen proved no shorter route of drs_th22_1 exists, nor one as short with fewer vias.
+
+| cell | size (um) | placement rlimit | routing rlimit | wire (um) | vias | wall time (s) |
+|---|---|---|---|---|---|---|
+| drs_th22_1 | 4.32 by 3.78 | 3,733,963 over 7 placements | 53,550,945 over 7 routings | 13.815 | 5 | 39 |
+
+The first six placements, at a contact offset of 0 um, were proved unroutable in about 1 s each, and the seventh routed. drs_nclbit_1 is not in `make cells`. Runs of drsgen on it found placements in 18 s to 47 s, but the router either proved that no matched route exists (with vias only on Metal2 columns, at a contact offset of 0.085 um) or had found none after 25 minutes. Without the pair constraints, a mirrored route was found and proved least in 564 s. doc/design_review.rst, row R3.1, explains why Q0 and Q1 must cross.
+
+## Solver cases
+
+tests/cases/solver holds 30 small placement and routing cases, each with at least one pair and its matched-length optimum, found by tests/solver_search.py, an exhaustive search that shares no code with drsgen. Six of them are unsat by construction and must make drsgen fail. `python3 -m pytest tests/test_solver_cases.py` printed a hit rate of 100% (30 of 30; 24 of 24 among the cases with a figure), so no case stands in signoff/pending as a miss.
 
 ## CI
 
