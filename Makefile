@@ -32,7 +32,7 @@ views: cells
 
 unit: cells
 	@$(call timed,ctest --test-dir $(CMAKE_BUILD) --output-on-failure && \
-	  DRS_BUILD=$(CMAKE_BUILD) $(PYTHON) -m pytest -q tests)
+	  DRS_BUILD=$(CMAKE_BUILD) $(PYTHON) -m pytest -q -rP tests)
 
 signoff: cells
 	@$(call timed,signoff run signoff/regstudy.toml)
