@@ -292,6 +292,15 @@ The KO delays include the TH22 of the rail. The transient runs with a 5 ps
 maximum step. A copy of the bench run with a 1 ps step at 0.92 um moved every
 delay of the table by 0.1 ps or less.
 
+Layout
+~~~~~~
+
+The generator file lists the pairs D0/D1, Q0/Q1, Z0/Z1, N2_0/N2_1 and
+P2_0/P2_1, and the diffusion-only nodes N1, P1 and X as mirror images, and asks
+for two mirror halves. drsgen places the bit, but the layout is not drawn yet,
+because no route that matches Q0 with Q1 has been found (doc/design_review.rst,
+row R3.1, and the README).
+
 Simulation model
 ~~~~~~~~~~~~~~~~
 

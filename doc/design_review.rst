@@ -214,14 +214,21 @@ its missing part stands in signoff/pending.
        device of each rail and the image of one stack is the other. The route
        of Q0 across the centre line and its mirror image, the route of Q1,
        then lie on one track and overlap, so no mirror-symmetric route
-       exists.
-     - A pair whose terminals lie on both sides of the centre line is left
-       out of the mirror and matched by the hard constraints alone (length
-       on each layer, Via1 count, parallel run beside each mirrored
-       neighbour). Every other net keeps its mirror image. A parallel run
+       exists. With the crossing pair left out of the mirror, z3 proved that
+       placement 1 at a contact offset of 0.085 um has no route whose Q0 and
+       Q1 runs beside every other net are equal (1270 s), while the same
+       placement routes without the pair constraints (564 s). The likely
+       cause is that KI and KO cross the centre line too, on the same six
+       tracks, so one of the crossing rails runs beside them and its twin
+       does not.
+     - Partly fixed: a pair whose terminals lie on both sides of the centre
+       line is left out of the mirror and matched by the hard constraints
+       alone, every other net keeps its mirror image, and a parallel run
        counts up to 0.28 um apart, the gap between neighbouring Metal2
-       columns, so that the straps 0.30 um under a rail on track 3 do not
-       count for it while its twin on track 4 has no such neighbour.
-     - The router's unmirrored pairs and the solver cases; the slice itself
-       is not routed yet (own:cell:drs_nclbit_1).
+       columns. Not fixed: the slice needs room for the crossing, for
+       example KI brought in on a Metal2 feed-through in each half as the
+       macros plan, or the crossing moved to Metal3. That change to the
+       plan needs its own review before the slice is drawn.
+     - The router's unmirrored pairs and the solver cases; the slice is not
+       drawn (own:cell:drs_nclbit_1).
      - open

@@ -52,7 +52,7 @@ The size of drs_th22_1 is from `signoff run signoff/regstudy.toml` (figure drs_t
 |---|---|---|---|---|---|---|
 | drs_th22_1 | 4.32 by 3.78 | 3,733,963 over 7 placements | 53,550,945 over 7 routings | 13.815 | 5 | 39 |
 
-The first six placements, at a contact offset of 0 um, were proved unroutable in about 1 s each, and the seventh routed. drs_nclbit_1 is not in `make cells`. Runs of drsgen on it found placements in 18 s to 47 s, but the router either proved that no matched route exists (with vias only on Metal2 columns, at a contact offset of 0.085 um) or had found none after 25 minutes. Without the pair constraints, a mirrored route was found and proved least in 564 s. doc/design_review.rst, row R3.1, explains why Q0 and Q1 must cross.
+The first six placements, at a contact offset of 0 um, were proved unroutable in about 1 s each, and the seventh routed. drs_nclbit_1 is not in `make cells`. drsgen places it in 18 s to 47 s, depending on the contact offset, but z3 proved that the first placement at a contact offset of 0.085 um has no route that matches Q0 with Q1 (1270 s), while the same placement routed in 564 s without the pair constraints. doc/design_review.rst, row R3.1, gives the cause and the change to the plan that it needs.
 
 ## Solver cases
 
@@ -62,16 +62,16 @@ tests/cases/solver holds 30 small placement and routing cases, each with at leas
 
 .ci/run installs its packages, runs `make check`, prints the time of each step and the pending list, and fails unless the sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
 
-The step times below were measured on this landing with `bash .ci/run` from a fresh clone and an empty HOME, once on 8 cores and once under `taskset -c 0,1`. The packages were already installed, so the install step only checked them.
+The step times below were measured with `bash .ci/run` from a fresh clone and an empty HOME after the z3 placer-router landed, once on 8 cores (two other drsgen runs were busy on two of them) and once under `taskset -c 0,1`. The packages were already installed, so the install step only checked them.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install | 5 | 7 |
-| make setup | 5 | 4 |
-| make tools | 24 | 45 |
-| make cells | 0 | 0 |
-| make unit | 2 | 2 |
-| make signoff | 99 | 125 |
-| total | 135 | 183 |
+| install | 3 | 2 |
+| make setup | 2 | 2 |
+| make tools | 23 | 47 |
+| make cells | 39 | 51 |
+| make unit | 31 | 36 |
+| make signoff | 146 | 183 |
+| total | 244 | 321 |
 
-Of the sign-off's time, the planted feedback-cut fault takes about 75 s and the kit DRC and the abutment check about 25 s each on 8 cores.
+Of the sign-off's time on 8 cores, the planted feedback-cut fault takes 134 s, in which it builds the tools and drs_th22_1 again in its copy, and the kit DRC and the abutment check about 12 s each.
