@@ -2,61 +2,16 @@
 
 #include "placement.hpp"
 #include "routing.hpp"
+#include "toml_reader.hpp"
 
-#include <fstream>
 #include <map>
 #include <set>
-#include <toml++/toml.hpp>
 
 namespace drs {
 
 namespace {
 
-struct Reader {
-    std::string path;
-
-    std::string at(const toml::node& node) const { return path + ":" + std::to_string(node.source().begin.line); }
-
-    const toml::node& need(const toml::table& table, const char* key) const
-    {
-        const toml::node* node = table.get(key);
-        if (!node)
-            throw Error(at(table) + ": missing key '" + std::string(key) + "'");
-        return *node;
-    }
-
-    const toml::table& table(const toml::table& root, const char* key) const
-    {
-        const toml::node* node = root.get(key);
-        if (!node || !node->is_table())
-            throw Error(path + ": missing table [" + std::string(key) + "]");
-        return *node->as_table();
-    }
-
-    std::string text(const toml::table& table, const char* key) const
-    {
-        const auto& node = need(table, key);
-        if (auto value = node.value_exact<std::string>())
-            return *value;
-        throw Error(at(node) + ": '" + std::string(key) + "' must be a string");
-    }
-
-    std::int64_t whole(const toml::node& node, const std::string& what) const
-    {
-        if (auto value = node.value_exact<int64_t>())
-            return *value;
-        throw Error(at(node) + ": " + what + " must be a whole number");
-    }
-
-    std::int64_t whole(const toml::table& table, const char* key) const { return whole(need(table, key), key); }
-
-    const toml::array& list(const toml::node& node, const std::string& what) const
-    {
-        if (const toml::array* array = node.as_array())
-            return *array;
-        throw Error(at(node) + ": " + what + " must be a list");
-    }
-
+struct Reader : TomlReader {
     std::vector<std::int64_t> wholes(const toml::node& node, const std::string& what) const
     {
         std::vector<std::int64_t> values;
@@ -319,17 +274,8 @@ std::string place_case(const Reader& read, const toml::table& root, const toml::
 
 std::string solve_case(const std::string& path)
 {
-    if (!std::ifstream(path))
-        throw Error(path + ": can't read the case");
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw Error(path + ":" + std::to_string(error.source().begin.line) + ": " + std::string(error.description()));
-    } catch (const std::exception& error) {
-        throw Error(path + ": " + error.what());
-    }
-    Reader read{path};
+    const toml::table root = parse_toml(path, "case");
+    Reader read{{path}};
     const auto& header = read.table(root, "case");
     const std::string name = read.text(header, "name");
     const std::string kind = read.text(header, "kind");

@@ -1,65 +1,20 @@
 #include "cellfile.hpp"
 
+#include "toml_reader.hpp"
 #include "units.hpp"
 
-#include <fstream>
 #include <limits>
-
-#include <toml++/toml.hpp>
 
 namespace drs {
 
-namespace {
-
-struct Reader {
-    std::string path;
-
-    std::string at(const toml::node& node) const { return path + ":" + std::to_string(node.source().begin.line); }
-
-    const toml::node& need(const toml::table& table, const char* key) const
-    {
-        const toml::node* node = table.get(key);
-        if (!node)
-            throw Error(at(table) + ": missing key '" + std::string(key) + "'");
-        return *node;
-    }
-
-    std::string text(const toml::table& table, const char* key) const
-    {
-        const auto& node = need(table, key);
-        if (auto value = node.value_exact<std::string>())
-            return *value;
-        throw Error(at(node) + ": '" + std::string(key) + "' must be a string");
-    }
-
-    const toml::table& table_of(const toml::table& root, const char* key) const
-    {
-        const toml::node* node = root.get(key);
-        if (!node || !node->is_table())
-            throw Error(path + ": missing table [" + std::string(key) + "]");
-        return *node->as_table();
-    }
-};
-
-}  // namespace
-
 CellFile load_cell_file(const std::string& path)
 {
-    if (!std::ifstream(path))
-        throw Error(path + ": can't read the generator file");
-    toml::table root;
-    try {
-        root = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw Error(path + ":" + std::to_string(error.source().begin.line) + ": " + std::string(error.description()));
-    } catch (const std::exception& error) {
-        throw Error(path + ": " + error.what());
-    }
-    Reader read{path};
+    const toml::table root = parse_toml(path, "generator file");
+    const TomlReader read{path};
     CellFile file;
     file.path = path;
 
-    const auto& cell = read.table_of(root, "cell");
+    const auto& cell = read.table(root, "cell");
     file.name = read.text(cell, "name");
     const auto& pins = read.need(cell, "pins");
     if (!pins.is_table())

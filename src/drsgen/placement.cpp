@@ -184,15 +184,7 @@ private:
         }
     }
 
-    z3::expr any(const std::vector<z3::expr>& terms)
-    {
-        if (terms.empty())
-            return context.bool_val(false);
-        z3::expr_vector vector(context);
-        for (const auto& term : terms)
-            vector.push_back(term);
-        return z3::mk_or(vector);
-    }
+    z3::expr any(const std::vector<z3::expr>& terms) { return any_of(context, terms); }
 
     // the net on one side of a column: left, right or the gate; a mirrored right half is the image of the left
     z3::expr left(int r, std::size_t k, const std::string& net) { return slot_net(r, k, net, 0); }

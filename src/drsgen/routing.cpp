@@ -109,15 +109,7 @@ private:
         return found == edge_use[net].end() ? context.bool_val(false) : found->second;
     }
 
-    z3::expr any(const std::vector<z3::expr>& terms)
-    {
-        if (terms.empty())
-            return context.bool_val(false);
-        z3::expr_vector vector(context);
-        for (const auto& term : terms)
-            vector.push_back(term);
-        return z3::mk_or(vector);
-    }
+    z3::expr any(const std::vector<z3::expr>& terms) { return any_of(context, terms); }
 
     // the weighted sum of the first list equals that of the second, plus a constant
     void balance(const std::vector<std::pair<z3::expr, int>>& first, const std::vector<std::pair<z3::expr, int>>& second,

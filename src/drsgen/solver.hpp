@@ -4,6 +4,7 @@
 
 #include <cstdint>
 #include <string>
+#include <vector>
 #include <z3++.h>
 
 namespace drs {
@@ -38,5 +39,8 @@ private:
 };
 
 std::uint64_t resource_count(const z3::stats& statistics);
+
+// the disjunction of the terms, false when there are none
+z3::expr any_of(z3::context& context, const std::vector<z3::expr>& terms);
 
 }  // namespace drs
