@@ -16,7 +16,7 @@ METAL2 = (10, 0)
 
 # drawn sizes in um, as the generator writes them
 WIRE_WIDTH = {"metal1": 0.16, "metal2": 0.20}
-PADS = {"metal1": [(0.29, 0.21), (0.26, 0.16)], "metal2": [(0.20, 0.29)]}
+PADS = {"metal1": [(0.29, 0.21), (0.16, 0.26)], "metal2": [(0.20, 0.29)]}
 VIA_SIZE = 0.19
 
 FRINGE_MULT = 0.02
