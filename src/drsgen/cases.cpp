@@ -99,7 +99,7 @@ std::string route_case(const Reader& read, const toml::table& root, const toml::
     problem.rlimit = rlimit;
     auto metal1 = [&](int s, int t) { return s * tracks + t; };
     auto metal2 = [&](int i, int t) { return stops * tracks + i * tracks + t; };
-    problem.nodes.resize(static_cast<std::size_t>(stops * tracks + static_cast<int>(columns.size()) * tracks));
+    problem.node_count = stops * tracks + static_cast<int>(columns.size()) * tracks;
     std::map<std::pair<int, int>, int> edge_at;
     auto add_edge = [&](int a, int b, EdgeKind kind, Coord length) {
         problem.edges.push_back({a, b, kind, length, -1});
@@ -187,7 +187,7 @@ std::string route_case(const Reader& read, const toml::table& root, const toml::
         for (int column : columns)
             if (!column_index.count(stops - 1 - column))
                 throw Error(read.path + ": mirror needs columns symmetric about the middle");
-        problem.node_image.resize(problem.nodes.size());
+        problem.node_image.resize(problem.node_count);
         for (int s = 0; s < stops; ++s)
             for (int t = 0; t < tracks; ++t)
                 problem.node_image[metal1(s, t)] = metal1(stops - 1 - s, t);

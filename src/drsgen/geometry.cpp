@@ -20,20 +20,6 @@ struct Piece {
     int net = -1;
 };
 
-Coord gap_between(Coord a0, Coord a1, Coord b0, Coord b1) { return std::max<Coord>(0, std::max(b0 - a1, a0 - b1)); }
-
-bool touches(const Box& a, const Box& b)
-{
-    return gap_between(a.x0, a.x1, b.x0, b.x1) == 0 && gap_between(a.y0, a.y1, b.y0, b.y1) == 0;
-}
-
-Coord distance_squared(const Box& a, const Box& b)
-{
-    const Coord dx = gap_between(a.x0, a.x1, b.x0, b.x1);
-    const Coord dy = gap_between(a.y0, a.y1, b.y0, b.y1);
-    return dx * dx + dy * dy;
-}
-
 // area of a union of boxes, in nm2
 double union_area(const std::vector<Box>& boxes)
 {
@@ -62,8 +48,6 @@ double union_area(const std::vector<Box>& boxes)
     }
     return area;
 }
-
-Box mirrored(const Box& box, Coord width) { return {width - box.x1, box.y0, width - box.x0, box.y1}; }
 
 Coord round_up(Coord value) { return (value + 4) / 5 * 5; }
 

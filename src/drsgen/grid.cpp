@@ -18,13 +18,6 @@ struct Item {
     Box box;
 };
 
-Coord gap_between(Coord a0, Coord a1, Coord b0, Coord b1) { return std::max<Coord>(0, std::max(b0 - a1, a0 - b1)); }
-
-bool touches(const Box& a, const Box& b)
-{
-    return gap_between(a.x0, a.x1, b.x0, b.x1) == 0 && gap_between(a.y0, a.y1, b.y0, b.y1) == 0;
-}
-
 // the gap between two boxes that do not touch, as the box a bridge must cover
 Box gap_box(const Box& a, const Box& b)
 {
@@ -44,8 +37,6 @@ bool covers(const Box& outer, const Box& inner)
 {
     return outer.x0 <= inner.x0 && outer.x1 >= inner.x1 && outer.y0 <= inner.y0 && outer.y1 >= inner.y1;
 }
-
-Box mirrored(const Box& box, Coord width) { return {width - box.x1, box.y0, width - box.x0, box.y1}; }
 
 class GraphBuilder {
 public:
@@ -111,10 +102,6 @@ private:
             g.net_index[name] = static_cast<int>(g.problem.nets.size());
             g.problem.nets.push_back({name, {}, {}, {}});
         }
-        for (const auto& [first, second] : file.pairs)
-            for (const auto& name : {first, second})
-                if (!g.net_index.count(name))
-                    throw Error(file.path + ": pair names net " + name + ", which " + netlist.cell + " does not have");
     }
 
     void collect_stops()
@@ -141,20 +128,15 @@ private:
 
     void add_nodes()
     {
-        auto& nodes = g.problem.nodes;
+        int& count = g.problem.node_count;
         for (std::size_t s = 0; s < g.stops.size(); ++s)
             for (int track : tracks) {
-                metal1_node[{static_cast<int>(s), track}] = static_cast<int>(nodes.size());
-                nodes.push_back({"metal1 " + std::to_string(g.stops[s]) + "," + std::to_string(track)});
-                if (via_stops.count(g.stops[s])) {
-                    metal2_node[{static_cast<int>(s), track}] = static_cast<int>(nodes.size());
-                    nodes.push_back({"metal2 " + std::to_string(g.stops[s]) + "," + std::to_string(track)});
-                }
+                metal1_node[{static_cast<int>(s), track}] = count++;
+                if (via_stops.count(g.stops[s]))
+                    metal2_node[{static_cast<int>(s), track}] = count++;
             }
-        for (std::size_t k = 0; k < f.gate_x.size(); ++k) {
-            gate_node.push_back(static_cast<int>(nodes.size()));
-            nodes.push_back({"gate " + std::to_string(k)});
-        }
+        for (std::size_t k = 0; k < f.gate_x.size(); ++k)
+            gate_node.push_back(count++);
     }
 
     Box around(Coord x, Coord y, Coord half_x, Coord half_y) const { return {x - half_x, y - half_y, x + half_x, y + half_y}; }
@@ -442,7 +424,7 @@ private:
                             std::to_string(x) + " nm");
             stop_image.push_back(found->second);
         }
-        p.node_image.assign(p.nodes.size(), -1);
+        p.node_image.assign(p.node_count, -1);
         for (const auto& [key, node] : metal1_node)
             p.node_image[node] = metal1_node.at({stop_image[key.first], key.second});
         for (const auto& [key, node] : metal2_node)

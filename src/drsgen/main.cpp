@@ -8,9 +8,8 @@
 #include "netlist.hpp"
 #include "placement.hpp"
 #include "routing.hpp"
-#include "template.hpp"
-
 #include "solver.hpp"
+#include "template.hpp"
 
 #include <algorithm>
 #include <chrono>

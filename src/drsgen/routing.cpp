@@ -71,7 +71,7 @@ private:
 
     void validate()
     {
-        const int node_count = static_cast<int>(p.nodes.size());
+        const int node_count = p.node_count;
         const int edge_count = static_cast<int>(p.edges.size());
         const int net_count = static_cast<int>(p.nets.size());
         for (const auto& edge : p.edges) {
@@ -94,7 +94,7 @@ private:
             if (first < 0 || second < 0 || first >= net_count || second >= net_count)
                 throw Error(p.where + ": stage routing: internal error, a pair names no net");
         mirrored = !p.net_image.empty();
-        if (mirrored && (p.node_image.size() != p.nodes.size() || p.edge_image.size() != p.edges.size() ||
+        if (mirrored && (p.node_image.size() != static_cast<std::size_t>(p.node_count) || p.edge_image.size() != p.edges.size() ||
                          p.net_image.size() != p.nets.size()))
             throw Error(p.where + ": stage routing: internal error, the mirror maps do not cover the graph");
     }
@@ -184,7 +184,7 @@ private:
         const int net_count = static_cast<int>(p.nets.size());
         edge_use.assign(net_count, {});
         node_use.assign(net_count, {});
-        incident.assign(p.nodes.size(), {});
+        incident.assign(p.node_count, {});
         for (std::size_t e = 0; e < p.edges.size(); ++e)
             if (p.edges[e].kind != EdgeKind::fixed) {
                 incident[p.edges[e].a].push_back(static_cast<int>(e));
@@ -229,11 +229,11 @@ private:
         }
 
         // one net a node
-        for (std::size_t v = 0; v < p.nodes.size(); ++v) {
+        for (int v = 0; v < p.node_count; ++v) {
             z3::expr_vector holders(context);
             for (int n = 0; n < net_count; ++n)
-                if (node_use[n].count(static_cast<int>(v)))
-                    holders.push_back(node_use[n].at(static_cast<int>(v)));
+                if (node_use[n].count(v))
+                    holders.push_back(node_use[n].at(v));
             if (holders.size() > 1)
                 problem.add(z3::atmost(holders, 1));
         }

@@ -11,10 +11,6 @@ namespace drs {
 
 enum class EdgeKind { metal1, metal2, via, pad, fixed };
 
-struct RouteNode {
-    std::string name;  // for messages
-};
-
 struct RouteEdge {
     int a = -1, b = -1;  // nodes; none for a fixed shape
     EdgeKind kind = EdgeKind::metal1;
@@ -44,7 +40,7 @@ struct RouteNet {
 
 struct RouteProblem {
     std::string where;
-    std::vector<RouteNode> nodes;
+    int node_count = 0;
     std::vector<RouteEdge> edges;
     std::vector<RouteNet> nets;
     std::vector<Conflict> conflicts;
