@@ -154,10 +154,11 @@ its missing part stands in signoff/pending.
      - drschar starts one ngspice process for each cell, arc and corner and
        steps the grid and the bisections inside ``.control``, which needs
        about 50 model loads.
-     - A ctest that counts the processes a dry run of drschar would start, and
-       the characterise step timed under ``taskset -c 0,1``
-       (own:tool:drschar).
-     - open
+     - The ctest drschar_budget, which fails when a dry run of drschar would
+       start more processes than arcs times corners, with cases at and just
+       past the limit. The characterise step took 44 s for drs_th22_1 under
+       ``taskset -c 0,1`` (README, section Characterisation).
+     - covered
    * - DR10
      - high
      - The CI budget added up to 75 minutes on 2 cores against the limit of 60

@@ -4,7 +4,9 @@
 
 #include <cstdint>
 #include <fstream>
+#include <initializer_list>
 #include <string>
+#include <vector>
 #include <toml++/toml.hpp>
 
 namespace drs {
@@ -67,6 +69,29 @@ struct TomlReader {
         if (const toml::array* array = node.as_array())
             return *array;
         throw Error(at(node) + ": " + what + " must be a list");
+    }
+
+    std::vector<std::string> names(const toml::table& table, const char* key) const
+    {
+        std::vector<std::string> result;
+        for (const auto& node : list(need(table, key), key)) {
+            auto value = node.value_exact<std::string>();
+            if (!value || value->empty())
+                throw Error(at(node) + ": '" + std::string(key) + "' must list names");
+            result.push_back(*value);
+        }
+        return result;
+    }
+
+    void only(const toml::table& table, std::initializer_list<const char*> keys) const
+    {
+        for (const auto& [key, node] : table) {
+            bool known = false;
+            for (const char* name : keys)
+                known = known || key == name;
+            if (!known)
+                throw Error(at(node) + ": unknown key '" + std::string(key.str()) + "'");
+        }
     }
 };
 

@@ -1,0 +1,120 @@
+Characterisation
+================
+
+drschar writes the library's timing and power views, lib/drs_tt.lib and
+lib/drs_ss.lib, from ngspice runs on the netlists that ``signoff extract``
+writes::
+
+   drschar --config lib/drs_char.toml --out build/lib --work build/char --jobs N
+
+``make lib`` runs the extraction and drschar into build/lib, and ``make views``
+copies the fresh files into lib/, where the sign-off reads them and compares
+them with a rebuild. A run that fails exits with status 1, prints the cell,
+related pin and corner of every failed process with the reason, and writes no
+Liberty file.
+
+Settings
+--------
+
+lib/drs_char.toml lists the cells and the grid, and names the file that holds
+the corners. The corners are read from signoff/regstudy.limits.toml, so the
+characterised process, supply, temperature and resistor and capacitor corners
+are the sign-off's. Each deck loads the kit's corner libraries in the order
+that the sign-off uses.
+
+=======  =======  ==========  ===============  ========
+Corner   Process  Supply (V)  Temperature (C)  res, cap
+=======  =======  ==========  ===============  ========
+tt       tt       1.20        25               typ
+ss       ss       1.08        125              wcs
+=======  =======  ==========  ===============  ========
+
+Every delay and transition table is 6 by 6. The input slews run from 10 ps to
+1.2 ns and the loads from 0.5 fF, under one kit input, to 40 fF, a long routed
+net with several inputs. The thresholds are the sign-off's defaults: delays from
+50% to 50%, transitions from 20% to 80%. The driver is a straight ramp whose
+20% to 80% time is the slew index, so the full ramp lasts the slew over 0.6.
+
+Cell files
+----------
+
+Each cell has a characterisation file, cells/NAME/NAME.char.toml, with its
+inputs, outputs, supply pins and function. A state-holding cell gives its
+function as a Liberty statetable with internal nodes, and each output as a
+function of those nodes. The file may also give the legal input vectors and the
+start vector that sets every node.
+
+==========  ===========================================================
+Key         Meaning
+==========  ===========================================================
+inputs      input pins, in the order of the statetable columns
+outputs     output pins
+legal       Boolean expression that every applied input vector meets
+start       H or L for each input, the vector the stimulus starts from
+nodes       internal nodes of the statetable
+table       statetable rows, ``inputs : present : next``
+functions   each output as an expression of the inputs and nodes
+==========  ===========================================================
+
+drschar checks that the pins equal the schematic's ports and that the extracted
+netlist has the schematic's ports in the same order.
+
+Stimulus
+--------
+
+For each input pin drschar finds every held state from which an edge of that
+pin is legal. Every such edge is measured, whether or not an output switches.
+The states are reached from the start vector through single-input edges, found
+by a breadth-first search over held states, and the nearest unmeasured edge is
+taken next. Each edge has a slot of its ramp plus 4 ns to settle, and at the end
+of every slot each output must lie within 10% of its rail. Set-up edges ramp in
+33 ps (a 20 ps slew).
+
+There is one ngspice process for each cell, related pin and corner, with one
+thread. The grid is stepped inside ``.control`` with ``alterparam`` and
+``reset``, and each grid point's transient is written with ``wrdata``. The held
+states' leakage comes from operating points in the same process, where the
+input levels and a ``.nodeset`` on each output are parameters that select the
+state. The processes run in a pool of workers, one run folder each.
+
+Figures
+-------
+
+=====================  ====================================================
+Figure                 Measurement
+=====================  ====================================================
+delay                  input at 50% to output at 50%, the slowest side state
+                       at each grid point
+transition             20% to 80% of the same edge
+internal power         supply energy over the slot, less the held state's
+                       leakage and the load's C V\ :sup:`2` when the output
+                       rises
+input power            the same for edges that switch no output, the largest
+                       side state at each slew, at the lightest load
+pin capacitance        charge from the input's source over the supply, the
+                       mean over side states and slews at the lightest load
+leakage                all sources at the operating point of each held state
+=====================  ====================================================
+
+When one edge switches two outputs, the energy is given to the first of them in
+the cell file's order. The timing sense comes from the statetable: an arc is
+positive unate when each output edge follows the input edge in direction,
+negative unate when it opposes it, and non-unate otherwise. The timing arcs
+carry no ``when``, because each table already holds the slowest side state.
+
+Liberty form
+------------
+
+A state-holding cell is a ``statetable`` with internal nodes and a
+``state_function`` on each output. OpenSTA 3.1 reads this form with no warning
+and times the arcs as combinational, while a ``latch`` group whose enable is a
+function of the data pins draws its warning 1121. The library header gives the
+thresholds, the units (ns, pF, pW, and pJ for internal energy) and the corner's
+operating conditions.
+
+Verilog delays
+--------------
+
+``drschar specify`` writes the specify block of each cells/NAME/NAME.v from the
+typical Liberty, at one slew and load, between two comment lines that say so.
+``make specify`` runs it for every cell.

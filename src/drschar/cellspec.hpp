@@ -1,0 +1,47 @@
+#pragma once
+
+#include "drschar/expression.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace drs {
+
+using Levels = std::vector<bool>;
+
+// one line of a Liberty statetable: H, L or - for each input and present node; H, L or N next
+struct StateRow {
+    std::string inputs;
+    std::string present;
+    std::string next;
+};
+
+struct CellSpec {
+    std::string name;
+    std::string path;
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    std::string power = "VDD";
+    std::string ground = "VSS";
+    std::vector<std::string> nodes;
+    std::vector<StateRow> table;
+    Levels start;
+    std::map<std::string, Expression> functions;
+    Expression legal;
+
+    std::size_t input_index(const std::string& pin) const;
+    std::vector<std::string> ports() const;
+
+    Levels next(const Levels& inputs, const Levels& present) const;
+    bool allowed(const Levels& inputs) const;
+    std::map<std::string, bool> values(const Levels& inputs, const Levels& present) const;
+    bool output(const std::string& pin, const Levels& inputs, const Levels& present) const;
+};
+
+CellSpec read_cellspec(const std::string& path);
+
+// the ports of the first .subckt NAME line of a SPICE file, with continuation lines joined
+std::vector<std::string> subckt_ports(const std::string& path, const std::string& name);
+
+}  // namespace drs

@@ -1,0 +1,38 @@
+#pragma once
+
+#include "drschar/deck.hpp"
+#include "drschar/waveform.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace drs {
+
+struct OutputSample {
+    double delay = 0;       // s, 50% to 50%
+    double transition = 0;  // s, 20% to 80%
+};
+
+struct EventSample {
+    std::map<std::string, OutputSample> outputs;
+    double energy = 0;  // J from the power supply, less leakage and the charge of rising loads
+    double charge = 0;  // C that the related pin's source moves
+};
+
+struct JobResult {
+    std::vector<std::vector<std::vector<EventSample>>> samples;  // [slew][load][event]
+    std::vector<double> leakage;                                 // W, one per held state
+};
+
+struct LogReading {
+    std::vector<double> leakage;
+    std::string wrong_level;  // the first held state whose output is off its rail
+};
+
+LogReading read_log(const Job& job, const std::string& log_path);
+std::vector<EventSample> measure(const Job& job, const Trace& trace, const Timing& times, double load_pf,
+                                 const std::vector<double>& leakage);
+JobResult read_results(const CharConfig& config, const Job& job, const std::string& folder);
+
+}  // namespace drs

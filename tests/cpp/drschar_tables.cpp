@@ -1,0 +1,195 @@
+#include "drschar/measure.hpp"
+#include "drschar/tables.hpp"
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+
+namespace {
+
+using namespace drs;
+
+int failures = 0;
+
+void check(bool condition, const std::string& what)
+{
+    if (!condition) {
+        std::cerr << "FAIL " << what << "\n";
+        ++failures;
+    }
+}
+
+bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
+
+CharConfig small_grid()
+{
+    CharConfig config;
+    config.slews = {0.02, 0.2};
+    config.loads = {0.001, 0.01};
+    config.first_edge = 0.5;
+    config.settle = 4;
+    return config;
+}
+
+// every sample 100 ps and 50 ps, except the two KI edges that drop KO, which get the given delays
+JobResult synthetic(const Job& job, const CharConfig& config, double first, double second)
+{
+    JobResult result;
+    result.leakage.assign(job.held.size(), 1e-10);
+    std::vector<std::size_t> dropping;
+    for (std::size_t i = 0; i < job.plan.events.size(); ++i)
+        for (const auto& name : job.plan.events[i].falls)
+            if (name == "KO" && job.plan.events[i].rising)
+                dropping.push_back(i);
+    check(dropping.size() == 2, "KI rising drops KO from two side states");
+    result.samples.resize(config.slews.size());
+    for (std::size_t slew = 0; slew < config.slews.size(); ++slew)
+        for (std::size_t load = 0; load < config.loads.size(); ++load) {
+            std::vector<EventSample> samples(job.plan.events.size());
+            for (std::size_t i = 0; i < job.plan.events.size(); ++i) {
+                for (const auto& name : job.plan.events[i].rises)
+                    samples[i].outputs[name] = {100e-12, 50e-12};
+                for (const auto& name : job.plan.events[i].falls)
+                    samples[i].outputs[name] = {100e-12, 50e-12};
+                samples[i].energy = 1e-15 * static_cast<double>(i + 1);
+                samples[i].charge = 4e-15;
+            }
+            if (dropping.size() == 2) {
+                samples[dropping[0]].outputs["KO"] = {first, first / 10};
+                samples[dropping[1]].outputs["KO"] = {second, second / 10};
+            }
+            result.samples[slew].push_back(samples);
+        }
+    return result;
+}
+
+const liberty::Timing* find_timing(const liberty::Cell& cell, const std::string& output, const std::string& related)
+{
+    for (const auto& pin : cell.pins)
+        if (pin.name == output)
+            for (const auto& timing : pin.timings)
+                if (timing.related_pin == related)
+                    return &timing;
+    return nullptr;
+}
+
+void slowest_side_state()
+{
+    check(slowest({{1e-10, 0}, {3e-10, 0}, {2e-10, 0}}) == 1, "slowest of three");
+    check(slowest({{3e-10, 0}, {1e-10, 0}}) == 0, "slowest first");
+    check(slowest({{1e-10, 0}, {3e-10, 0}}) == 1, "slowest second");
+    bool threw = false;
+    try {
+        slowest({});
+    } catch (const std::exception&) {
+        threw = true;
+    }
+    check(threw, "no candidate fails");
+
+    CellSpec cell = read_cellspec("cells/drs_nclbit_1/drs_nclbit_1.char.toml");
+    CharConfig config = small_grid();
+    Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
+    Job job;
+    job.cell = &cell;
+    job.corner = &corner;
+    job.plan = plan_pin(cell, "KI");
+    job.held = held_states(cell);
+
+    for (auto [first, second] : {std::pair{300e-12, 200e-12}, std::pair{200e-12, 300e-12}}) {
+        JobResult result = synthetic(job, config, first, second);
+        std::vector<PinResult> pins{{&job, &result}};
+        liberty::Cell built = build_cell(cell, 10, config, pins);
+        const liberty::Timing* timing = find_timing(built, "KO", "KI");
+        check(timing && timing->cell_fall, "KO has a fall arc from KI");
+        if (!timing || !timing->cell_fall)
+            continue;
+        check(timing->sense == "negative_unate", "KI to KO is negative unate");
+        for (const auto& row : timing->cell_fall->values)
+            for (double value : row)
+                check(near(value, 0.3, 1e-9), "the slower side state's delay, in both orders");
+        for (const auto& row : timing->fall_transition->values)
+            for (double value : row)
+                check(near(value, 0.03, 1e-9), "the transition of the same side state");
+    }
+
+    auto arcs = timing_arcs(cell);
+    check(arcs.size() == 7, "drs_nclbit_1 has seven arcs");
+}
+
+// a synthetic trace: every output edge is a straight ramp whose 50% point lies 120 ps after the input's
+void measure_synthetic()
+{
+    CellSpec cell = read_cellspec("cells/drs_th22_1/drs_th22_1.char.toml");
+    CharConfig config = small_grid();
+    Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
+    Job job;
+    job.cell = &cell;
+    job.corner = &corner;
+    job.plan = plan_pin(cell, "A");
+    job.held = held_states(cell);
+    const double vdd = 1.2, delay = 120e-12, out_slew = 60e-12, current = 50e-6, pulse = 1e-9, load = 0.01;
+    Timing times = timing(config, job, 0.2);
+
+    Trace trace;
+    trace.names = data_columns(job);
+    trace.columns.resize(trace.names.size());
+    auto level = [&](const std::function<bool(const State&)>& high, double moment, double center, double full) {
+        State before = start_state(cell);
+        double value = high(before) ? vdd : 0;
+        for (std::size_t step = 0; step < job.plan.steps.size(); ++step) {
+            double at = times.edge(step) + center;
+            double target = high(job.plan.steps[step].after) ? vdd : 0;
+            if (moment >= at + full / 2)
+                value = target;
+            else if (moment > at - full / 2 && target != value)
+                value += (target - value) * (moment - (at - full / 2)) / full;
+        }
+        return value;
+    };
+    for (double moment = 0; moment <= times.stop; moment += 1e-12) {
+        trace.time.push_back(moment);
+        std::size_t column = 0;
+        for (std::size_t pin = 0; pin < cell.inputs.size(); ++pin)
+            trace.columns[column++].push_back(level([&](const State& s) { return s.inputs[pin]; }, moment, times.ramp / 2, times.ramp));
+        trace.columns[column++].push_back(
+            level([&](const State& s) { return cell.output("Y", s.inputs, s.nodes); }, moment, times.ramp / 2 + delay, out_slew / 0.6));
+        double supply = 0, input = 0;
+        for (std::size_t step = 0; step < job.plan.steps.size(); ++step) {
+            double since = moment - times.edge(step);
+            if (since >= 0 && since < pulse)
+                supply = -current;
+            if (since >= 0 && since < times.ramp && job.plan.steps[step].pin == 0)
+                input = job.plan.steps[step].rising ? -4e-6 : 4e-6;
+        }
+        trace.columns[column++].push_back(supply);
+        trace.columns[column++].push_back(input);
+        trace.columns[column++].push_back(0);
+    }
+
+    std::vector<double> leakage(job.held.size(), 2e-10);
+    auto samples = measure(job, trace, times, load, leakage);
+    for (std::size_t i = 0; i < job.plan.events.size(); ++i) {
+        const Event& event = job.plan.events[i];
+        for (const auto& [name, sample] : samples[i].outputs) {
+            check(near(sample.delay, delay, 2e-12), "delay of the synthetic trace");
+            check(near(sample.transition, out_slew, 2e-12), "transition of the synthetic trace");
+        }
+        double expected = vdd * current * pulse - 2e-10 * times.slot - (event.rises.empty() ? 0 : load * 1e-12 * vdd * vdd);
+        check(near(samples[i].energy, expected, 1e-3 * std::fabs(expected)), "energy of the synthetic trace");
+        check(near(samples[i].charge, 4e-6 * times.ramp, 0.01 * 4e-6 * times.ramp), "input charge of the synthetic trace");
+    }
+}
+
+}  // namespace
+
+int main()
+{
+    try {
+        slowest_side_state();
+        measure_synthetic();
+    } catch (const std::exception& error) {
+        std::cerr << "FAIL " << error.what() << "\n";
+        return 1;
+    }
+    return failures ? 1 : 0;
+}
