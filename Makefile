@@ -7,11 +7,11 @@ JOBS ?= $(shell nproc)
 # prints how long a recipe took, for the step table of CI
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $@ $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: study check setup tools cells views unit signoff pending clean
+.PHONY: study check setup tools cells extract lib views specify unit signoff pending clean
 
-study: setup cells signoff pending
+study: setup cells lib signoff pending
 
-check: setup unit signoff pending
+check: setup lib unit signoff pending
 
 setup:
 	@$(call timed,bash scripts/setup.sh)
@@ -26,15 +26,29 @@ cells: tools
 	    --gds $(BUILD)/gds/$$cell.gds --lef $(BUILD)/lef/$$cell.lef || exit 1; \
 	done)
 
-# refresh the committed abstracts from a fresh build
-views: cells
-	cp $(BUILD)/lef/*.lef lef/
+# the sign-off's extraction, which drschar characterises
+extract: cells
+	@$(call timed,signoff extract signoff/regstudy.toml $(CELLS))
 
-unit: cells
+lib: tools extract
+	@$(call timed,$(CMAKE_BUILD)/drschar --config lib/drs_char.toml --out $(BUILD)/lib --work $(BUILD)/char --jobs $(JOBS))
+
+# refresh the committed abstracts and Liberty files from a fresh build
+views: cells lib
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+
+# the Verilog delays, from the committed typical Liberty at one slew and load
+SPECIFY_SLEW := 0.08
+SPECIFY_LOAD := 0.005
+specify: tools
+	$(CMAKE_BUILD)/drschar specify --lib lib/drs_tt.lib --slew $(SPECIFY_SLEW) --load $(SPECIFY_LOAD) $(addprefix cells/,$(CELLS))
+
+unit: cells extract
 	@$(call timed,ctest --test-dir $(CMAKE_BUILD) --output-on-failure && \
 	  DRS_BUILD=$(CMAKE_BUILD) $(PYTHON) -m pytest -q -rP tests)
 
-signoff: cells
+signoff: cells lib
 	@$(call timed,signoff run signoff/regstudy.toml)
 
 pending:

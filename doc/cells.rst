@@ -96,8 +96,8 @@ PMOS   0.78
 
 The run measured these delays at the chosen sizes. The ss row is for information
 and does not enter the choice. The figures come from the schematic without the
-cell's layout parasitics. Liberty characterised on the extracted layout will
-supersede them.
+cell's layout parasitics. lib/drs_tt.lib and lib/drs_ss.lib, characterised on the
+extracted layout, supersede them.
 
 ======  =======  ==========  ===============  =====================  ===========  ===========
 Corner  Process  Supply (V)  Temperature (C)  A, B slew 10-90% (ps)  Y rise (ps)  Y fall (ps)
@@ -123,8 +123,9 @@ Simulation model
 ~~~~~~~~~~~~~~~~
 
 cells/drs_th22_1/drs_th22_1.v models the gate for logic simulation as module
-drs_th22_1 (A, B, Y), with no power pins and no delays. The delays come from the
-Liberty file. An unknown input makes Y unknown unless every value that input
+drs_th22_1 (A, B, Y), with no power pins. Its specify block is written by
+``make specify`` from lib/drs_tt.lib at an input slew of 80 ps and a load of
+5 fF (doc/characterisation.rst). An unknown input makes Y unknown unless every value that input
 could take leaves Y as it is, which is how a C-element primitive treats x. The
 model is a behavioural always block rather than a user-defined primitive because
 Yosys does not read primitives. Yosys reads the block as a latch ($dlatch) with a
@@ -275,7 +276,9 @@ PMOS   0.92
 The run measured these delays at the chosen sizes. The ss rows are for
 information and do not enter the choice. The figures come from the schematic
 without the cell's layout parasitics. Liberty characterised on the extracted
-layout will supersede them.
+layout will supersede them once the bit has a layout. Its characterisation file,
+cells/drs_nclbit_1/drs_nclbit_1.char.toml, is written, and drschar plans seven
+arcs for it: D0 to Q0 and KO, D1 to Q1 and KO, and KI to Q0, Q1 and KO.
 
 ======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
 Corner  Process  Supply (V)  Temperature (C)  Rail  D slew 10-90% (ps)  Q rise (ps)  Q fall (ps)  KO fall (ps)  KO rise (ps)
@@ -305,8 +308,8 @@ Simulation model
 ~~~~~~~~~~~~~~~~
 
 cells/drs_nclbit_1/drs_nclbit_1.v models the bit for logic simulation as module
-drs_nclbit_1 (D0, D1, KI, Q0, Q1, KO), with no power pins and no delays. The
-delays come from the Liberty file. Each rail is a C-element of its data input
+drs_nclbit_1 (D0, D1, KI, Q0, Q1, KO), with no power pins and no delays yet,
+since ``make specify`` writes them only from a characterised cell. Each rail is a C-element of its data input
 and KI with the x handling of drs_th22_1, so an unknown input makes the rail
 unknown unless every value that input could take leaves the rail as it is. KO is
 the NOR of Q0 and Q1. Both rails start unknown, and D at NULL with KI at 0

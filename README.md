@@ -14,10 +14,10 @@ Every bit is a pitch-matched full-custom slice of one CoreSite row (3.78 um), dr
 
 | command | what it does |
 |---|---|
-| `make study` | installs what is missing, builds the tools, generates every cell, runs the sign-off and prints the pending list |
-| `make check` | installs what is missing, builds and generates, runs ctest and pytest, then `signoff run signoff/regstudy.toml`, then prints the pending list |
+| `make study` | installs what is missing, builds the tools, generates and characterises every cell, runs the sign-off and prints the pending list |
+| `make check` | installs what is missing, builds, generates and characterises, runs ctest and pytest, then `signoff run signoff/regstudy.toml`, then prints the pending list |
 
-Both start from a fresh clone. `make views` copies freshly built LEF files into lef/, which the sign-off compares with a rebuild.
+Both start from a fresh clone. `make lib` extracts the cells with `signoff extract` and characterises them into build/lib. `make views` copies freshly built LEF and Liberty files into lef/ and lib/, which the sign-off compares with a rebuild, and `make specify` writes the Verilog delays from lib/drs_tt.lib into the cells' models.
 
 ## Tools
 
@@ -28,7 +28,7 @@ The sign-off is the command `signoff`, installed on the machine. It judges what 
 | signoff | sign-off of the library |
 | KLayout, Magic, Netgen | kit DRC, extraction and LVS, run by the sign-off; KLayout Python in the tests |
 | ngspice 45 | sizing benches and the sign-off's simulations |
-| CMake, g++ (C++17) | drsgen and the view writers |
+| CMake, g++ (C++17) | drsgen, drschar and the view writers |
 | toml++ 3.4 | TOML reader, from Debian's libtomlplusplus-dev |
 | z3-solver 4.13.3.0 | z3 C++ API (z3++.h and libz3 from the wheel) for the placer-router, from PyPI; CMake asks `python3` where the package lies |
 | pytest | Python tests |
@@ -39,7 +39,7 @@ scripts/setup.sh installs the Debian and PyPI packages where they are missing an
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| drs_th22_1 | TH22 hysteresis gate, 12 transistors | 4.32 by 3.78 | placed and routed by drsgen; passes drc, abutment, lvs, pex, lef, original and logic; no Liberty yet |
+| drs_th22_1 | TH22 hysteresis gate, 12 transistors | 4.32 by 3.78 | placed and routed by drsgen; characterised at tt and ss by drschar; passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
 | drs_nclbit_1 | NCL register bit, two TH22 and a balanced NOR2, 32 transistors | none | schematic, sizing run, generator file and Verilog model; no layout, since no matched route has been found (signoff/pending) |
 
 The size of drs_th22_1 is from `signoff run signoff/regstudy.toml` (figure drs_th22_1.area_um2 = 16.33 um2). Everything else that the specification names stands in signoff/pending.
@@ -53,6 +53,27 @@ The size of drs_th22_1 is from `signoff run signoff/regstudy.toml` (figure drs_t
 | drs_th22_1 | 4.32 by 3.78 | 3,733,963 over 7 placements | 53,550,945 over 7 routings | 13.815 | 5 | 39 |
 
 The first six placements, at a contact offset of 0 um, were proved unroutable in about 1 s each, and the seventh routed. drs_nclbit_1 is not in `make cells`. drsgen places it in 18 s to 47 s, depending on the contact offset, but z3 proved that the first placement at a contact offset of 0.085 um has no route that matches Q0 with Q1 (1270 s), while the same placement routed in 564 s without the pair constraints. doc/design_review.rst, row R3.1, gives the cause and the change to the plan that it needs.
+
+## Characterisation
+
+drschar characterises each cell on the netlist that `signoff extract` writes, with one ngspice process for each cell, related pin and corner (doc/characterisation.rst). For drs_th22_1 that is four processes, each of which steps a 6 by 6 grid of input slew and load. `build/cmake/drschar --config lib/drs_char.toml --out build/lib --work build/char` took 24 s with `--jobs 8` on 8 cores (88 CPU-seconds) and 44 s with `--jobs 2` under `taskset -c 0,1`. The ctest drschar_budget fails when a dry run would start more than one process for each arc and corner.
+
+## Comparison with the kit's C-element
+
+The smallest C-element that the kit's own cells make is Y = NAND(NAND(A, B), O21AI(A, B, Y)), from two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python3 scripts/kitcmp.py lib/drs_tt.lib lib/drs_ss.lib` reads both corners of lib/ and the kit's typ_1p20V_25C and slow_1p08V_125C Liberty files, and composes the kit circuit's figures from its cells' tables.
+
+Input slew 80 ps (20% to 80%), output load 5 fF, delays from 50% to 50%.
+
+| circuit | corner | area (um2) | rise A→Y (ps) | fall A→Y (ps) | energy per cycle of Y (fJ) |
+|---|---|---|---|---|---|
+| drs_th22_1 | tt | 16.33 | 142.2 | 159.4 | 17.49 |
+| drs_th22_1 | ss | 16.33 | 214.4 | 240.0 | 14.28 |
+| 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | tt | 23.59 | 113.2 | 182.1 | 28.73 |
+| 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | ss | 23.59 | 166.0 | 268.9 | 22.79 |
+
+The energy is the sum of the rise_power and fall_power tables of every output that switches in one cycle of Y. For the kit circuit that is the inner sg13g2_nand2_1, the sg13g2_o21ai_1 and the output sg13g2_nand2_1, plus the charge of its two inner nets and of the o21ai's B1 pin on Y. drs_th22_1 is 31% smaller and 12% faster to fall, 26% slower to rise, and takes 39% less energy a cycle at tt.
+
+tests/test_kitcmp.py measures the tt rise delay of both circuits in one direct ngspice run (benches/kitcmp/celement_delay.sp) and fails when a table figure differs from it by more than 5%. The direct run gave 142.2 ps for drs_th22_1 and 114.7 ps for the kit circuit, against 142.2 ps and 113.2 ps from the tables. The composed kit fall (182.1 ps) was 6.3% under a direct ngspice run of the same circuit (194.4 ps) in a one-off run that is not part of the tests.
 
 ## Solver cases
 
