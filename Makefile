@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 # prints how long a recipe took, for the step table of CI
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $@ $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: study check setup tools cells extract lib views specify unit signoff pending clean
+.PHONY: study check setup tools cells extract lib views specify compare unit signoff pending clean
 
 study: setup cells lib signoff pending
 
@@ -43,6 +43,10 @@ SPECIFY_SLEW := 0.08
 SPECIFY_LOAD := 0.005
 specify: tools
 	$(CMAKE_BUILD)/drschar specify --lib lib/drs_tt.lib --slew $(SPECIFY_SLEW) --load $(SPECIFY_LOAD) $(addprefix cells/,$(CELLS))
+
+# drs_th22_1 against the kit's C-element, for the README
+compare: tools
+	$(CMAKE_BUILD)/drschar compare --drs-tt lib/drs_tt.lib --drs-ss lib/drs_ss.lib
 
 unit: cells extract
 	@$(call timed,ctest --test-dir $(CMAKE_BUILD) --output-on-failure && \

@@ -118,3 +118,16 @@ Verilog delays
 ``drschar specify`` writes the specify block of each cells/NAME/NAME.v from the
 typical Liberty, at one slew and load, between two comment lines that say so.
 ``make specify`` runs it for every cell.
+
+Kit comparison
+--------------
+
+``drschar compare`` reads lib/drs_tt.lib and lib/drs_ss.lib with the kit's
+typical and slow Liberty files and prints drs_th22_1 beside the smallest
+C-element of kit cells, Y = NAND(NAND(A, B), O21AI(A, B, Y)). The kit circuit's
+delays are composed stage by stage, each stage at the slew and load that the
+one before gives it. Its energy is the sum of the internal power of the three
+cells for one cycle of Y, plus the charge of its two inner nets and of the
+O21AI's B1 pin on Y. A timing or power group whose ``when`` holds in the
+switching state is taken first, and then the default group. ``make compare``
+prints the table at 80 ps and 5 fF, and ``--csv`` gives the figures in full.

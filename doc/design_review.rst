@@ -59,11 +59,12 @@ its missing part stands in signoff/pending.
      - The cut is planted in the emit stage of drsgen and leaves the schematic
        whole. The hold bench applies all four hold cases and reports the hold
        current, which rises from tens of nA to microamps with the cut.
-     - tests/faults/th22_feedback_cut.patch as a [[fault]] with
-       fails = "lvs". To come are the [[fault]] against spec:th22_null_hold at
-       tt and ss (own:fault:th22_feedback_cut_hold) and the hold
-       bench on the intact cell (own:bench:th22_null_hold).
-     - covered for LVS, open for the hold
+     - tests/faults/th22_feedback_cut.patch as two [[fault]] entries, with
+       fails = "lvs" and fails = "spec:th22_null_hold". The hold bench
+       benches/th22_null_hold.sp passes on the intact cell at tt and ss, and
+       on the faulted copy the sign-off measured a droop of 100% at both
+       corners and a hold current of 7.1 uA at tt (doc/study.rst).
+     - covered
    * - DR4
      - medium
      - A Metal1 signal wire of 0.16 um on track 1 or 8 lies 0.12 um from the

@@ -3,10 +3,10 @@ Balance study
 
 The study measures, after extraction, how far the delay, the supply-current
 spike and the energy of each register stage depend on the data it holds. Its
-benches are not built yet. Each of them stands in signoff/pending, and this
-page fixes the measurement rules that they must follow, including those added
-after the second review of the plan (doc/design_review.rst, rows R2.1 and
-R2.2).
+balance benches are not built yet. Each of them stands in signoff/pending, and
+this page fixes the measurement rules that they must follow, including those
+added after the second review of the plan (doc/design_review.rst, rows R2.1 and
+R2.2). The TH22 hold bench, the first bench of the study, is built.
 
 Figures
 -------
@@ -60,3 +60,51 @@ L0/L1 input circuit of drs_pchbbit_1, which is the evaluate stacks and the
 validity NOR. The NOR's two inputs reach different positions in its PMOS
 stack, so leaving it out would remove both most of the gate load and its
 imbalance.
+
+TH22 hold bench
+---------------
+
+benches/th22_null_hold.sp holds the extracted drs_th22_1 in each of its four
+hold cases for 1 us. A and B come through kit inverters (sg13g2_inv_1) on their
+own supply, and Y drives one input of a second drs_th22_1, as in a completion
+tree. The cell under test has its own supply source, and only that source's
+current is measured.
+
+====  ======================  ==========  =========
+Hold  Inputs                  Y           Window
+====  ======================  ==========  =========
+1     A released, B at 1      held at 1   25 ns to 1025 ns
+2     B released, A at 1      held at 1   1050 ns to 2050 ns
+3     A raised, B at 0        held at 0   2075 ns to 3075 ns
+4     B raised, A at 0        held at 0   3100 ns to 4100 ns
+====  ======================  ==========  =========
+
+Each window starts 10 ns after the last input edge. Two behavioural markers,
+v(phase) and v(level), carry the hold number and the level that Y must hold.
+They add no breakpoints, because a breakpoint inside a hold cuts the time step
+to femtoseconds, where the node tolerance alone shows as microamps of capacitor
+current. The deck runs with the gear method, since the trapezoidal rule rang by
+several microamps from step to step during a hold.
+
+drsmeasure, the study's post-processor, reads the binary raw file with its own
+reader. A sample belongs to a hold when v(phase) lies within 0.1 of the hold's
+number. drsmeasure prints droop_pct, the largest distance of Y from its held level as a
+share of the supply, and hold_current_na, the largest magnitude of the cell's
+supply current in any hold window. It fails on a missing or truncated raw file,
+a missing vector, a value that is not a number, a Y that never rises through
+half the supply before the first hold, and a run that ends before the last
+hold. tests/test_hold_crosscheck.py runs the same stimulus directly in ngspice
+and fails when drsmeasure differs by more than 2% from ``.measure`` lines for
+the droop of hold 1 and the current of hold 3.
+
+============================  ==========  ==========  =======
+Figure                        tt          ss          Limit
+============================  ==========  ==========  =======
+droop_pct (%)                 0.000036    0.000091    10
+hold_current_na (nA)          0.67        1.51        500
+============================  ==========  ==========  =======
+
+The figures are from ``signoff sim signoff/regstudy.toml th22_null_hold``. With
+the feedback cut of tests/faults/th22_feedback_cut.patch, Y flips in holds 3
+and 4, so the droop is 100% at both corners, and the hold current rises to
+7.1 uA at tt and 3.2 uA at ss (the faults item of ``signoff run``).

@@ -1,3 +1,6 @@
+import csv
+import io
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -7,15 +10,34 @@ import pytest
 REPOSITORY = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPOSITORY / "scripts"))
 
-import kitcmp  # noqa: E402
 import kitcmp_sim  # noqa: E402
 
+DRSCHAR = Path(os.environ.get("DRS_BUILD", REPOSITORY / "build" / "cmake")) / "drschar"
 DRS_TT = REPOSITORY / "lib" / "drs_tt.lib"
+DRS_SS = REPOSITORY / "lib" / "drs_ss.lib"
 RUN = REPOSITORY / "build" / "kitcmp" / "pytest"
 SLEW = 0.08
 LOAD = 0.005
 TOLERANCE = 0.05
 
+
+def compare(*files, slew=SLEW, load=LOAD):
+    assert DRSCHAR.exists(), f"{DRSCHAR} is not built"
+    arguments = [str(DRSCHAR), "compare", "--csv", "--slew", str(slew), "--load", str(load)]
+    for option, path in zip(("--drs-tt", "--drs-ss", "--kit-tt", "--kit-ss"), files):
+        arguments += [option, str(path)]
+    return subprocess.run(arguments, cwd=REPOSITORY, capture_output=True, text=True)
+
+
+def figures(*files, **point):
+    result = compare(*files, **point)
+    assert result.returncode == 0, result.stderr
+    rows = csv.DictReader(io.StringIO(result.stdout))
+    return {(row["circuit"], row["corner"]): {key: float(row[key]) for key in ("area_um2", "rise_ns", "fall_ns", "energy_pj")}
+            for row in rows}
+
+
+# tables against a direct ngspice run
 
 @pytest.fixture(scope="module")
 def simulated():
@@ -29,37 +51,22 @@ def check_delay(table, simulated):
 
 
 def test_kit_rise_delay_matches_ngspice(simulated):
-    kit = kitcmp.read_liberty(kitcmp.kit_liberty("tt"))
-    check_delay(kitcmp.kit_figures(kit, SLEW, LOAD).rise, simulated["kit"])
+    check_delay(figures(DRS_TT, DRS_SS)[("kit", "tt")]["rise_ns"], simulated["kit"])
 
 
-def test_drs_rise_delay_matches_ngspice(request):
-    assert DRS_TT.is_file(), f"{DRS_TT} does not exist"
-    drs = kitcmp.read_liberty(DRS_TT)
-    check_delay(kitcmp.drs_figures(drs, SLEW, LOAD).rise, request.getfixturevalue("simulated")["drs_th22_1"])
+def test_drs_rise_delay_matches_ngspice(simulated):
+    check_delay(figures(DRS_TT, DRS_SS)[("drs_th22_1", "tt")]["rise_ns"], simulated["drs_th22_1"])
 
 
-# reader and composition
+# composition on small libraries
 
-def test_interpolation_between_grid_points():
-    kit = kitcmp.read_liberty(kitcmp.kit_liberty("tt"))
-    table = kit.table("sg13g2_nand2_1", "Y", "timing", "A", "cell_fall", {"B": 1})
-
-    # sg13g2_nand2_1, pin Y, timing related to A, cell_fall: rows at 0.0966 and 0.174 ns,
-    # columns at 0.0234 and 0.039 pF, from the kit's typical 1.20 V 25 C Liberty
-    u = (0.12 - 0.0966) / (0.174 - 0.0966)
-    v = (0.03 - 0.0234) / (0.039 - 0.0234)
-    low = 0.165599 + v * (0.230177 - 0.165599)
-    high = 0.201198 + v * (0.27019 - 0.201198)
-    assert table.at(0.12, 0.03) == pytest.approx(low + u * (high - low), rel=1e-9)
-
-
-SMALL_LIBRARY = """
+LIBRARY = """
 library (small) {
   time_unit : "1ns";
   voltage_unit : "1V";
   capacitive_load_unit (1, pf);
   nom_voltage : 1.2;
+  nom_temperature : 25;
   /* the power template is transposed on purpose */
   lu_table_template (grid) {
     variable_1 : input_net_transition;
@@ -93,6 +100,10 @@ def energy(slew, load):
     return 0.001 + 0.01 * slew + 0.1 * load
 
 
+def curved(slew, load):
+    return slew * slew + load
+
+
 def values(function, transposed=False):
     if transposed:
         rows = [[function(slew, load) for slew in SLEWS] for load in LOADS]
@@ -101,13 +112,13 @@ def values(function, transposed=False):
     return "values (" + ", \\\n    ".join('"' + ", ".join(f"{x:.9g}" for x in row) + '"' for row in rows) + ");"
 
 
-def arc(related, when="", scale=1):
+def arc(related, when="", scale=1, rise=delay):
     condition = f'when : "{when}";' if when else ""
     return f"""
       timing () {{
         related_pin : "{related}";
         {condition}
-        cell_rise (grid) {{ {values(lambda s, c: scale * delay(s, c))} }}
+        cell_rise (grid) {{ {values(lambda s, c: scale * rise(s, c))} }}
         rise_transition (grid) {{ {values(lambda s, c: scale * transition(s, c))} }}
         cell_fall (grid) {{ {values(lambda s, c: scale * delay(s, c))} }}
         fall_transition (grid) {{ {values(lambda s, c: scale * transition(s, c))} }}
@@ -137,70 +148,84 @@ OAI = f"""
     pin (Y) {{ direction : output; function : "!((A1+A2)*B1)"; {arc("A1")} {arc("B1", "(!A1 * A2)", 100)} {arc("B1")} }}
   }}"""
 
-
 DRS = f"""
   cell (drs_th22_1) {{
     area : 16.3296;
     pin (A) {{ direction : input; capacitance : 0.001; }}
     pin (B) {{ direction : input; capacitance : 0.001; }}
-    pin (Y) {{ direction : output; {arc("A", "B * !IQ")} {arc("A", "B' IQ", 100)} }}
+    pin (Y) {{ direction : output; {arc("A", "B & !IQ", rise=curved)} {arc("A", "!B & IQ", 100)} }}
   }}"""
 
 
-def small(tmp_path, cells):
-    path = tmp_path / "small.lib"
-    path.write_text(SMALL_LIBRARY % cells)
-    return kitcmp.read_liberty(path)
+def small(tmp_path, name, cells):
+    path = tmp_path / name
+    path.write_text(LIBRARY % cells)
+    return path
+
+
+def small_files(tmp_path, drs=DRS, kit=NAND + OAI):
+    drs_path = small(tmp_path, "drs.lib", drs)
+    kit_path = small(tmp_path, "kit.lib", kit)
+    return drs_path, drs_path, kit_path, kit_path
+
+
+def test_interpolation_between_grid_points(tmp_path):
+    # A to Y rise of the drs cell is slew squared plus load, so only a bilinear reading gives the chord
+    got = figures(*small_files(tmp_path))[("drs_th22_1", "tt")]["rise_ns"]
+    u = (SLEW - SLEWS[0]) / (SLEWS[1] - SLEWS[0])
+    expected = (1 - u) * SLEWS[0] ** 2 + u * SLEWS[1] ** 2 + LOAD
+    assert got == pytest.approx(expected, rel=1e-6)
+    assert got != pytest.approx(curved(SLEW, LOAD), rel=1e-3)
 
 
 def test_composition(tmp_path):
-    figures = kitcmp.kit_figures(small(tmp_path, NAND + OAI), SLEW, LOAD)
+    got = figures(*small_files(tmp_path))[("kit", "tt")]
 
     # inner net n drives the output NAND2 pin B, m drives its pin A, Y also drives O21AI pin B1
     n, m, y = 0.002, 0.003, LOAD + 0.004
     n_slew = transition(SLEW, n)
     m_slew = transition(SLEW, m)
     y_slew = transition(n_slew, y)
-    assert figures.area == pytest.approx(23.5872)
-    assert figures.rise == pytest.approx(delay(SLEW, n) + delay(n_slew, y))
-    assert figures.fall == pytest.approx(delay(SLEW, m) + delay(m_slew, y))
+    assert got["area_um2"] == pytest.approx(23.5872)
+    assert got["rise_ns"] == pytest.approx(delay(SLEW, n) + delay(n_slew, y), rel=1e-6)
+    assert got["fall_ns"] == pytest.approx(delay(SLEW, m) + delay(m_slew, y), rel=1e-6)
     # the inner nets and the B1 pin are charged once a cycle, at 1.2 V
     inner = (n + m + 0.004) * 1.2 ** 2
-    assert figures.energy == pytest.approx(2 * energy(SLEW, n) + energy(n_slew, y) + energy(m_slew, y)
-                                           + energy(y_slew, m) + energy(SLEW, m) + inner)
+    assert got["energy_pj"] == pytest.approx(2 * energy(SLEW, n) + energy(n_slew, y) + energy(m_slew, y)
+                                             + energy(y_slew, m) + energy(SLEW, m) + inner, rel=1e-6)
 
 
 def test_conditional_arcs(tmp_path):
-    figures = kitcmp.drs_figures(small(tmp_path, DRS), SLEW, LOAD)
-    assert figures.area == pytest.approx(16.3296)
-    assert figures.rise == pytest.approx(delay(SLEW, LOAD))
-    assert figures.fall == pytest.approx(100 * delay(SLEW, LOAD))
-    assert figures.energy == pytest.approx(101 * energy(SLEW, LOAD))
+    got = figures(*small_files(tmp_path))[("drs_th22_1", "tt")]
+    assert got["fall_ns"] == pytest.approx(100 * delay(SLEW, LOAD), rel=1e-6)
+    assert got["energy_pj"] == pytest.approx(101 * energy(SLEW, LOAD), rel=1e-6)
+
+
+def failure(*files):
+    result = compare(*files)
+    assert result.returncode != 0, result.stdout
+    return result.stderr
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(kitcmp.LibertyError, match="absent.lib"):
-        kitcmp.read_liberty(tmp_path / "absent.lib")
-
-    result = subprocess.run([sys.executable, str(REPOSITORY / "scripts" / "kitcmp.py"),
-                             str(tmp_path / "absent_tt.lib"), str(tmp_path / "absent_ss.lib")],
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "absent_tt.lib" in result.stderr
+    assert "absent_tt.lib" in failure(tmp_path / "absent_tt.lib", tmp_path / "absent_ss.lib")
 
 
 def test_missing_cell_fails(tmp_path):
-    with pytest.raises(kitcmp.LibertyError, match="no cell sg13g2_o21ai_1"):
-        kitcmp.kit_figures(small(tmp_path, NAND), SLEW, LOAD)
-
-    result = subprocess.run([sys.executable, str(REPOSITORY / "scripts" / "kitcmp.py"),
-                             str(tmp_path / "small.lib"), str(tmp_path / "small.lib")],
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "small.lib: no cell drs_th22_1" in result.stderr
+    files = small_files(tmp_path, kit=NAND)
+    assert "no cell sg13g2_o21ai_1" in failure(*files)
+    assert "no cell drs_th22_1" in failure(*small_files(tmp_path, drs=NAND))
 
 
 def test_missing_table_fails(tmp_path):
-    cells = NAND.replace("cell_rise", "cell_late") + OAI
-    with pytest.raises(kitcmp.LibertyError, match="cell_rise"):
-        kitcmp.kit_figures(small(tmp_path, cells), SLEW, LOAD)
+    files = small_files(tmp_path, kit=NAND.replace("cell_rise", "cell_late") + OAI)
+    assert "cell_rise" in failure(*files)
+
+
+def test_two_fitting_arcs_fail(tmp_path):
+    files = small_files(tmp_path, drs=DRS.replace('"!B & IQ"', '"B"'))
+    assert "2 arcs" in failure(*files)
+
+
+def test_swapped_corners_fail():
+    assert "nom_voltage" in failure(DRS_SS, DRS_TT)

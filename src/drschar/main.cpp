@@ -1,3 +1,4 @@
+#include "drschar/compare.hpp"
 #include "drschar/config.hpp"
 #include "drschar/runner.hpp"
 #include "drschar/specify.hpp"
@@ -19,7 +20,8 @@ using namespace drs;
 
 const char* usage =
     "usage: drschar --config FILE --out DIR --work DIR [--jobs N] [--ngspice PROGRAM] [--dry-run]\n"
-    "       drschar specify --lib FILE --slew NS --load PF CELLDIR...\n";
+    "       drschar specify --lib FILE --slew NS --load PF CELLDIR...\n"
+    "       drschar compare --drs-tt FILE --drs-ss FILE [--kit-tt FILE] [--kit-ss FILE] [--slew NS] [--load PF] [--csv]\n";
 
 struct Options {
     std::string config, out, work, ngspice = "ngspice";
@@ -199,6 +201,8 @@ int main(int argc, char** argv)
 {
     if (argc > 1 && std::string(argv[1]) == "specify")
         return run_specify(std::vector<std::string>(argv + 2, argv + argc));
+    if (argc > 1 && std::string(argv[1]) == "compare")
+        return run_compare(std::vector<std::string>(argv + 2, argv + argc));
     try {
         return run(parse(argc, argv));
     } catch (const std::exception& error) {

@@ -60,7 +60,7 @@ drschar characterises each cell on the netlist that `signoff extract` writes, wi
 
 ## Comparison with the kit's C-element
 
-The smallest C-element that the kit's own cells make is Y = NAND(NAND(A, B), O21AI(A, B, Y)), from two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python3 scripts/kitcmp.py lib/drs_tt.lib lib/drs_ss.lib` reads both corners of lib/ and the kit's typ_1p20V_25C and slow_1p08V_125C Liberty files, and composes the kit circuit's figures from its cells' tables.
+The smallest C-element that the kit's own cells make is Y = NAND(NAND(A, B), O21AI(A, B, Y)), from two sg13g2_nand2_1 and one sg13g2_o21ai_1. `make compare` (`drschar compare --drs-tt lib/drs_tt.lib --drs-ss lib/drs_ss.lib`) reads both corners of lib/ and the kit's typ_1p20V_25C and slow_1p08V_125C Liberty files, and composes the kit circuit's figures from its cells' tables.
 
 Input slew 80 ps (20% to 80%), output load 5 fF, delays from 50% to 50%.
 
