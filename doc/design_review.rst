@@ -219,7 +219,11 @@ its missing part stands in signoff/pending.
        exists. With the crossing pair left out of the mirror, z3 proved that
        placement 1 at a contact offset of 0.085 um has no route whose Q0 and
        Q1 runs beside every other net are equal (1270 s), while the same
-       placement routes without the pair constraints (564 s). The likely
+       placement routes without the pair constraints (564 s). Placements 2
+       and 3 at that offset, each routed alone by a copy of drsgen with a hook
+       that skips the others, used up the routing rlimit of 2,000,000,000
+       undecided, and no fourth placement was found within the placement
+       rlimit. The likely
        cause is that KI and KO cross the centre line too, on the same six
        tracks, so one of the crossing rails runs beside them and its twin
        does not.

@@ -28,7 +28,7 @@ The sign-off is the command `signoff`, installed on the machine. It judges what 
 | signoff | sign-off of the library |
 | KLayout, Magic, Netgen | kit DRC, extraction and LVS, run by the sign-off; KLayout Python in the tests |
 | ngspice 45 | sizing benches and the sign-off's simulations |
-| CMake, g++ (C++17) | drsgen, drschar and the view writers |
+| CMake, g++ (C++17) | drsgen, drschar, drsmeasure and the view writers |
 | toml++ 3.4 | TOML reader, from Debian's libtomlplusplus-dev |
 | z3-solver 4.13.3.0 | z3 C++ API (z3++.h and libz3 from the wheel) for the placer-router, from PyPI; CMake asks `python3` where the package lies |
 | pytest | Python tests |
@@ -58,6 +58,10 @@ The first six placements, at a contact offset of 0 um, were proved unroutable in
 
 drschar characterises each cell on the netlist that `signoff extract` writes, with one ngspice process for each cell, related pin and corner (doc/characterisation.rst). For drs_th22_1 that is four processes, each of which steps a 6 by 6 grid of input slew and load. `build/cmake/drschar --config lib/drs_char.toml --out build/lib --work build/char` took 24 s with `--jobs 8` on 8 cores (88 CPU-seconds) and 44 s with `--jobs 2` under `taskset -c 0,1`. The ctest drschar_budget fails when a dry run would start more than one process for each arc and corner.
 
+## TH22 hold bench
+
+benches/th22_null_hold.sp holds the extracted drs_th22_1 in each of its four hold cases for 1 us, and drsmeasure reads its raw file (doc/study.rst). `signoff sim signoff/regstudy.toml th22_null_hold` gave a largest droop of 0.000036% at tt and 0.000091% at ss (limit 10%) and a largest hold current of 0.67 nA at tt and 1.51 nA at ss (limit 500 nA). With the planted feedback cut, the sign-off's faults item measured a droop of 100% at both corners.
+
 ## Comparison with the kit's C-element
 
 The smallest C-element that the kit's own cells make is Y = NAND(NAND(A, B), O21AI(A, B, Y)), from two sg13g2_nand2_1 and one sg13g2_o21ai_1. `make compare` (`drschar compare --drs-tt lib/drs_tt.lib --drs-ss lib/drs_ss.lib`) reads both corners of lib/ and the kit's typ_1p20V_25C and slow_1p08V_125C Liberty files, and composes the kit circuit's figures from its cells' tables.
@@ -83,16 +87,18 @@ tests/cases/solver holds 30 small placement and routing cases, each with at leas
 
 .ci/run installs its packages, runs `make check`, prints the time of each step and the pending list, and fails unless the sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
 
-The step times below were measured with `bash .ci/run` from a fresh clone and an empty HOME after the z3 placer-router landed, once on 8 cores (two other drsgen runs were busy on two of them) and once under `taskset -c 0,1`. The packages were already installed, so the install step only checked them.
+The step times below were measured with `bash .ci/run` from a fresh clone of commit b1f0fbf and an empty HOME, once on 8 cores and once under `taskset -c 0,1`. The packages were already installed, so the install step only checked them.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install | 3 | 2 |
+| install | 2 | 2 |
 | make setup | 2 | 2 |
-| make tools | 23 | 47 |
-| make cells | 39 | 51 |
-| make unit | 31 | 36 |
-| make signoff | 146 | 183 |
-| total | 244 | 321 |
+| make tools | 25 | 61 |
+| make cells | 34 | 30 |
+| make extract | 2 | 1 |
+| make lib | 34 | 52 |
+| make unit | 42 | 40 |
+| make signoff | 149 | 190 |
+| total | 290 | 378 |
 
-Of the sign-off's time on 8 cores, the planted feedback-cut fault takes 134 s, in which it builds the tools and drs_th22_1 again in its copy, and the kit DRC and the abutment check about 12 s each.
+Of the sign-off's time on 8 cores, the faults item takes 140 s, in which each of the two feedback-cut faults builds the tools and drs_th22_1 again in its own copy, and the kit DRC and the abutment check take about 8 s each. The hold bench takes 6 s at both corners (the spec item), and the liberty and arcs items 5 s together. The characterisation step (make lib) spent 88 CPU-seconds on 8 cores against the architecture's estimate of 8 CPU-minutes.
