@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -10,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("DRS_BUILD", ROOT / "build" / "cmake"))
 if not BUILD.is_absolute():
     BUILD = ROOT / BUILD
-CASES = ROOT / "tests" / "cases" / "drsmeasure"
+GENERATOR = ROOT / "tests" / "cases" / "drsmeasure" / "make_raws.py"
+CASES = None
 LIMITS = ROOT / "signoff" / "regstudy.limits.toml"
 HOLD_LINE = re.compile(r"# hold (\d+), (\S+) ns to (\S+) ns: droop (\S+)%, current (\S+) nA")
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
@@ -18,6 +20,16 @@ FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 # the quiet level of every case, where no excursion was placed
 QUIET_DROOP_PCT = 0.003
 QUIET_CURRENT_NA = 0.12
+
+
+# the raw files are written for each session by make_raws.py, so no waveform is committed
+@pytest.fixture(scope="session", autouse=True)
+def cases(tmp_path_factory):
+    global CASES
+    CASES = tmp_path_factory.mktemp("drsmeasure")
+    result = subprocess.run([sys.executable, str(GENERATOR), str(CASES)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return CASES
 
 
 def drsmeasure():
@@ -33,7 +45,7 @@ def run(path, holds=4):
 
 def measure(name, holds=4):
     path = CASES / name
-    assert path.is_file(), f"{path} is missing; run make_raws.py"
+    assert path.is_file(), f"{path} is missing: make_raws.py did not write it"
     result = run(path, holds)
     assert result.returncode == 0, f"{name}: exit {result.returncode}: {result.stderr}"
     holds_seen, figures = {}, {}
@@ -53,7 +65,7 @@ def measure(name, holds=4):
 
 def fails(name, fault, holds=4):
     path = CASES / name
-    assert path.is_file(), f"{path} is missing; run make_raws.py"
+    assert path.is_file(), f"{path} is missing: make_raws.py did not write it"
     result = run(path, holds)
     assert result.returncode != 0, f"{name}: passed with {result.stdout!r}"
     assert str(path) in result.stderr, f"{name}: the message does not name the file: {result.stderr!r}"

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 import math
 import struct
+import sys
 from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent
+OUTPUT = FOLDER
 NAMES = ["time", "v(y)", "i(vdut)", "v(phase)", "v(level)", "v(rail)"]
 RAIL = 1.2
 STEP = 1e-9
@@ -111,11 +113,15 @@ def ascii_text(run, title, names=NAMES):
 
 
 def write(name, content):
-    path = FOLDER / name
+    path = OUTPUT / name
     path.write_bytes(content if isinstance(content, bytes) else content.encode())
 
 
-def main():
+def main(folder=FOLDER):
+    global OUTPUT
+    OUTPUT = Path(folder)
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+
     # droop and current either side of the limits of 10% and 500 nA
     run = Run(4)
     run.droop(2, 0.1005)
@@ -228,4 +234,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else FOLDER)
