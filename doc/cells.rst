@@ -277,8 +277,10 @@ The run measured these delays at the chosen sizes. The ss rows are for
 information and do not enter the choice. The figures come from the schematic
 without the cell's layout parasitics. Liberty characterised on the extracted
 layout will supersede them once the bit has a layout. Its characterisation file,
-cells/drs_nclbit_1/drs_nclbit_1.char.toml, is written, and drschar plans seven
+cells/drs_nclbit_1/drs_nclbit_1.char.toml, is written, and drschar finds seven
 arcs for it: D0 to Q0 and KO, D1 to Q1 and KO, and KI to Q0, Q1 and KO.
+tests/test_drschar_nclbit.py characterises the schematic on a 2 by 2 grid at tt
+and checks those arcs and their senses.
 
 ======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
 Corner  Process  Supply (V)  Temperature (C)  Rail  D slew 10-90% (ps)  Q rise (ps)  Q fall (ps)  KO fall (ps)  KO rise (ps)
