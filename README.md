@@ -40,7 +40,7 @@ scripts/setup.sh installs the Debian and PyPI packages where they are missing an
 | cell | function | size (um) | state |
 |---|---|---|---|
 | drs_th22_1 | TH22 hysteresis gate, 12 transistors | 4.32 by 3.78 | placed and routed by drsgen; characterised at tt and ss by drschar; passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
-| drs_nclbit_1 | NCL register bit, two TH22 and a balanced NOR2, 32 transistors | none | schematic, sizing run, generator file and Verilog model; no layout, since no matched route has been found (signoff/pending) |
+| drs_nclbit_1 | NCL register bit, two TH22 and a balanced NOR2, 32 transistors | none | schematic, sizing run, generator file, characterisation file and Verilog model; no layout, since no matched route has been found (signoff/pending), so no Liberty either |
 
 The size of drs_th22_1 is from `signoff run signoff/regstudy.toml` (figure drs_th22_1.area_um2 = 16.33 um2). Everything else that the specification names stands in signoff/pending.
 
