@@ -223,18 +223,32 @@ its missing part stands in signoff/pending.
        and 3 at that offset, each routed alone by a copy of drsgen with a hook
        that skips the others, used up the routing rlimit of 2,000,000,000
        undecided, and no fourth placement was found within the placement
-       rlimit. The likely
-       cause is that KI and KO cross the centre line too, on the same six
-       tracks, so one of the crossing rails runs beside them and its twin
-       does not.
+       rlimit. A later set of 22 runs on placement 1, with hooks in a copy
+       of drsgen that drop one family of pair constraints at a time, routed
+       it as soon as the Q0/Q1 parallel run beside KO alone was dropped (the
+       route gave Q0 5.86 um beside KO and Q1 1.41 um). With the run beside KI
+       dropped instead, the best route missed by 0.23 um beside KI (18.495 um
+       against 18.725 um). The cause is at the centre line: KO's n and p
+       contacts take the centre Metal2 column, so KI, KO, Q0 and Q1 all cross
+       on Metal1 tracks 3 to 6, and no order of the four gives Q0 and Q1 the
+       same neighbours. Spare columns at the edges or in the middle gap, KI
+       on the centre column, KI split into halves with a feed-through in each,
+       other centre regions and a contact offset of 0.17 um gave no matched
+       route, each proved unroutable or undecided at the rlimit. The same
+       runs found that drsgen's drawing stage gives no minimum-area growth to
+       the pieces of a pair left out of the mirror, and that the router does
+       not count minimum area.
      - Partly fixed: a pair whose terminals lie on both sides of the centre
        line is left out of the mirror and matched by the hard constraints
        alone, every other net keeps its mirror image, and a parallel run
        counts up to 0.28 um apart, the gap between neighbouring Metal2
-       columns. Not fixed: the slice needs room for the crossing, for
-       example KI brought in on a Metal2 feed-through in each half as the
-       macros plan, or the crossing moved to Metal3. That change to the
-       plan needs its own review before the slice is drawn.
+       columns. Not fixed: the crossing must meet the same neighbours on
+       both rails, for example KI brought in on a Metal2 feed-through in each
+       half and joined in the macro, with VSS and VDD at the centre so that
+       Q0, KO and Q1 can cross on tracks 3, 4 and 5. The specification keeps
+       routing to Metal1 and Metal2, so the crossing can't move to Metal3.
+       That change to the plan needs its own review before the slice is
+       drawn.
      - The router's unmirrored pairs and the solver cases; the slice is not
        drawn (own:cell:drs_nclbit_1).
      - open
