@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import drsmeasure_output
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("DRS_BUILD", ROOT / "build" / "cmake"))
 if not BUILD.is_absolute():
@@ -14,8 +16,6 @@ if not BUILD.is_absolute():
 GENERATOR = ROOT / "tests" / "cases" / "drsmeasure" / "make_raws.py"
 CASES = None
 LIMITS = ROOT / "signoff" / "regstudy.limits.toml"
-HOLD_LINE = re.compile(r"# hold (\d+), (\S+) ns to (\S+) ns: droop (\S+)%, current (\S+) nA")
-FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
 # the quiet level of every case, where no excursion was placed
 QUIET_DROOP_PCT = 0.003
@@ -48,18 +48,7 @@ def measure(name, holds=4):
     assert path.is_file(), f"{path} is missing: make_raws.py did not write it"
     result = run(path, holds)
     assert result.returncode == 0, f"{name}: exit {result.returncode}: {result.stderr}"
-    holds_seen, figures = {}, {}
-    for line in result.stdout.splitlines():
-        if match := HOLD_LINE.fullmatch(line):
-            hold, start, end, droop, current = match.groups()
-            holds_seen[int(hold)] = {"start": float(start), "end": float(end), "droop": float(droop),
-                                     "current": float(current)}
-        elif match := FIGURE_LINE.fullmatch(line):
-            figures[match.group(1)] = float(match.group(2))
-        else:
-            raise AssertionError(f"{name}: unparsed line {line!r}")
-    assert sorted(holds_seen) == list(range(1, holds + 1)), f"{name}: hold lines {sorted(holds_seen)}"
-    assert set(figures) == {"droop_pct", "hold_current_na"}, f"{name}: figures {sorted(figures)}"
+    holds_seen, figures = drsmeasure_output.parse(result.stdout, holds, name)
     return holds_seen, figures, result.stdout
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+import drsmeasure_output
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("DRS_BUILD", ROOT / "build" / "cmake"))
 if not BUILD.is_absolute():
@@ -21,8 +23,6 @@ TOLERANCE = 0.02
 # ngspice takes seconds here, so this only catches a hang
 TIMEOUT = 600
 
-HOLD_LINE = re.compile(r"# hold (\d+), (\S+) ns to (\S+) ns: droop (\S+)%, current (\S+) nA")
-FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
 # the same held level and hold windows as drsmeasure reads, from the bench's own markers
 MEASURES = f"""let held = v(rail) * (v(level) gt 0.5)
@@ -106,18 +106,7 @@ def simulation():
     result = subprocess.run([str(drsmeasure), "hold", "--raw", str(RUN / RAW), "--holds", str(HOLDS)],
                             cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
     assert result.returncode == 0, f"drsmeasure exited with {result.returncode}: {result.stderr}"
-    holds, figures = {}, {}
-    for line in result.stdout.splitlines():
-        if match := HOLD_LINE.fullmatch(line):
-            hold, start, end, droop, current = match.groups()
-            holds[int(hold)] = {"start": float(start), "end": float(end), "droop_pct": float(droop),
-                                "current_na": float(current)}
-        elif match := FIGURE_LINE.fullmatch(line):
-            figures[match.group(1)] = float(match.group(2))
-        else:
-            raise AssertionError(f"drsmeasure printed an unparsed line {line!r}")
-    assert sorted(holds) == list(range(1, HOLDS + 1)), f"drsmeasure printed holds {sorted(holds)}"
-    assert set(figures) == {"droop_pct", "hold_current_na"}, f"drsmeasure printed {sorted(figures)}"
+    holds, figures = drsmeasure_output.parse(result.stdout, HOLDS, "drsmeasure")
 
     return {
         "holds": holds,
@@ -140,12 +129,12 @@ def compare(what, ngspice, at, hold, drsmeasure_hold, drsmeasure_total, window):
 def test_droop_matches_ngspice(simulation):
     share, at = simulation["droop_share_max"]
     hold = simulation["holds"][DROOP_HOLD]
-    compare("droop_pct", 100 * share, at, DROOP_HOLD, hold["droop_pct"], simulation["figures"]["droop_pct"],
+    compare("droop_pct", 100 * share, at, DROOP_HOLD, hold["droop"], simulation["figures"]["droop_pct"],
             (hold["start"], hold["end"]))
 
 
 def test_hold_current_matches_ngspice(simulation):
     amps, at = simulation["hold_current_max"]
     hold = simulation["holds"][CURRENT_HOLD]
-    compare("hold_current_na", 1e9 * amps, at, CURRENT_HOLD, hold["current_na"],
+    compare("hold_current_na", 1e9 * amps, at, CURRENT_HOLD, hold["current"],
             simulation["figures"]["hold_current_na"], (hold["start"], hold["end"]))

@@ -187,6 +187,14 @@ CellSpec read_cellspec(const std::string& path)
     return spec;
 }
 
+std::string join_names(const std::vector<std::string>& names)
+{
+    std::string text;
+    for (const auto& name : names)
+        text += (text.empty() ? "" : " ") + name;
+    return text;
+}
+
 std::vector<std::string> subckt_ports(const std::string& path, const std::string& name)
 {
     std::ifstream file(path);

@@ -41,6 +41,9 @@ struct CellSpec {
 
 CellSpec read_cellspec(const std::string& path);
 
+// names joined by single spaces, for messages
+std::string join_names(const std::vector<std::string>& names);
+
 // the ports of the first .subckt NAME line of a SPICE file, with continuation lines joined
 std::vector<std::string> subckt_ports(const std::string& path, const std::string& name);
 

@@ -86,14 +86,6 @@ double lef_area(const std::string& path, const std::string& cell)
     throw Error(path + ": no SIZE for MACRO " + cell);
 }
 
-std::string list(const std::vector<std::string>& names)
-{
-    std::string text;
-    for (const auto& name : names)
-        text += (text.empty() ? "" : " ") + name;
-    return text;
-}
-
 int run(const Options& options)
 {
     CharConfig config = read_config(options.config);
@@ -112,7 +104,7 @@ int run(const Options& options)
         std::sort(ports.begin(), ports.end());
         std::sort(drawn.begin(), drawn.end());
         if (ports != drawn)
-            throw Error(cell.path + ": the pins (" + list(ports) + ") differ from the ports of " + schematic + " (" + list(drawn) + ")");
+            throw Error(cell.path + ": the pins (" + join_names(ports) + ") differ from the ports of " + schematic + " (" + join_names(drawn) + ")");
         areas.push_back(options.dry_run ? 0.0 : lef_area(config.for_cell(config.lef, name), name));
         cells.push_back(cell);
     }

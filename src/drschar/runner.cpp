@@ -28,16 +28,9 @@ void run_one(const CharConfig& config, const Job& job, const RunSettings& settin
     try {
         auto extracted = subckt_ports(job.netlist, job.cell->name);
         auto drawn = subckt_ports(job.schematic, job.cell->name);
-        if (extracted != drawn) {
-            auto join = [](const std::vector<std::string>& names) {
-                std::string text;
-                for (const auto& name : names)
-                    text += (text.empty() ? "" : " ") + name;
-                return text;
-            };
-            throw Error("the ports of " + job.netlist + " (" + join(extracted) + ") differ from those of " + job.schematic + " (" +
-                        join(drawn) + ")");
-        }
+        if (extracted != drawn)
+            throw Error("the ports of " + job.netlist + " (" + join_names(extracted) + ") differ from those of " + job.schematic +
+                        " (" + join_names(drawn) + ")");
         for (std::size_t slew = 0; slew < config.slews.size(); ++slew)
             for (std::size_t load = 0; load < config.loads.size(); ++load)
                 fs::remove(folder + "/" + data_file(job, slew, load));
