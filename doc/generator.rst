@@ -9,9 +9,10 @@ writers::
           --gds build/gds/NAME.gds --lef build/lef/NAME.lef
 
 The transistor order and every wire are found by z3. ``make cells`` runs
-drsgen for every cell, and ``make views`` copies the fresh LEF into lef/. A
-failed run exits with status 1, names the file and line or the cell and stage
-at fault, and leaves neither output behind, not even one from an earlier run.
+drsgen for every cell, one process a cell, and ``make views`` copies the fresh
+LEF into lef/. A failed run exits with status 1, names the file and line or the
+cell and stage at fault, and leaves neither output behind, not even one from an
+earlier run.
 
 Row
 ---
@@ -21,7 +22,10 @@ Every cell is one CoreSite row, 3.78 um high, with the VSS and VDD rails
 ntap1 under VDD run the full width, with a contact on every Metal2 column. The
 NMOS transistors stand on diffusion from y = 0.50 um and the PMOS transistors
 on diffusion ending at y = 3.30 um. Each gate is one poly line through both
-rows, so the transistors in one column share their gate net. All NMOS of a cell
+rows, so the transistors in one column share their gate net. A column may hold
+a transistor in one row only. Its poly line then ends at its poly contact, which
+keeps at least 0.07 um (rule Gat.d) from the other row's diffusion, because a
+poly line over that diffusion would form a stray transistor. All NMOS of a cell
 have one width and all PMOS one width.
 
 Horizontal Metal1 runs only on tracks 2 to 7 (y = 0.84 um to 2.94 um, pitch
@@ -51,9 +55,32 @@ Generator file
    * - ``[cell] mirror``
      - true when the cell is drawn as two mirror halves about its vertical
        centre line; the nets of each pair are each other's image
+   * - ``[cell] images``
+     - nets that are each other's mirror image without being a matched pair,
+       such as series nodes inside the diffusion
+   * - ``[floorplan] centre``
+     - net of the n and p contacts on the centre line of a mirrored cell
+   * - ``[floorplan] crossing_limit``
+     - most signal nets that may cross any cut between neighbouring
+       positions of the placement, 1 to 64; none when absent
+   * - ``[floorplan] spare_columns``
+     - Metal2 columns with no transistor, even in a mirrored cell; 0 when
+       absent
+   * - ``[[band]] pair``
+     - a pair whose rails cross the centre line of a mirrored cell
+   * - ``[[band]] tracks``
+     - the two neighbouring signal tracks of the pair's first and second rail
+       at the centre line
+   * - ``[[band]] side``, ``side_tracks``
+     - the side net, its own mirror image and no rail of a pair, and its two
+       tracks, the outer neighbours of the band's tracks
+   * - ``[[band]] entry``
+     - the via stop, counted outward from the band's outermost gate from 0,
+       at which each rail enters the band; 0 when absent
    * - ``[solver]``
      - optional overrides of the template's ``placement_rlimit``,
-       ``routing_rlimit``, ``placement_tries`` and ``contact_offsets``
+       ``routing_rlimit``, ``placement_tries``, ``improve_rounds`` and
+       ``contact_offsets``
 
 Any other key is an error.
 
@@ -62,10 +89,11 @@ Placement
 
 Transistors of one row with the same gate and the same two diffusion nets can
 stand in for each other, so the placer orders these classes rather than single
-devices. Each column holds one NMOS and one PMOS class with the same gate net,
-each turned either way. Where the right net of a column equals the left net of
-the next one the diffusion is shared, otherwise it is broken. The gap between
-two gates depends on the region between them:
+devices. Each column holds one transistor class in the longer row, and one
+class with the same gate net or none in the shorter row, each turned either
+way. Where the right net of a column equals the left net of the next one the
+diffusion is shared, otherwise it is broken. The gap between two gates depends
+on the region between them:
 
 .. list-table::
    :header-rows: 1
@@ -83,6 +111,10 @@ two gates depends on the region between them:
    * - broken
      - 0.89
      - two contacts, their Activ enclosure and the 0.21 um Activ space
+   * - beside a column that the row leaves empty
+     - 0.38
+     - a contact, its Activ enclosure and half the Activ space beyond the
+       empty column's gate length
 
 A net with exactly two diffusion terminals that is no gate, port or supply gets
 no contact where both terminals meet. A signal contact can keep an extra
@@ -97,10 +129,16 @@ the whole problem stays in z3's SAT core. The two rails of a pair must have
 equal spans. In a mirrored cell only the left half is free; the right half is
 its image, and a class that is its own image must be placed an even number of
 times. A transistor whose image is itself cannot be placed and is reported as
-cut by the mirror axis.
+cut by the mirror axis. A centre net puts its contacts on the centre line in
+both rows. A crossing limit bounds, at every cut, the number of signal nets
+whose spans cross it. The bound keeps the placer from stacking more wires
+through one stretch than the tracks between the contact straps can carry, a
+congestion that the wirelength estimate does not see.
 
 The cell width is the diffusion length plus 0.11 um on each side, rounded up
-to whole Metal2 columns of 0.48 um, with the diffusion centred.
+to whole Metal2 columns of 0.48 um, with the diffusion centred. Spare columns
+widen, by one Metal2 pitch each, the gaps outside the outermost gates of the
+first band, half on each side, or else the two ends of the cell.
 
 Routing
 -------
@@ -112,7 +150,9 @@ x of a gate, a diffusion contact or a Metal2 column. Its edges are:
 * Metal1 straps between neighbouring tracks at a contact;
 * Metal2 wires between neighbouring tracks at a column or a contact;
 * a Via1 at a column or a contact;
-* a poly contact from each gate to its column on each of tracks 3 to 5.
+* a poly contact from each gate to its column on each of tracks 3 to 5;
+* a growth of each poly contact's Metal1 pad along its track, to the left, to
+  the right or half on each side.
 
 Every edge carries the shapes it would draw. Two edges whose shapes on one
 layer touch are never used by two nets, and two that come closer than the
@@ -122,11 +162,23 @@ deck). A wire that meets or nearly meets a fixed shape (rail, contact strap,
 poly line) is left to the fixed shape's net. A net may use edges only within
 ``route_margin`` (0.96 um) of its outermost terminals.
 
+A poly contact's Metal1 pad (0.16 um by 0.26 um) is under the minimum area of
+rule M1.d. A net that uses a pad must also use a run of Metal1 wire through it
+along its track, long enough that pad and run reach that area (0.305 um), or a
+strap that is nearer than that length along the track, or one of the pad's
+growths (0.305 um on one side or 0.155 um on each). A growth keeps its spacing
+like any other edge, so the router rather than the geometry stage finds the
+room that a lone pad needs. Growths add no wire length.
+
 Each net is a tree that holds all its terminals: a contact's node on track 2
 or 7, and a gate, which must have one poly contact. One unit of flow runs from
 the first terminal to each other terminal over the net's edges, which makes
 the net connected. A loop or a loose piece of wire that the flows leave out is
 cut off by a clause and the solve repeated.
+
+Two cuts (Via1 or Cont) that touch or come closer than their spacing are never
+used together, even by one net, because they would merge into one cut of the
+wrong size (rule V1.a).
 
 For every pair the two rails have equal Metal1 length, equal Metal2 length and
 an equal Via1 count, and each rail's parallel run beside every other net equals
@@ -135,16 +187,69 @@ facing edges of one layer no more than ``coupling_space`` (0.28 um) apart.
 In a mirrored cell every net's route is also the image of its twin's. Two
 rails that cross the centre line cannot be mirror images, since the images
 would overlap on one track, so a pair with terminals on both sides is matched
-by the constraints above alone.
+by the constraints above alone, unless a band carries it.
+
+Crossing band
+-------------
+
+A band gives a crossing pair the same neighbours on both rails. At the centre
+line the Metal1 edges of the band's four tracks are forced: the pair's rails
+cross on the two middle tracks and the side net on the two outer ones. The band
+reaches from its entry, a via stop outside the outermost gate of the pair's
+nets beside the centre line, to the image of that stop. Between the side tracks
+and inside that reach, each rail uses an edge exactly when its twin uses the
+edge's half-turn image about the band's middle. Everywhere else the rails are
+mirror images. Each rail therefore enters the band from a Metal2 column of its
+own half that spans the band's tracks, mirrored with its twin's, and every run
+beside the band's other nets is equal on the two rails. The pair constraints
+above still hold and are still checked. The side net may close one loop through
+its forced edges, the ring that covers the band, and every other net stays a
+tree.
+
+Under a band the NWell's lower edge is drawn at ``[nwell] band_bottom`` of the
+template (1.31 um, 0.31 um above the n diffusion by rule NW.d), from one
+Metal1 pitch outside one entry to one pitch outside the other. Both rails then
+lie over the NWell, so each has the same capacitance to VDD-tied and to
+VSS-tied nodes. In the drawing stage a piece of a rail inside the band grows
+alike with its half-turn twin.
+
+Unsat cores
+-----------
+
+When no matched route exists, drsgen solves once more with every constraint
+held under a literal of its family (for example ``pair Q0/Q1 parallel run
+beside KI``, ``band crossing of KI``, ``net D0 mirrors D1``) and prints the
+families of z3's unsat core, so that a blocked cell names its cause. The core
+is the one z3 returns and is not minimised. The second solve runs in what is
+left of the routing rlimit, and where that runs out the core is reported as
+undecided.
 
 The first solve finds any route that meets all constraints. A cell for which
 none exists is tried again with the next placement (``placement_tries``, best
 first) and then with the next contact offset (``contact_offsets``); when every
 try is unsat drsgen fails. After the first route, up to ``improve_rounds``
-rounds each ask for a shorter one, and then for one with fewer vias and poly
-contacts. A round that proves none exists ends the search, and the route is
-reported as the least. A round that spends its ``round_rlimit`` without an
+rounds each ask for a shorter one, and then for one with fewer vias, poly
+contacts and growths. A round that proves none exists ends the search, and the
+route is reported as the least. A round that spends its ``round_rlimit`` without an
 answer also ends it, and the route is then reported as not proved least.
+
+Width search
+------------
+
+CI generates every cell at the width and band entry that its generator file
+sets. Finding them is a separate run::
+
+   drsgen --template template/sg13g2_slice.toml --cell cells/NAME --search 4 \
+          [--entries 4] [--placements N]
+
+It tries 0 spare columns and then wider (two at a time in a mirrored cell), at
+each width every placement at every contact offset, best first, and every band
+entry from 0. Each try is printed as routed, unsat or undecided (its rlimit ran
+out). A width is called unroutable only when every try at it was proved unsat
+and the placer proved that no further placement exists; otherwise it is
+undecided. The search stops at the first width that routes, prints the keys to
+set, writes no files and exits 0, or exits 1 when no width up to the limit
+routes.
 
 Every z3 check runs under an rlimit, a count of z3's work that does not depend
 on machine load. An exhausted ``placement_rlimit`` or ``routing_rlimit`` fails
@@ -157,8 +262,9 @@ Geometry
 The geometry stage draws the row, the diffusion islands, the contacts, the poly
 lines and the shapes of every used edge. A piece of Metal1 under the 0.09 um2
 area of rule M1.d grows: a strap toward its own rail, a wire or a poly
-contact's pad along its track. A piece of Metal2 under 0.144 um2 grows at both
-ends. A growth that would break a spacing fails the cell. In a mirrored cell a
+contact's pad along its track. A piece that holds a pad is large enough
+already, because of the router's pad rule. A piece of Metal2 under 0.144 um2
+grows at both ends, or else at one. A growth that would break a spacing fails the cell. In a mirrored cell a
 piece and its twin grow alike. Every port and every net of a pair gets a text
 label on Metal1 (8/25), so that scripts/railcheck.py can find the rails.
 
@@ -171,6 +277,12 @@ tests/cases/solver with the same engines and prints one line, for example
 and the rules of its optimum are given at the top of tests/solver_search.py,
 an exhaustive search that shares no code with drsgen.
 
+A place case may give its n and p rows different numbers of transistors. The
+shorter row then leaves slots empty. In that row a gap beside an empty slot
+costs the open cost given at the top of the search, and a gap between two
+empty slots costs nothing. A mirrored place case needs an even number of
+transistors in each row.
+
 Checks
 ------
 
@@ -179,6 +291,8 @@ that is missing, unknown, negative, not a number or off the 5 nm grid, an
 rlimit of zero or above z3's limit, a pair that names a net the schematic
 lacks, a net in two pairs and a transistor cut by the mirror axis.
 tests/test_drsgen_input.py plants each of these in a copy, together with an
-exhausted rlimit and an unsat cell. The drawn result is judged by
-tests/test_template.py against the template, by scripts/railcheck.py on the
-rails and by the sign-off's DRC, LVS and LEF checks.
+exhausted rlimit and an unsat cell. tests/test_drsgen_cells.py generates
+drs_test_aoi21, whose lone pads can stand close together on one track, and
+measures every Metal1 piece against the minimum area. The drawn result is
+judged by tests/test_template.py against the template, by scripts/railcheck.py
+on the rails and by the sign-off's DRC, LVS and LEF checks.

@@ -16,6 +16,21 @@ format leaves a point open, these readings are taken:
 - A pair may not name a supply, because supplies have no span.
 - With mirror = true a place case needs an even column count, because the
   centre column of an odd count holds devices that are their own mirror image.
+- The n and p rows of a place case may hold different numbers of
+  transistors, and one of them may hold none. There is a column for every
+  transistor of the longer row, and the shorter row leaves the rest of its
+  slots empty. Where a column holds a transistor in both rows they share the
+  gate net, and the column's gate net is that of whichever row holds one.
+- An empty slot holds no net, so it adds nothing to the spans.
+- Beside an empty slot the row's diffusion ends. A gap between an empty slot
+  and a transistor of the same row costs that row open = end + (break -
+  2 x end - gate) / 2, rounded up to a multiple of 5 and never below end
+  (380 nm for gate 130, break 890 and end 340). A gap between two empty
+  slots costs that row nothing. The gap is the larger of the two rows'
+  costs, as between transistors.
+- The case format has no contact offset, so no cost carries one.
+- With mirror = true each row needs an even number of transistors, because
+  the image of an empty slot is an empty slot of the same row.
 """
 
 import argparse
@@ -221,6 +236,8 @@ def parse_place(data, case, where):
     supplies = set(name_list(costs.get("supplies", ["VDD", "VSS"]), f"{where} [costs] supplies"))
 
     devices = require(data, "device", list, where)
+    if not devices:
+        raise CaseError(f"{where}: no [[device]]")
     names = set()
     rows = {"n": [], "p": []}
     for index, device in enumerate(devices):
@@ -237,10 +254,13 @@ def parse_place(data, case, where):
         if fields["row"] not in rows:
             raise CaseError(f"{label}: row must be n or p")
         rows[fields["row"]].append((fields["name"], fields["gate"], fields["drain"], fields["source"]))
-    if not rows["n"] or len(rows["n"]) != len(rows["p"]):
-        raise CaseError(f"{where}: {len(rows['n'])} n and {len(rows['p'])} p devices, they must be equal and non-zero")
-    if case["mirror"] and len(rows["n"]) % 2:
-        raise CaseError(f"{where}: the mirror axis cuts the centre column")
+    if case["mirror"]:
+        if max(len(row) for row in rows.values()) % 2:
+            raise CaseError(f"{where}: the mirror axis cuts the centre column")
+        for label, row in rows.items():
+            if len(row) % 2:
+                raise CaseError(f"{where}: the {label} row leaves an odd number of empty slots, which the mirror"
+                                " cannot pair")
 
     nets = set()
     for device in rows["n"] + rows["p"]:
@@ -567,94 +587,118 @@ def describe_tree(grid, tree):
 
 # placement
 
+def open_cost(costs):
+    space = costs["break"] - 2 * costs["end"] - costs["gate"]
+    return costs["end"] + max(0, -(-space // 10) * 5)
+
+
 def solve_place(case, matched=True):
     costs = case["costs"]
     supplies, ports = case["supplies"], case["ports"]
     twin = case["twin"] if matched else {}
     mirror = case["mirror"] and matched
-    nmos, pmos = case["rows"]["n"], case["rows"]["p"]
-    columns = len(nmos)
+    rows = case["rows"]
+    longer = "p" if len(rows["p"]) > len(rows["n"]) else "n"
+    shorter = "n" if longer == "p" else "p"
+    columns = len(rows[longer])
+    opened = open_cost(costs)
 
     terminals, gates = {}, set()
-    for _, gate, drain, source in nmos + pmos:
+    for _, gate, drain, source in rows["n"] + rows["p"]:
         gates.add(gate)
         for net in (drain, source):
             terminals[net] = terminals.get(net, 0) + 1
     series = {net for net, count in terminals.items()
               if count == 2 and net not in gates and net not in ports and net not in supplies}
 
-    def region_cost(left, right):
-        if left != right:
+    def gap_cost(before, after):
+        if before is None and after is None:
+            return 0
+        if before is None or after is None:
+            return opened
+        if before[1] != after[0]:
             return costs["break"]
-        return costs["uncontacted"] if left in series else costs["contacted"]
+        return costs["uncontacted"] if after[0] in series else costs["contacted"]
 
     def orientations(devices):
-        return [tuple((device[2], device[3]) if flip == 0 else (device[3], device[2])
-                      for device, flip in zip(devices, flips))
-                for flips in itertools.product((0, 1), repeat=len(devices))]
+        held = [device for device in devices if device is not None]
+        result = []
+        for flips in itertools.product((0, 1), repeat=len(held)):
+            turned = iter((device[2], device[3]) if flip == 0 else (device[3], device[2])
+                          for device, flip in zip(held, flips))
+            result.append(tuple(None if device is None else next(turned) for device in devices))
+        return result
 
-    def mirrored(gates_row, row):
+    def mirrored(row):
         for column in range(columns):
-            other = columns - 1 - column
-            if gates_row[other] != twin.get(gates_row[column], gates_row[column]):
-                return False
+            other = row[columns - 1 - column]
+            if row[column] is None or other is None:
+                if row[column] is not other:
+                    return False
+                continue
             left, right = row[column]
-            if row[other] != (twin.get(right, right), twin.get(left, left)):
+            if other != (twin.get(right, right), twin.get(left, left)):
                 return False
         return True
 
     best = None
-    pmos_by_gate = {}
-    for device in pmos:
-        pmos_by_gate.setdefault(device[1], []).append(device)
+    shorter_by_gate = {}
+    for device in rows[shorter]:
+        shorter_by_gate.setdefault(device[1], []).append(device)
 
-    for nmos_order in itertools.permutations(nmos):
-        gate_row = [device[1] for device in nmos_order]
+    for longer_order in itertools.permutations(rows[longer]):
+        gate_row = [device[1] for device in longer_order]
         if mirror and any(gate_row[columns - 1 - column] != twin.get(gate_row[column], gate_row[column])
                           for column in range(columns)):
             continue
-        for pmos_order in pmos_orders(gate_row, pmos_by_gate):
-            for nmos_row in orientations(nmos_order):
-                if mirror and not mirrored(gate_row, nmos_row):
-                    continue
-                for pmos_row in orientations(pmos_order):
-                    if mirror and not mirrored(gate_row, pmos_row):
-                        continue
+        longer_rows = [row for row in orientations(longer_order) if not mirror or mirrored(row)]
+        for shorter_order in shorter_orders(gate_row, shorter_by_gate):
+            shorter_rows = [row for row in orientations(shorter_order) if not mirror or mirrored(row)]
+            for longer_row in longer_rows:
+                for shorter_row in shorter_rows:
                     width = 2 * costs["end"] + columns * costs["gate"]
                     for column in range(1, columns):
-                        width += max(region_cost(nmos_row[column - 1][1], nmos_row[column][0]),
-                                     region_cost(pmos_row[column - 1][1], pmos_row[column][0]))
+                        width += max(gap_cost(longer_row[column - 1], longer_row[column]),
+                                     gap_cost(shorter_row[column - 1], shorter_row[column]))
                     if best is not None and width > best[0]:
                         continue
-                    spans = place_spans(gate_row, nmos_row, pmos_row, supplies)
+                    spans = place_spans(gate_row, (longer_row, shorter_row), supplies)
                     if any(spans[first] != spans[second] for first, second in case["pairs"] if twin):
                         continue
                     result = (width, sum(spans.values()))
                     if best is None or result < best[:2]:
-                        best = result + ((nmos_order, nmos_row, pmos_order, pmos_row),)
+                        best = result + ({longer: (longer_order, longer_row), shorter: (shorter_order, shorter_row)},)
     if best is None:
         return None
     layout = {}
-    for label, devices, row in (("n", *best[2][:2]), ("p", *best[2][2:])):
-        layout[label] = [f"{device[0]} {left}|{device[1]}|{right}" for device, (left, right) in zip(devices, row)]
+    for label in ("n", "p"):
+        devices, row = best[2][label]
+        layout[label] = ["-" if device is None else f"{device[0]} {slot[0]}|{device[1]}|{slot[1]}"
+                         for device, slot in zip(devices, row)]
     return {"width": best[0], "wirelength": best[1]}, layout
 
 
-def pmos_orders(gate_row, pmos_by_gate):
-    # every assignment of p devices to columns that repeats the n gate order
-    needed = {}
-    for gate in gate_row:
-        needed[gate] = needed.get(gate, 0) + 1
-    if sorted((gate, count) for gate, count in needed.items()) != sorted(
-            (gate, len(devices)) for gate, devices in pmos_by_gate.items()):
+def shorter_orders(gate_row, by_gate):
+    # every placement of the shorter row's devices under columns of their own gate, at most one a column
+    columns_of = {}
+    for column, gate in enumerate(gate_row):
+        columns_of.setdefault(gate, []).append(column)
+    if any(len(devices) > len(columns_of.get(gate, [])) for gate, devices in by_gate.items()):
         return
-    gates = sorted(needed)
-    for choice in itertools.product(*(itertools.permutations(pmos_by_gate[gate]) for gate in gates)):
-        queues = {gate: list(devices) for gate, devices in zip(gates, choice)}
-        yield [queues[gate].pop(0) for gate in gate_row]
+    gates = sorted(by_gate)
+    choices = [[(chosen, order)
+                for chosen in itertools.combinations(columns_of[gate], len(by_gate[gate]))
+                for order in itertools.permutations(by_gate[gate])]
+               for gate in gates]
+    for choice in itertools.product(*choices):
+        row = [None] * len(gate_row)
+        for chosen, order in choice:
+            for column, device in zip(chosen, order):
+                row[column] = device
+        yield row
 
 
-def place_spans(gate_row, nmos_row, pmos_row, supplies):
+def place_spans(gate_row, rows, supplies):
     positions = {}
 
     def seen(net, position):
@@ -663,15 +707,13 @@ def place_spans(gate_row, nmos_row, pmos_row, supplies):
         low, high = positions.get(net, (position, position))
         positions[net] = (min(low, position), max(high, position))
 
-    columns = len(gate_row)
     for column, gate in enumerate(gate_row):
         seen(gate, 2 * column + 1)
-    for row in (nmos_row, pmos_row):
-        seen(row[0][0], 0)
-        seen(row[-1][1], 2 * columns)
-        for column in range(1, columns):
-            seen(row[column - 1][1], 2 * column)
-            seen(row[column][0], 2 * column)
+    for row in rows:
+        for column, slot in enumerate(row):
+            if slot is not None:
+                seen(slot[0], 2 * column)
+                seen(slot[1], 2 * column + 2)
     return {net: high - low for net, (low, high) in positions.items()}
 
 

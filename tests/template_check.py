@@ -43,6 +43,7 @@ class Template:
     rail_width: int
     nwell_side: int
     nwell_bottom: int
+    nwell_band_bottom: int
     nwell_top: int
     psd_side: int
     ntap: bool
@@ -72,6 +73,9 @@ def load_template(path):
         return count
 
     row = data["row"]
+    nwell = data["nwell"]
+    if not nwell["band_bottom"] < nwell["bottom"]:
+        raise ValueError(f"{path}: NWell band_bottom {nwell['band_bottom']} um is not below bottom {nwell['bottom']} um")
     return Template(
         database_unit=unit,
         height=units(row["height"]),
@@ -80,9 +84,10 @@ def load_template(path):
         signal_tracks=tuple(row["signal_tracks"]),
         metal2_pitch=units(row["metal2_pitch"]),
         rail_width=units(data["rails"]["metal1_width"]),
-        nwell_side=units(data["nwell"]["side_extension"]),
-        nwell_bottom=units(data["nwell"]["bottom"]),
-        nwell_top=units(data["nwell"]["top_extension"]),
+        nwell_side=units(nwell["side_extension"]),
+        nwell_bottom=units(nwell["bottom"]),
+        nwell_band_bottom=units(nwell["band_bottom"]),
+        nwell_top=units(nwell["top_extension"]),
         psd_side=units(data["psd"]["side_extension"]),
         ntap=data["taps"]["ntap"],
         ptap=data["taps"]["ptap"],
@@ -230,19 +235,48 @@ class CellCheck:
         if nwell.is_empty():
             self.fail(NWELL_EDGES, "the cell has no NWell")
             return
+
+        # body above the template bottom, notches under crossing bands below it
         bounds = nwell.bbox()
+        below = db.Region()
+        if bounds.bottom < template.nwell_bottom:
+            below.insert(db.Box(bounds.left, bounds.bottom, bounds.right, template.nwell_bottom))
+        body = nwell - below
+        notches = nwell & below
+        if body.is_empty():
+            self.fail(NWELL_EDGES, f"NWell {template.box(bounds)} lies below y = {template.um(template.nwell_bottom)} um")
+            return
+
+        outline = body.bbox()
         expected = {
-            "left": (bounds.left, -template.nwell_side),
-            "right": (bounds.right, self.width + template.nwell_side),
-            "bottom": (bounds.bottom, template.nwell_bottom),
-            "top": (bounds.top, self.height + template.nwell_top),
+            "left": (outline.left, -template.nwell_side),
+            "right": (outline.right, self.width + template.nwell_side),
+            "bottom": (outline.bottom, template.nwell_bottom),
+            "top": (outline.top, self.height + template.nwell_top),
         }
         for edge, (found, wanted) in expected.items():
             if found != wanted:
-                self.fail(NWELL_EDGES, f"NWell {template.box(bounds)}: {edge} edge at {template.um(found)} um,"
+                self.fail(NWELL_EDGES, f"NWell {template.box(outline)}: {edge} edge at {template.um(found)} um,"
                                        f" template {template.um(wanted)} um")
-        if not (nwell ^ db.Region(bounds)).is_empty():
-            self.fail(NWELL_EDGES, f"NWell within {template.box(bounds)} is not one rectangle")
+        if not (body ^ db.Region(outline)).is_empty():
+            self.fail(NWELL_EDGES, f"NWell within {template.box(outline)} is not one rectangle")
+
+        for polygon in notches.each():
+            box = polygon.bbox()
+            reasons = []
+            if not polygon.is_box():
+                reasons.append("is not a box")
+            if box.bottom != template.nwell_band_bottom:
+                reasons.append(f"starts at y = {template.um(box.bottom)} um, not at the band bottom"
+                               f" {template.um(template.nwell_band_bottom)} um")
+            if box.top != template.nwell_bottom:
+                reasons.append(f"stops at y = {template.um(box.top)} um, short of the NWell bottom"
+                               f" {template.um(template.nwell_bottom)} um")
+            if box.left <= 0 or box.right >= self.width:
+                reasons.append(f"runs from x = {template.um(box.left)} to {template.um(box.right)} um,"
+                               f" not inside the cell from 0 to {template.um(self.width)} um")
+            if reasons:
+                self.fail(NWELL_EDGES, f"NWell notch {template.box(box)} " + " and ".join(reasons))
 
     def check_psd(self):
         template = self.template

@@ -13,6 +13,8 @@ if not BUILD.is_absolute():
 CASES = ROOT / "tests" / "cases" / "drsgen"
 CELL = "drs_th22_1"
 SMALL = "drs_test_invpair_2"
+SINGLE_FINGER = "drs_test_invpair_1"
+BAND = "drs_test_band_1"
 # the rlimit bounds every solve, so this only catches a hang
 TIMEOUT = 300
 Z3_LIMIT = 2**32 - 1
@@ -52,6 +54,19 @@ def small(tmp_path):
     return prepare(tmp_path, CASES / SMALL)
 
 
+@pytest.fixture
+def single_finger(tmp_path):
+    return prepare(tmp_path, CASES / SINGLE_FINGER)
+
+
+@pytest.fixture
+def banded(tmp_path):
+    work = prepare(tmp_path, CASES / BAND)
+    # a file that is wrongly accepted fails at once in placement instead of routing for minutes
+    edit(work.cellfile, "improve_rounds = 1", "improve_rounds = 1\nplacement_rlimit = 1")
+    return work
+
+
 def run(work):
     work.gds.write_text("stale")
     work.lef.write_text("stale")
@@ -76,6 +91,11 @@ def solver_table(work, text):
         handle.write(f"\n[solver]\n{text}\n")
 
 
+# no net may leave the span of its own terminals, which leaves every placement of a small cell unroutable
+def no_route_margin(work):
+    edit(work.template, "route_margin = 0.96", "route_margin = 0.0")
+
+
 def line_of(path, needle):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if needle in line:
@@ -90,7 +110,7 @@ def no_output(work):
 
 def fails_at(work, file, line):
     result = run(work)
-    assert result.returncode != 0
+    assert result.returncode == 1
     assert "drsgen: " in result.stderr
     assert f"{file.name}:{line}:" in result.stderr, result.stderr
     no_output(work)
@@ -99,7 +119,7 @@ def fails_at(work, file, line):
 
 def fails_in(work, stage):
     result = run(work)
-    assert result.returncode != 0
+    assert result.returncode == 1
     assert f"drsgen: {work.cell}: stage {stage}:" in result.stderr, result.stderr
     no_output(work)
     return result.stderr
@@ -280,10 +300,39 @@ def test_template_rlimit_at_z3_limit(small):
 
 # unsat
 
+def core_families(stderr):
+    found = re.search(r"unsat core \((\d+) of (\d+) constraint families\):\n((?:  .*(?:\n|$))*)", stderr)
+    assert found, stderr
+    named, total = int(found.group(1)), int(found.group(2))
+    families = [line.strip() for line in found.group(3).splitlines()]
+    assert 1 <= named <= total and len(families) == named, stderr
+    return families
+
+
 def test_unroutable_cell(work):
     # the first placement at no contact offset has no matched route, and nothing else may be tried
     solver_table(work, "contact_offsets = [0.0]\nplacement_tries = 1")
-    assert "unsat" in fails_in(work, "routing")
+    stderr = fails_in(work, "routing")
+    assert "unsat" in stderr
+    core_families(stderr)
+
+
+def test_unsat_core_names_families(single_finger):
+    no_route_margin(single_finger)
+    families = core_families(fails_in(single_finger, "routing"))
+    # the closing words of the message belong after the list, not on its last family
+    assert not any("for every placement" in family for family in families), families
+
+
+def test_every_placement_of_a_mirrored_cell_is_tried(small):
+    # at this offset the seventh placement is reached only because the six before it are unsat
+    no_route_margin(small)
+    solver_table(small, "contact_offsets = [0.085]")
+    result = run(small)
+    assert result.returncode != 0
+    assert "placement 7 at contact offset 0.085 um" in result.stdout, result.stdout
+    assert f"drsgen: {small.cell}: stage routing: unsat" in result.stderr, result.stderr
+    no_output(small)
 
 
 def test_unmatched_route_case(tmp_path):
@@ -316,6 +365,190 @@ def test_conflicting_pairs(small, pairs, net):
     at_stage = f"drsgen: {small.cell}: stage " in result.stderr
     assert at_line or at_stage, result.stderr
     no_output(small)
+
+
+# floorplan and bands
+
+BAND_BLOCK = '[[band]]\npair = ["Q0", "Q1"]\ntracks = [4, 5]\nside = "KI"\nside_tracks = [3, 6]\nentry = 1\n'
+
+
+def floorplan_key(text):
+    return ('centre = "KO"', f'centre = "KO"\n{text}')
+
+
+def band_key(text):
+    if text.startswith("entry ="):
+        return ("entry = 1", text)
+    return ("side_tracks = [3, 6]", f"side_tracks = [3, 6]\n{text}")
+
+
+@pytest.mark.parametrize("edits, needle, message", [
+    ([("tracks = [4, 5]", "tracks = [4, 6]")], "tracks = [4, 6]", "neighbours"),
+    ([("tracks = [4, 5]", "tracks = [7, 8]"), ("side_tracks = [3, 6]", "side_tracks = [6, 9]")],
+     "tracks = [7, 8]", "track 8 is not one of the template's signal tracks"),
+    ([("tracks = [4, 5]", "tracks = [1, 2]"), ("side_tracks = [3, 6]", "side_tracks = [0, 3]")],
+     "tracks = [1, 2]", "track 1 is not one of the template's signal tracks"),
+    ([("tracks = [4, 5]", "tracks = [6, 7]"), ("side_tracks = [3, 6]", "side_tracks = [5, 8]")],
+     "side_tracks", "track 8 is not one of the template's signal tracks"),
+    ([("tracks = [4, 5]", "tracks = [4294967300, 5]")], "tracks = [4294967300, 5]", "4294967300"),
+    ([("side_tracks = [3, 6]", "side_tracks = [2, 6]")], "side_tracks", "outer neighbours"),
+    ([("side_tracks = [3, 6]", "side_tracks = [3, 7]")], "side_tracks", "outer neighbours"),
+    ([('side = "KI"', 'side = "Q1"')], "side =", "own pair"),
+    ([('side = "KI"', 'side = "D0"')], "side =", "rail of a pair"),
+    ([('side = "KI"', 'side = "X0"')], "side =", "own image"),
+    ([('side = "KI"', 'side = "KX"')], "side =", "KX"),
+    ([("mirror = true", "mirror = false"), ('centre = "KO"\n', "")], "[[band]]", "not mirrored"),
+    ([('pair = ["Q0", "Q1"]', 'pair = ["Q0", "D1"]')], "pair =", "not one of the cell's pairs"),
+    ([floorplan_key("spare_columns = 1")], "spare_columns", "even"),
+    ([floorplan_key("spare_columns = -2")], "spare_columns", "from 0 to 64"),
+    ([floorplan_key("spare_columns = 66")], "spare_columns", "from 0 to 64"),
+    ([floorplan_key("crossing_limit = 0")], "crossing_limit", "from 1 to 64"),
+    ([floorplan_key("crossing_limit = 65")], "crossing_limit", "from 1 to 64"),
+    ([band_key("entry = -1")], "entry", "from 0 to 16"),
+    ([band_key("entry = 17")], "entry", "from 0 to 16"),
+    ([("mirror = true", "mirror = false"), (BAND_BLOCK, "")], "centre", "needs a mirrored cell"),
+    ([('centre = "KO"', 'centre = "KX"')], "centre", "KX"),
+    ([floorplan_key("width = 10")], "width = 10", "'width'"),
+    ([band_key("gap = 1")], "gap = 1", "'gap'"),
+], ids=[
+    "tracks_apart", "track_8", "track_1", "side_track_8", "track_wraps_to_4", "side_track_inside",
+    "side_track_beyond", "side_is_own_rail", "side_is_other_rail", "side_has_image", "side_not_in_schematic",
+    "band_not_mirrored", "pair_not_declared", "spare_odd", "spare_negative", "spare_66", "crossing_zero",
+    "crossing_65", "entry_negative", "entry_17", "centre_not_mirrored", "centre_not_in_schematic",
+    "unknown_floorplan_key", "unknown_band_key",
+])
+def test_bad_floorplan_or_band(banded, edits, needle, message):
+    for old, new in edits:
+        edit(banded.cellfile, old, new)
+    assert message in fails_at(banded, banded.cellfile, line_of(banded.cellfile, needle))
+
+
+# the placer's rlimit of 1 stops each run just after the file is read
+@pytest.mark.parametrize("edits", [
+    [floorplan_key("crossing_limit = 1")],
+    [floorplan_key("crossing_limit = 64")],
+    [floorplan_key("spare_columns = 0")],
+    [floorplan_key("spare_columns = 64")],
+    [band_key("entry = 0")],
+    [band_key("entry = 16")],
+    [('pair = ["Q0", "Q1"]', 'pair = ["Q1", "Q0"]'), ("side_tracks = [3, 6]", "side_tracks = [6, 3]")],
+], ids=["crossing_1", "crossing_64", "spare_0", "spare_64", "entry_0", "entry_16", "reversed_lists"])
+def test_floorplan_limits_accepted(banded, edits):
+    for old, new in edits:
+        edit(banded.cellfile, old, new)
+    assert "rlimit of 1 exhausted" in fails_in(banded, "placement")
+
+
+def test_odd_spare_columns_without_mirror(work):
+    with open(work.cellfile, "a") as handle:
+        handle.write("\n[floorplan]\nspare_columns = 1\n")
+    solver_table(work, "placement_rlimit = 1")
+    assert "rlimit of 1 exhausted" in fails_in(work, "placement")
+
+
+# width search
+
+TRY = re.compile(r": search: spare (\d+), offset \S+ um, placement \d+(?:, entry (\d+))?: (\w+)")
+WIDTH = re.compile(r": search: spare (\d+): (\w+), (.*)")
+
+
+def search(work, spare, *options):
+    before = sorted(work.folder.rglob("*"))
+    result = subprocess.run(
+        [str(drsgen()), "--template", str(work.template), "--cell", str(work.folder / work.cell),
+         "--search", str(spare), *options],
+        capture_output=True, text=True, timeout=TIMEOUT)
+    assert sorted(work.folder.rglob("*")) == before, "the search wrote files"
+    return result
+
+
+def tries(result):
+    return [(int(spare), entry, outcome) for spare, entry, outcome in TRY.findall(result.stdout)]
+
+
+def widths(result):
+    return {int(spare): (verdict, rest) for spare, verdict, rest in WIDTH.findall(result.stdout)}
+
+
+def test_search_undecided_when_rlimit_runs_out(single_finger):
+    solver_table(single_finger, "routing_rlimit = 1000")
+    result = search(single_finger, 3)
+    assert result.returncode == 1, result.stderr
+    tried = tries(result)
+    assert tried and {outcome for _, _, outcome in tried} == {"undecided"}, result.stdout
+    assert "unroutable" not in result.stdout
+
+    # a mirrored cell steps by two spare columns, and its placer runs dry at every offset here
+    summary = widths(result)
+    assert set(summary) == {0, 2}, result.stdout
+    for spare, (verdict, rest) in summary.items():
+        count = sum(1 for tried_spare, _, _ in tried if tried_spare == spare)
+        assert verdict == "undecided" and rest == f"{count} of {count} tries undecided", result.stdout
+
+
+def test_search_routes_at_first_width(single_finger):
+    result = search(single_finger, 2)
+    assert result.returncode == 0, result.stderr
+    assert "routes with [floorplan] spare_columns = 0 " in result.stdout, result.stdout
+    assert {spare for spare, _, _ in tries(result)} == {0} and widths(result) == {}
+
+
+def test_search_proves_unroutable(single_finger):
+    no_route_margin(single_finger)
+    result = search(single_finger, 2)
+    assert result.returncode == 1, result.stderr
+    assert {outcome for _, _, outcome in tries(result)} == {"unsat"}, result.stdout
+    summary = widths(result)
+    assert set(summary) == {0, 2} and {verdict for verdict, _ in summary.values()} == {"unroutable"}, result.stdout
+
+
+def test_search_with_untried_placements_is_undecided(single_finger):
+    no_route_margin(single_finger)
+    result = search(single_finger, 0, "--placements", "1")
+    assert result.returncode == 1, result.stderr
+    assert {outcome for _, _, outcome in tries(result)} == {"unsat"}, result.stdout
+    verdict, rest = widths(result)[0]
+    assert verdict == "undecided" and "placements were left untried" in rest, result.stdout
+
+
+def test_search_tries_band_entries(banded):
+    edit(banded.cellfile, "placement_rlimit = 1", "routing_rlimit = 1000")
+    result = search(banded, 0, "--placements", "1", "--entries", "2")
+    assert result.returncode == 1, result.stderr
+    assert sorted(tries(result)) == [(0, "0", "undecided"), (0, "0", "undecided"),
+                                     (0, "1", "undecided"), (0, "1", "undecided")], result.stdout
+    verdict, rest = widths(result)[0]
+    assert verdict == "undecided" and rest.startswith("4 of 4 tries undecided"), result.stdout
+
+
+def test_search_past_last_band_entry(banded):
+    # the first placement has six band entries, so a search for seven must pass the last and still judge the width
+    edit(banded.cellfile, "placement_rlimit = 1", "routing_rlimit = 1000")
+    result = search(banded, 0, "--placements", "1", "--entries", "7")
+    assert result.returncode == 1
+    assert 0 in widths(result), result.stdout + result.stderr
+
+
+def test_search_bad_band(banded):
+    edit(banded.cellfile, "tracks = [4, 5]", "tracks = [4, 6]")
+    result = search(banded, 0)
+    assert result.returncode == 1
+    assert f"{banded.cellfile.name}:{line_of(banded.cellfile, 'tracks = [4, 6]')}: " in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("options", [
+    ["--search", "-1"],
+    ["--search", "two"],
+    ["--search", "0", "--entries", "0"],
+    ["--search", "0", "--placements", "0"],
+    ["--search", "0", "--gds", "out.gds"],
+], ids=["negative_spare", "spare_in_words", "no_entries", "no_placements", "with_gds"])
+def test_search_usage(single_finger, options):
+    result = subprocess.run(
+        [str(drsgen()), "--template", str(single_finger.template), "--cell",
+         str(single_finger.folder / single_finger.cell), *options],
+        capture_output=True, text=True, timeout=TIMEOUT)
+    assert result.returncode == 2 and "usage:" in result.stderr, result.stderr
 
 
 # case runs

@@ -48,6 +48,8 @@ def test_case_set():
     assert len(unsat) >= 3
     assert {case["kind"] for case in unsat} == {"route", "place"}
     assert sum(case["mirror"] for case in cases) >= 3
+    uneven = [case for case in place if len(case["rows"]["n"]) != len(case["rows"]["p"])]
+    assert {case["mirror"] for case in uneven} == {False, True}
 
 
 @pytest.mark.parametrize("path", case_files(), ids=lambda path: path.stem)
@@ -202,6 +204,90 @@ def test_place_gap_takes_larger_row(tmp_path):
     assert solve_text(tmp_path, "tiny_place", cheaper)["width"] == 680 + 260 + 265
 
 
+TINY_OPEN = """
+[case]
+name = "tiny_open"
+kind = "place"
+about = "hand check"
+derivation = "hand"
+rlimit = 1
+pairs = [["B", "C"]]
+
+[expect]
+width = 1715
+wirelength = 0
+
+[costs]
+gate = 130
+contacted = 380
+uncontacted = 265
+break = 890
+end = 340
+ports = ["A", "B", "C", "Y", "VDD", "VSS"]
+
+[[device]]
+name = "MN1"
+row = "n"
+gate = "A"
+drain = "Y"
+source = "VSS"
+
+[[device]]
+name = "MP1"
+row = "p"
+gate = "A"
+drain = "Y"
+source = "P1"
+
+[[device]]
+name = "MP2"
+row = "p"
+gate = "B"
+drain = "P1"
+source = "P2"
+
+[[device]]
+name = "MP3"
+row = "p"
+gate = "C"
+drain = "P2"
+source = "VDD"
+"""
+
+
+def test_open_cost():
+    assert search.open_cost({"gate": 130, "break": 890, "end": 340}) == 380
+
+
+def test_tiny_open(tmp_path):
+    # the p stack Y|A|P1|B|P2|C|VDD shares two series nodes at 265. MN1 stands under
+    # A at one end, so its row pays open (380) in the first gap and nothing between
+    # its two empty slots: 2 x 340 + 3 x 130 + 380 + 265 = 1715. Y sits at position 0
+    # in both rows and every other net at one position.
+    assert solve_text(tmp_path, "tiny_open", TINY_OPEN) == {"width": 1715, "wirelength": 0}
+    swapped = (TINY_OPEN.replace('row = "n"', 'row = "x"').replace('row = "p"', 'row = "n"')
+               .replace('row = "x"', 'row = "p"'))
+    assert solve_text(tmp_path, "tiny_open", swapped) == {"width": 1715, "wirelength": 0}
+
+
+@pytest.mark.parametrize("cost, width", [
+    # break - 2 x end - gate below zero, at zero and 1 nm above it; half of it rounds up to 5 nm
+    (700, 680 + 390 + 340 + 265),
+    (810, 680 + 390 + 340 + 265),
+    (811, 680 + 390 + 345 + 265),
+    (895, 680 + 390 + 385 + 265),
+])
+def test_open_cost_rounding(tmp_path, cost, width):
+    text = TINY_OPEN.replace("break = 890", f"break = {cost}")
+    assert solve_text(tmp_path, "tiny_open", text)["width"] == width
+
+
+def test_open_gap_takes_larger_row(tmp_path):
+    # at 400 the p row's series gaps outweigh open in the first gap too
+    text = TINY_OPEN.replace("uncontacted = 265", "uncontacted = 400")
+    assert solve_text(tmp_path, "tiny_open", text)["width"] == 680 + 390 + 400 + 400
+
+
 def test_command_line(tmp_path, capsys):
     path = write(tmp_path, "tiny_route", TINY_ROUTE)
     assert search.main([str(path)]) == 0
@@ -257,8 +343,6 @@ EXTRA_N = '\n[[device]]\nname = "MN3"\nrow = "n"\ngate = "A"\ndrain = "Y"\nsourc
 
 
 @pytest.mark.parametrize("old, new", [
-    ('name = "MP2"\nrow = "p"', 'name = "MP2"\nrow = "n"'),
-    ('source = "VDD"\n', 'source = "VDD"\n' + EXTRA_N),
     ('end = 340\n', ''),
     ('break = 890', 'break = -1'),
     ('row = "n"', 'row = "q"'),
@@ -272,6 +356,27 @@ def test_malformed_place(tmp_path, old, new):
         search.load_case(broken(tmp_path, TINY_PLACE, old, new, "tiny_place"))
 
 
+@pytest.mark.parametrize("old, new", [
+    ('name = "MP2"\nrow = "p"', 'name = "MP2"\nrow = "n"'),
+    ('source = "VDD"\n', 'source = "VDD"\n' + EXTRA_N),
+])
+def test_rows_of_unequal_size(tmp_path, old, new):
+    # three n devices against one or two p devices load, but one input then drives
+    # two gates and spans at least 2 while its twin drives one and spans 0
+    case = search.load_case(broken(tmp_path, TINY_PLACE, old, new, "tiny_place"))
+    assert search.solve(case) == {"unsat": True}
+
+
+def test_empty_row(tmp_path):
+    # with MN1 in the p row the chain VSS|A|Y|A|P1|B|P2|C|VDD shares Y (a port, 380)
+    # and the series nodes P1 and P2 (265 each), and the empty n row adds nothing:
+    # 2 x 340 + 4 x 130 + 380 + 2 x 265 = 2110. The two gates of A span 2.
+    text = TINY_OPEN.replace('row = "n"', 'row = "p"')
+    assert solve_text(tmp_path, "tiny_open", text) == {"width": 2110, "wirelength": 2}
+    with pytest.raises(search.CaseError):
+        search.load_case(write(tmp_path, "tiny_open", text.split("\n[[device]]")[0]))
+
+
 def test_odd_mirror_is_malformed(tmp_path):
     # a third column puts MN3 and MP3 on the mirror axis
     three = TINY_PLACE + EXTRA_N + EXTRA_N.replace("MN3", "MP3").replace('"n"', '"p"')
@@ -279,6 +384,16 @@ def test_odd_mirror_is_malformed(tmp_path):
     mirrored = three.replace('pairs = [["A", "B"]]', 'pairs = [["A", "B"]]\nmirror = true')
     with pytest.raises(search.CaseError):
         search.load_case(write(tmp_path, "tiny_place", mirrored))
+
+
+def test_odd_empty_slots_are_malformed(tmp_path):
+    # one n device of the mirrored NOR2 leaves three empty slots, which cannot pair up
+    text = (CASES / "place_mirror_open_nor2.toml").read_text()
+    search.load_case(write(tmp_path, "place_mirror_open_nor2", text))
+    block = '\n[[device]]\nname = "MN2"\nrow = "n"\ngate = "Q1"\ndrain = "KO"\nsource = "VSS"\n'
+    assert block in text
+    with pytest.raises(search.CaseError):
+        search.load_case(write(tmp_path, "place_mirror_open_nor2", text.replace(block, "")))
 
 
 def test_missing_case_file(tmp_path):

@@ -122,6 +122,48 @@ def plant_missing_ptap(path, folder, template):
     return save(layout, folder, path)
 
 
+def plant_nwell_notch(path, folder, template, where):
+    layout, cell = open_flat(path)
+    width = outline(layout, cell).width()
+    step = round(0.005 / template.database_unit)
+    size = template.metal2_pitch
+    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*check.NWELL)))
+
+    # clear of the cell's own notches by a grid step, so that the two do not merge
+    def clear(left):
+        room = db.Box(left - step, template.nwell_band_bottom - 2 * step, left + size + step,
+                      template.nwell_bottom - step)
+        return nwell.interacting(db.Region(room)).is_empty()
+
+    lefts = {"left edge": 0, "beside left edge": step, "right edge": width - size,
+             "beside right edge": width - size - step}
+    if where in lefts:
+        left = lefts[where]
+        if not clear(left):
+            pytest.fail(f"{path.name}: the cell's own NWell is in the way of a notch at the {where}")
+    else:
+        runs = []
+        for left in range(step, width - size - step + 1, step):
+            if not clear(left):
+                continue
+            if runs and runs[-1][-1] == left - step:
+                runs[-1].append(left)
+            else:
+                runs.append([left])
+        if not runs:
+            pytest.fail(f"{path.name}: no room under the NWell for a planted notch")
+        run = max(runs, key=len)
+        left = run[len(run) // 2]
+
+    bottom, top = template.nwell_band_bottom, template.nwell_bottom
+    if where == "short":
+        top -= step
+    elif where == "deep":
+        bottom -= step
+    cell.shapes(layout.layer(*check.NWELL)).insert(db.Box(left, bottom, left + size, top))
+    return save(layout, folder, path)
+
+
 # emitted cells
 
 @pytest.mark.parametrize("emitted", emitted_cells())
@@ -156,6 +198,27 @@ def test_missing_ptap_fails(emitted, template, tmp_path):
     assert len(findings) == 1 and "ptap1" in findings[0].message, report(findings)
 
 
+@pytest.mark.parametrize("where", ["free", "beside left edge", "beside right edge"])
+@pytest.mark.parametrize("emitted", emitted_cells())
+def test_nwell_notch_under_band_passes(emitted, where, template, tmp_path):
+    findings = check.check_file(plant_nwell_notch(require(emitted), tmp_path, template, where), template)
+    assert not findings, report(findings)
+
+
+@pytest.mark.parametrize("where, words", [
+    ("short", "stops at y = 1.745 um, short of the NWell bottom 1.750 um"),
+    ("deep", "starts at y = 1.305 um, not at the band bottom 1.310 um"),
+    ("left edge", "runs from x = 0.000 to"),
+    ("right edge", "not inside the cell from 0 to"),
+])
+@pytest.mark.parametrize("emitted", emitted_cells())
+def test_nwell_notch_off_band_fails(emitted, where, words, template, tmp_path):
+    findings = check.check_file(plant_nwell_notch(require(emitted), tmp_path, template, where), template)
+    assert failed_rules(findings) == {check.NWELL_EDGES}, report(findings)
+    assert len(findings) == 1 and findings[0].message.startswith("NWell notch"), report(findings)
+    assert words in findings[0].message, report(findings)
+
+
 # unreadable input
 
 def test_garbled_stream_fails(template, tmp_path):
@@ -168,3 +231,18 @@ def test_garbled_stream_fails(template, tmp_path):
 def test_missing_stream_fails(template, tmp_path):
     findings = check.check_file(tmp_path / "absent.gds", template)
     assert failed_rules(findings) == {check.STREAM}, report(findings)
+
+
+@pytest.mark.parametrize("line, error", [(None, KeyError), ("band_bottom = 1.75", ValueError)])
+def test_template_band_bottom(line, error, tmp_path):
+    head, tail = TEMPLATE.read_text().split("[nwell]\n", 1)
+    section, rest = tail.split("\n[", 1)
+    lines = section.splitlines()
+    kept = [text for text in lines if not text.startswith("band_bottom")]
+    assert len(kept) == len(lines) - 1
+    if line:
+        kept.append(line)
+    copy = tmp_path / TEMPLATE.name
+    copy.write_text(head + "[nwell]\n" + "\n".join(kept) + "\n[" + rest)
+    with pytest.raises(error):
+        check.load_template(copy)

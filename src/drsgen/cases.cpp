@@ -226,6 +226,7 @@ std::string place_case(const Reader& read, const toml::table& root, const toml::
         return static_cast<Coord>(value);
     };
     problem.costs = {cost("gate"), cost("contacted"), cost("uncontacted"), cost("break"), cost("end")};
+    problem.costs.open = open_cost(problem.costs);
 
     auto names = [&](const char* key, std::set<std::string> fallback) {
         const toml::node* node = costs.get(key);

@@ -3,6 +3,7 @@
 #include "toml_reader.hpp"
 #include "units.hpp"
 
+#include <cstdlib>
 #include <limits>
 
 namespace drs {
@@ -56,14 +57,111 @@ CellFile load_cell_file(const std::string& path)
         if (!value)
             throw Error(read.at(*mirror) + ": 'mirror' must be true or false");
         file.mirror = *value;
+        file.mirror_line = static_cast<int>(mirror->source().begin.line);
     }
     for (const auto& [key, value] : root)
-        if (key.str() != "cell" && key.str() != "solver")
+        if (key.str() != "cell" && key.str() != "solver" && key.str() != "floorplan" && key.str() != "band")
             throw Error(read.at(value) + ": unknown table '" + std::string(key.str()) + "'");
     for (const auto& [key, value] : cell)
         if (key.str() != "name" && key.str() != "pins" && key.str() != "pairs" && key.str() != "images" &&
             key.str() != "mirror")
             throw Error(read.at(value) + ": [cell] has no key '" + std::string(key.str()) + "'");
+
+    if (const toml::node* node = root.get("floorplan")) {
+        if (!node->is_table())
+            throw Error(read.at(*node) + ": [floorplan] must be a table");
+        const auto& floorplan = *node->as_table();
+        read.only(floorplan, {"centre", "spare_columns", "crossing_limit"});
+        if (const toml::node* limit = floorplan.get("crossing_limit")) {
+            const std::int64_t count = read.whole(*limit, "[floorplan] crossing_limit");
+            if (count < 1 || count > 64)
+                throw Error(read.at(*limit) + ": [floorplan] crossing_limit must be a whole number from 1 to 64");
+            file.crossing_limit = static_cast<int>(count);
+        }
+        if (floorplan.get("centre")) {
+            file.centre = read.text(floorplan, "centre");
+            file.centre_line = static_cast<int>(read.need(floorplan, "centre").source().begin.line);
+            if (!file.mirror)
+                throw Error(read.at(read.need(floorplan, "centre")) + ": a centre net needs a mirrored cell");
+        }
+        if (const toml::node* spare = floorplan.get("spare_columns")) {
+            const std::int64_t count = read.whole(*spare, "[floorplan] spare_columns");
+            if (count < 0 || count > 64)
+                throw Error(read.at(*spare) + ": [floorplan] spare_columns must be a whole number from 0 to 64");
+            if (file.mirror && count % 2 != 0)
+                throw Error(read.at(*spare) + ": a mirrored cell takes spare columns in mirrored pairs, so their count must be even");
+            file.spare_columns = static_cast<int>(count);
+        }
+    }
+
+    if (const toml::node* node = root.get("band")) {
+        const toml::array* list = node->as_array();
+        if (!list)
+            throw Error(read.at(*node) + ": bands are given as [[band]] tables");
+        for (const auto& item : *list) {
+            const toml::table* entry = item.as_table();
+            if (!entry)
+                throw Error(read.at(item) + ": a [[band]] entry must be a table");
+            read.only(*entry, {"pair", "tracks", "side", "side_tracks", "entry"});
+            Band band;
+            band.line = static_cast<int>(entry->source().begin.line);
+            if (!file.mirror)
+                throw Error(read.at(*entry) + ": a band crosses the centre line of a mirrored cell, and this cell is not mirrored");
+            const auto rails = read.names(*entry, "pair");
+            if (rails.size() != 2 || rails[0] == rails[1])
+                throw Error(read.at(read.need(*entry, "pair")) + ": a band's pair names two rails");
+            band.pair = {rails[0], rails[1]};
+            bool declared = false;
+            for (const auto& [first, second] : file.pairs)
+                declared = declared || (first == rails[0] && second == rails[1]) || (first == rails[1] && second == rails[0]);
+            if (!declared)
+                throw Error(read.at(read.need(*entry, "pair")) + ": " + rails[0] + "/" + rails[1] + " is not one of the cell's pairs");
+            band.side = read.text(*entry, "side");
+            band.side_line = static_cast<int>(read.need(*entry, "side").source().begin.line);
+            if (band.side == rails[0] || band.side == rails[1])
+                throw Error(read.at(read.need(*entry, "side")) + ": the side net " + band.side + " is a rail of the band's own pair");
+            for (const auto& [first, second] : file.pairs)
+                if (band.side == first || band.side == second)
+                    throw Error(read.at(read.need(*entry, "side")) + ": the side net " + band.side +
+                                " is a rail of a pair, and a side net must be its own mirror image");
+            auto two = [&](const char* key, std::pair<int, int>& out, int& line) {
+                const toml::node& value = read.need(*entry, key);
+                line = static_cast<int>(value.source().begin.line);
+                const auto& items = read.list(value, key);
+                if (items.size() != 2)
+                    throw Error(read.at(value) + ": '" + std::string(key) + "' names two tracks");
+                std::int64_t track[2];
+                for (int i = 0; i < 2; ++i) {
+                    track[i] = read.whole(*items.get(i), key);
+                    if (track[i] < 0 || track[i] > 64)
+                        throw Error(read.at(value) + ": '" + std::string(key) + "' holds " + std::to_string(track[i]) +
+                                    ", which is no track of a row");
+                }
+                out = {static_cast<int>(track[0]), static_cast<int>(track[1])};
+            };
+            if (const toml::node* stop = entry->get("entry")) {
+                const std::int64_t count = read.whole(*stop, "a band's entry");
+                if (count < 0 || count > 16)
+                    throw Error(read.at(*stop) + ": a band's entry counts via stops outward from its outermost gate, from 0 to 16");
+                band.entry = static_cast<int>(count);
+                band.entry_line = static_cast<int>(stop->source().begin.line);
+            }
+            two("tracks", band.tracks, band.tracks_line);
+            two("side_tracks", band.side_tracks, band.side_tracks_line);
+            if (std::abs(band.tracks.first - band.tracks.second) != 1)
+                throw Error(path + ":" + std::to_string(band.tracks_line) + ": a band's two tracks must be neighbours");
+            const int low = std::min(band.tracks.first, band.tracks.second), high = low + 1;
+            if (std::min(band.side_tracks.first, band.side_tracks.second) != low - 1 ||
+                std::max(band.side_tracks.first, band.side_tracks.second) != high + 1)
+                throw Error(path + ":" + std::to_string(band.side_tracks_line) + ": the side tracks must be the band's outer neighbours, tracks " +
+                            std::to_string(low - 1) + " and " + std::to_string(high + 1));
+            for (const Band& other : file.bands)
+                for (const auto& net : {band.pair.first, band.pair.second, band.side})
+                    if (net == other.pair.first || net == other.pair.second || net == other.side)
+                        throw Error(read.at(*entry) + ": net " + net + " is already in a band");
+            file.bands.push_back(band);
+        }
+    }
 
     if (const toml::node* node = root.get("solver")) {
         if (!node->is_table())

@@ -8,6 +8,16 @@
 
 namespace drs {
 
+// a dual-rail pair that crosses the centre line on two neighbouring tracks, between the tracks of a side net
+struct Band {
+    std::pair<std::string, std::string> pair;
+    std::pair<int, int> tracks{0, 0};  // of the pair's first and second rail
+    std::string side;
+    std::pair<int, int> side_tracks{0, 0};
+    int entry = 0;  // via stops outward from the outermost gate to the rails' entry into the band
+    int line = 0, side_line = 0, tracks_line = 0, side_tracks_line = 0, entry_line = 0;
+};
+
 struct CellFile {
     std::string path;
     std::string name;
@@ -18,6 +28,12 @@ struct CellFile {
     std::vector<std::pair<std::string, std::string>> images;
     std::vector<int> image_lines;
     bool mirror = false;
+    int mirror_line = 0;
+    std::string centre;  // net of the n and p contacts on the centre line
+    int centre_line = 0;
+    int spare_columns = 0;
+    int crossing_limit = 0;  // most signal nets that the placer lets cross any cut; 0 sets none  // Metal2 columns with no transistor, at the band's ends or the cell's
+    std::vector<Band> bands;
     std::uint64_t placement_rlimit = 0;  // 0 takes the template's
     std::uint64_t routing_rlimit = 0;
     std::vector<std::int64_t> contact_offsets;  // nm; empty takes the template's

@@ -25,10 +25,12 @@ PlaceCosts placement_costs(const Template& t)
     costs.uncontacted = std::max(t.uncontacted_gate_space, (pitch - t.gate_length + 4) / 5 * 5);
     costs.broken = 2 * (t.contact_gate_space + t.contact_size + t.activ_contact_enclosure) + t.activ_space;
     costs.end = t.activ_contact_enclosure + t.contact_size + t.contact_gate_space;
+    costs.open = open_cost(costs);
     return costs;
 }
 
-Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& problem, const Placement& placement)
+Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& problem, const Placement& placement,
+               int spare_columns, const std::pair<std::string, std::string>* band_pair)
 {
     Floorplan f;
     const std::string where = problem.where + ": stage floorplan";
@@ -42,7 +44,25 @@ Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& pr
         length += 5;
     }
 
-    const Coord needed = length + 2 * t.edge_clearance;
+    // a spare column is a gap of one Metal2 pitch with no transistor
+    Coord spare_ends = 0;
+    if (spare_columns > 0 && band_pair) {
+        int outer = -1;
+        for (int k = static_cast<int>(columns) / 2 - 1;
+             k >= 0 && (column_gate(problem, placement, k) == band_pair->first || column_gate(problem, placement, k) == band_pair->second); --k)
+            outer = k;
+        if (outer < 1)
+            throw Error(where + ": the band of " + band_pair->first + "/" + band_pair->second +
+                        " has no gap outside its outermost gate for spare columns");
+        const Coord room = (spare_columns / 2) * t.metal2_pitch;
+        gaps[outer - 1] += room;
+        gaps[columns - 1 - outer] += room;
+        length += 2 * room;
+    } else if (spare_columns > 0) {
+        spare_ends = spare_columns * t.metal2_pitch;
+    }
+
+    const Coord needed = length + 2 * t.edge_clearance + spare_ends;
     f.metal2_columns = static_cast<int>((needed + t.metal2_pitch - 1) / t.metal2_pitch);
     f.width = f.metal2_columns * t.metal2_pitch;
     Coord origin = (f.width - length) / 2;
@@ -57,7 +77,8 @@ Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& pr
             x += gaps[k - 1];
         gate_left.push_back(x);
         f.gate_x.push_back(x + t.gate_length / 2);
-        f.gate_net.push_back(problem.devices[placement.rows[0][k].device].gate);
+        f.gate_net.push_back(column_gate(problem, placement, k));
+        f.gate_rows.push_back((placement.empty(0, k) ? 0 : 1) | (placement.empty(1, k) ? 0 : 2));
         x += t.gate_length;
     }
 
@@ -77,6 +98,25 @@ Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& pr
         Coord island_left = f.activ_left;
         for (std::size_t k = 0; k <= columns; ++k) {
             const Region region = placement.regions[r][k];
+            const bool here = k < columns && !placement.empty(r, k);
+            const bool before = k > 0 && !placement.empty(r, k - 1);
+
+            // a column that the row leaves empty ends its diffusion on one side and starts it on the other
+            if (!here && before && k < columns) {
+                const Coord right_contact = gate_left[k - 1] + t.gate_length + beside + offset(placement.rows[r][k - 1].right);
+                contact(right_contact, placement.rows[r][k - 1].right);
+                f.islands[r].push_back({island_left, right_contact + reach});
+                continue;
+            }
+            if (here && k > 0 && !before) {
+                const Coord left_contact = gate_left[k] - beside - offset(placement.rows[r][k].left);
+                contact(left_contact, placement.rows[r][k].left);
+                island_left = left_contact - reach;
+                continue;
+            }
+            if (!here && !before)
+                continue;
+
             if (k == 0) {
                 contact(f.activ_left + reach, placement.rows[r][0].left);
                 continue;
@@ -88,7 +128,11 @@ Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& pr
                 continue;
             }
             if (region == Region::contacted) {
-                contact(right_edge + (gate_left[k] - right_edge) / 10 * 5, placement.rows[r][k].left);
+                // a gap of an odd number of grid steps can't centre its contact, so the right half of a mirrored
+                // cell rounds toward its own gate to stay the image of the left
+                const Coord half = (gate_left[k] - right_edge) / 10 * 5;
+                const bool right_half = problem.mirror && 2 * k > columns;
+                contact(right_half ? gate_left[k] - half : right_edge + half, placement.rows[r][k].left);
             } else if (region == Region::broken) {
                 const Coord left_contact = right_edge + beside + offset(placement.rows[r][k - 1].right);
                 const Coord right_contact = gate_left[k] - beside - offset(placement.rows[r][k].left);

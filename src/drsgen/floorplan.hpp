@@ -4,6 +4,8 @@
 #include "placement.hpp"
 #include "template.hpp"
 
+#include <utility>
+
 #include <string>
 #include <vector>
 
@@ -26,6 +28,7 @@ struct Floorplan {
     Coord activ_left = 0, activ_right = 0;
     std::vector<Coord> gate_x;  // centre of each poly line
     std::vector<std::string> gate_net;
+    std::vector<int> gate_rows;  // rows with a transistor on the poly line: 1 n, 2 p, 3 both
     std::vector<Contact> contacts;
     std::vector<Island> islands[2];
     Coord row_bottom[2] = {0, 0}, row_top[2] = {0, 0};
@@ -36,6 +39,8 @@ struct Floorplan {
 
 PlaceCosts placement_costs(const Template& t);
 
-Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& problem, const Placement& placement);
+// spare columns widen the gaps outside the outermost gates of the first band, or else the cell's ends
+Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& problem, const Placement& placement,
+               int spare_columns = 0, const std::pair<std::string, std::string>* band_pair = nullptr);
 
 }  // namespace drs

@@ -87,11 +87,31 @@ private:
 
     std::string net_name(int net) const { return graph.problem.nets[net].name; }
 
+    // a piece's twin is its mirror image, but inside a band the rails of its pair are each other's half turn;
+    // the reference piece decides which, so that a growth follows the piece it grows from
+    Box twin_box(const Box& box, int net, const Box* reference = nullptr) const
+    {
+        const Box& probe = reference ? *reference : box;
+        const std::string name = net_name(net);
+        for (std::size_t b = 0; b < file.bands.size() && b < graph.band_boxes.size(); ++b) {
+            const Band& band = file.bands[b];
+            if (name != band.pair.first && name != band.pair.second)
+                continue;
+            const Box& area = graph.band_boxes[b];
+            const Coord x = (probe.x0 + probe.x1) / 2, y = (probe.y0 + probe.y1) / 2;
+            if (x >= area.x0 && x <= area.x1 && y >= area.y0 && y <= area.y1)
+                return {f.width - box.x1, area.y0 + area.y1 - box.y1, f.width - box.x0, area.y0 + area.y1 - box.y0};
+        }
+        return mirrored(box, f.width);
+    }
+
     void draw_row()
     {
         const Coord width = f.width, h = t.height;
         add(layers::boundary, {0, 0, width, h});
         add(layers::nwell, {-t.nwell_side, t.nwell_bottom, width + t.nwell_side, h + t.nwell_top_extension});
+        for (const Box& band : graph.band_boxes)
+            add(layers::nwell, {band.x0 - t.metal1_pitch, t.nwell_band_bottom, band.x1 + t.metal1_pitch, t.nwell_bottom});
         add(layers::psd, {-t.psd_side, t.psd_bottom, width + t.psd_side, t.psd_top});
 
         const Coord half_tap = t.tap_width / 2;
@@ -205,7 +225,7 @@ private:
                 const int image_net = graph.problem.net_image[net];
                 std::set<std::tuple<Coord, Coord, Coord, Coord>> mirror_boxes;
                 for (const auto& box : boxes) {
-                    const Box m = mirrored(box, f.width);
+                    const Box m = twin_box(box, net);
                     mirror_boxes.insert({m.x0, m.y0, m.x1, m.y1});
                 }
                 for (std::size_t other = 0; other < groups.size(); ++other) {
@@ -234,14 +254,17 @@ private:
     static std::string layer_name(LayerSpec layer) { return layer == layers::metal1 ? "Metal1" : "Metal2"; }
 
     // growths of one piece, each a set of boxes to add: a strap toward its rail, a wire or a poly contact's pad
-    // along its track (on both sides when the piece is its own mirror image), metal2 both ways
+    // along its track (on both sides when the piece is its own mirror image), metal2 at both ends or at one
     std::vector<std::vector<Box>> candidates(const Piece& piece, LayerSpec layer, double deficit, bool symmetric) const
     {
         std::vector<std::vector<Box>> result;
         const Box& box = piece.box;
         if (layer == layers::metal2) {
             const Coord grow = round_up(static_cast<Coord>(deficit / static_cast<double>(box.width())) / 2 + 1);
+            const Coord whole = round_up(static_cast<Coord>(deficit / static_cast<double>(box.width())) + 1);
             result.push_back({{box.x0, box.y0 - grow, box.x1, box.y0}, {box.x0, box.y1, box.x1, box.y1 + grow}});
+            result.push_back({{box.x0, box.y0 - whole, box.x1, box.y0}});
+            result.push_back({{box.x0, box.y1, box.x1, box.y1 + whole}});
             return result;
         }
         const Coord half_rail = t.rail_width / 2;
@@ -295,7 +318,7 @@ private:
                 for (const Box& box : added) {
                     fits = fits && clear(box, layer, space, net, own);
                     if (twin) {
-                        const Box image = mirrored(box, f.width);
+                        const Box image = twin_box(box, net, &pieces[i].box);
                         fits = fits && clear(image, layer, space, pieces[twin->front()].net, twin_own);
                         fits = fits && (distance_squared(box, image) >= space * space || touches(box, image));
                         mirrored_boxes.push_back(image);

@@ -3,6 +3,7 @@
 #include "placement.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <set>
 #include <tuple>
 
@@ -40,8 +41,9 @@ bool covers(const Box& outer, const Box& inner)
 
 class GraphBuilder {
 public:
-    GraphBuilder(const Template& tmpl, const Floorplan& floorplan, const Netlist& netlist, const CellFile& file)
-        : t(tmpl), f(floorplan), netlist(netlist), file(file)
+    GraphBuilder(const Template& tmpl, const Floorplan& floorplan, const Netlist& netlist, const CellFile& file,
+                 int band_entry)
+        : t(tmpl), f(floorplan), netlist(netlist), file(file), entry_override(band_entry)
     {
     }
 
@@ -56,10 +58,12 @@ public:
         add_wires();
         add_fixed();
         add_terminals();
+        add_area_rules();
         restrict_nets();
         find_conflicts();
         if (file.mirror)
             add_mirror();
+        add_bands();
         for (const auto& [first, second] : file.pairs)
             g.problem.pairs.emplace_back(g.net_index.at(first), g.net_index.at(second));
         return std::move(g);
@@ -70,6 +74,7 @@ private:
     const Floorplan& f;
     const Netlist& netlist;
     const CellFile& file;
+    const int entry_override;
     CellGraph g;
     std::vector<int> tracks;
     std::set<Coord> contact_stops, via_stops;
@@ -77,7 +82,8 @@ private:
     std::map<std::pair<int, int>, int> metal1_node, metal2_node;  // (stop, track)
     std::vector<int> gate_node;
     std::map<std::pair<int, int>, int> edge_between;
-    std::vector<int> pad_gate;  // for each edge, the gate column of a pad
+    std::vector<int> pad_gate;  // for each edge, the gate column of a pad or of its growth
+    std::map<std::tuple<int, int, int>, int> growth_node;  // (stop, track, side) to the far end of a growth
 
     int add_edge(int a, int b, EdgeKind kind, Coord length, std::vector<Shape> shapes, int net = -1, int gate = -1)
     {
@@ -141,6 +147,14 @@ private:
 
     Box around(Coord x, Coord y, Coord half_x, Coord half_y) const { return {x - half_x, y - half_y, x + half_x, y + half_y}; }
 
+    // a poly line crosses the rows that hold its transistors; one of a single row ends at its poly contact
+    std::pair<Coord, Coord> poly_span(std::size_t k) const
+    {
+        const Coord bottom = f.gate_rows[k] & 1 ? f.row_bottom[0] : f.row_bottom[1];
+        const Coord top = f.gate_rows[k] & 2 ? f.row_top[1] : f.row_top[0];
+        return {bottom - t.poly_endcap, top + t.poly_endcap};
+    }
+
     void add_wires()
     {
         const Coord half = t.metal1_width / 2;
@@ -182,13 +196,18 @@ private:
         for (std::size_t k = 0; k < f.gate_x.size(); ++k) {
             const Coord x = f.gate_x[k];
             const int stop = stop_index.at(x);
+            const auto [bottom, top] = poly_span(k);
             for (int track : f.pad_tracks) {
                 const Coord y = t.track_y(track);
-                add_edge(gate_node[k], metal1_node[{stop, track}], EdgeKind::pad, 0,
-                         {{layers::gatpoly, around(x, y, half_pad, half_pad)},
-                          {layers::cont, around(x, y, half_contact, half_contact)},
-                          {layers::metal1, around(x, y, half_contact, half_contact + t.metal1_contact_endcap)}},
-                         -1, static_cast<int>(k));
+                std::vector<Shape> shapes{{layers::gatpoly, around(x, y, half_pad, half_pad)},
+                                          {layers::cont, around(x, y, half_contact, half_contact)},
+                                          {layers::metal1, around(x, y, half_contact, half_contact + t.metal1_contact_endcap)}};
+                if (y < bottom)
+                    shapes.push_back({layers::gatpoly, {x - t.gate_length / 2, y, x + t.gate_length / 2, bottom}});
+                if (y > top)
+                    shapes.push_back({layers::gatpoly, {x - t.gate_length / 2, top, x + t.gate_length / 2, y}});
+                add_edge(gate_node[k], metal1_node[{stop, track}], EdgeKind::pad, 0, std::move(shapes), -1,
+                         static_cast<int>(k));
             }
         }
     }
@@ -212,11 +231,108 @@ private:
             add_edge(-1, -1, EdgeKind::fixed, 0, {{layers::metal1, {contact.x - half, low, contact.x + half, high}}},
                      net(contact.net));
         }
-        for (std::size_t k = 0; k < f.gate_x.size(); ++k)
+        for (std::size_t k = 0; k < f.gate_x.size(); ++k) {
+            const auto [bottom, top] = poly_span(k);
             add_edge(-1, -1, EdgeKind::fixed, 0,
-                     {{layers::gatpoly, {f.gate_x[k] - t.gate_length / 2, f.row_bottom[0] - t.poly_endcap,
-                                         f.gate_x[k] + t.gate_length / 2, f.row_top[1] + t.poly_endcap}}},
+                     {{layers::gatpoly, {f.gate_x[k] - t.gate_length / 2, bottom, f.gate_x[k] + t.gate_length / 2, top}}},
                      net(f.gate_net[k]));
+        }
+    }
+
+    int edge_at(int a, int b) const
+    {
+        auto found = edge_between.find({std::min(a, b), std::max(a, b)});
+        return found == edge_between.end() ? -1 : found->second;
+    }
+
+    // a poly contact's pad alone is under the metal1 minimum area, so every pad gets a rule: a run along its track
+    // or a strap that makes its piece large enough, or a growth to the left (side 0), on both sides (1) or to the
+    // right (2)
+    void add_area_rules()
+    {
+        const Coord half_contact = t.contact_size / 2;
+        for (std::size_t k = 0; k < f.gate_x.size(); ++k) {
+            const Coord x = f.gate_x[k];
+            const int stop = stop_index.at(x);
+            for (int track : f.pad_tracks) {
+                const int node = metal1_node.at({stop, track});
+                add_area_rule(edge_at(gate_node[k], node), stop, track,
+                              around(x, t.track_y(track), half_contact, half_contact + t.metal1_contact_endcap),
+                              static_cast<int>(k));
+            }
+        }
+    }
+
+    void add_area_rule(int edge, int stop, int track, const Box& pad, int gate)
+    {
+        auto on_grid = [](double value) { return (static_cast<Coord>(std::ceil(value)) + 4) / 5 * 5; };
+        const double minimum = t.metal1_min_area * 1e6;
+        const double width = static_cast<double>(t.metal1_width);
+        const double area = static_cast<double>(pad.width()) * static_cast<double>(pad.height());
+        if (area >= minimum)
+            return;
+        const Coord growth = on_grid((minimum - area) / width);
+        const Coord side = on_grid(growth / 2.0);
+        // a run of wire overlaps the pad by at most the pad's width times the wire width
+        const double overlap = static_cast<double>(pad.width()) * std::min(width, static_cast<double>(pad.height()));
+        const Coord reach = on_grid((minimum - area + overlap) / width - width);
+        const bool strap_enough = width * static_cast<double>(t.metal1_pitch + t.metal1_width) >= minimum;
+        const int last = static_cast<int>(g.stops.size()) - 1;
+        const Coord x = g.stops[stop];
+        const Coord y = t.track_y(track);
+        const int node = metal1_node.at({stop, track});
+        auto wire = [&](int from) { return edge_at(metal1_node.at({from, track}), metal1_node.at({from + 1, track})); };
+        AreaRule rule{edge, {}, {}};
+
+        // the shortest long enough run from each stop on the left
+        for (int first = stop; first >= 0; --first) {
+            std::vector<int> run;
+            for (int s = first; s < stop; ++s)
+                run.push_back(wire(s));
+            int end = stop;
+            while (end < last && g.stops[end] - g.stops[first] < reach)
+                run.push_back(wire(end++));
+            if (g.stops[end] - g.stops[first] >= reach)
+                rule.fills.push_back(run);
+            if (x - g.stops[first] >= reach)
+                break;
+        }
+
+        // a strap nearer than that, with the run to it
+        for (int s = 0; strap_enough && s <= last; ++s) {
+            if (std::abs(g.stops[s] - x) >= reach)
+                continue;
+            std::vector<int> run;
+            for (int between = std::min(s, stop); between < std::max(s, stop); ++between)
+                run.push_back(wire(between));
+            for (int other : {track - 1, track + 1}) {
+                auto found = metal1_node.find({s, other});
+                const int strap = found == metal1_node.end() ? -1 : edge_at(metal1_node.at({s, track}), found->second);
+                if (strap < 0)
+                    continue;
+                rule.fills.push_back(run);
+                rule.fills.back().push_back(strap);
+            }
+        }
+
+        const Coord half = t.metal1_width / 2;
+        const std::vector<std::vector<Box>> choices{
+            {{pad.x0 - growth, y - half, pad.x0, y + half}},
+            {{pad.x0 - side, y - half, pad.x0, y + half}, {pad.x1, y - half, pad.x1 + side, y + half}},
+            {{pad.x1, y - half, pad.x1 + growth, y + half}}};
+        for (int choice = 0; choice < 3; ++choice) {
+            const auto& boxes = choices[choice];
+            if (boxes.front().x0 < 0 || boxes.back().x1 > f.width)
+                continue;
+            std::vector<Shape> shapes;
+            for (const Box& box : boxes)
+                shapes.push_back({layers::metal1, box});
+            const int end = g.problem.node_count++;
+            growth_node[{stop, track, choice}] = end;
+            rule.growths.push_back(
+                add_edge(node, end, EdgeKind::metal1, 0, std::move(shapes), -1, gate));
+        }
+        g.problem.area_rules.push_back(std::move(rule));
     }
 
     void add_terminals()
@@ -285,7 +401,7 @@ private:
                 const RouteEdge& edge = g.problem.edges[e];
                 if (edge.kind == EdgeKind::fixed)
                     continue;
-                if (edge.kind == EdgeKind::pad && f.gate_net[pad_gate[e]] != routed.name)
+                if (pad_gate[e] >= 0 && f.gate_net[pad_gate[e]] != routed.name)
                     continue;
                 const auto [x0, x1] = extent(static_cast<int>(e));
                 routed.allowed[e] = x0 >= low && x1 <= high;
@@ -358,8 +474,10 @@ private:
                     }
                     if (dx * dx + dy * dy >= space * space)
                         continue;
-                    Conflict conflict{a.edge, b.edge, dx > 0 || dy > 0, {}};
-                    if (conflict.spacing) {
+                    // two cuts that touch make one cut of the wrong size, so even one net may not use both
+                    const bool cut = layer == layers::via1 || layer == layers::cont;
+                    Conflict conflict{a.edge, b.edge, cut || dx > 0 || dy > 0, {}};
+                    if (conflict.spacing && !cut) {
                         const Box gap = gap_box(a.box, b.box);
                         for (const Item& c : items)
                             if (c.edge != a.edge && c.edge != b.edge && covers(c.box, gap) && touches(c.box, a.box) &&
@@ -385,6 +503,112 @@ private:
             for (std::size_t n = 0; n < g.problem.nets.size(); ++n)
                 if (static_cast<int>(n) != owner)
                     g.problem.nets[n].allowed[wire] = false;
+        }
+    }
+
+    // the crossing of a band: its tracks at the centre line are forced on its nets, and inside the band the
+    // pair's rails are each other's image under a half turn about the band's middle
+    void add_bands()
+    {
+        auto& p = g.problem;
+        if (file.bands.empty())
+            return;
+        p.loops.assign(p.nets.size(), 0);
+        const Coord centre = f.width / 2;
+        std::map<int, std::pair<int, int>> node_at;  // metal1 and metal2 nodes: (stop, track)
+        std::set<int> metal2_nodes;
+        for (const auto& [key, node] : metal1_node)
+            node_at[node] = key;
+        for (const auto& [key, node] : metal2_node) {
+            node_at[node] = key;
+            metal2_nodes.insert(node);
+        }
+
+        for (const Band& band : file.bands) {
+            const int low = std::min(band.side_tracks.first, band.side_tracks.second);
+            const int high = std::max(band.side_tracks.first, band.side_tracks.second);
+            const int first = net(band.pair.first), second = net(band.pair.second), side = net(band.side);
+            p.loops[side] = 1;
+
+            // the metal1 edges of a track that cross the centre line
+            auto force = [&](int routed, int track) {
+                bool found = false;
+                for (std::size_t e = 0; e < p.edges.size(); ++e) {
+                    const RouteEdge& edge = p.edges[e];
+                    if (edge.kind != EdgeKind::metal1 || !node_at.count(edge.a) || !node_at.count(edge.b))
+                        continue;
+                    const auto [stop_a, track_a] = node_at.at(edge.a);
+                    const auto [stop_b, track_b] = node_at.at(edge.b);
+                    if (track_a != track || track_b != track)
+                        continue;
+                    const Coord x0 = std::min(g.stops[stop_a], g.stops[stop_b]), x1 = std::max(g.stops[stop_a], g.stops[stop_b]);
+                    if (x0 <= centre && x1 >= centre) {
+                        p.forced.emplace_back(routed, static_cast<int>(e));
+                        p.nets[routed].allowed[e] = true;
+                        found = true;
+                    }
+                }
+                if (!found)
+                    throw Error(file.name + ": stage routing: no metal1 edge of track " + std::to_string(track) +
+                                " crosses the centre line");
+            };
+            force(first, band.tracks.first);
+            force(second, band.tracks.second);
+            force(side, band.side_tracks.first);
+            force(side, band.side_tracks.second);
+
+            // the band reaches from a via stop outside its outermost gate to the image of that stop
+            const std::set<std::string> rails{band.pair.first, band.pair.second};
+            int outer = -1;
+            for (int k = static_cast<int>(f.gate_x.size()) / 2 - 1; k >= 0 && rails.count(f.gate_net[k]); --k)
+                outer = k;
+            if (outer < 0)
+                throw Error(file.name + ": stage routing: no gate of " + band.pair.first + " or " + band.pair.second +
+                            " stands beside the centre line, so the band has nothing to reach");
+            std::vector<Coord> entries;
+            for (auto it = via_stops.rbegin(); it != via_stops.rend(); ++it)
+                if (*it < f.gate_x[outer])
+                    entries.push_back(*it);
+            const int stop = entry_override >= 0 ? entry_override : band.entry;
+            if (stop >= static_cast<int>(entries.size()))
+                throw NoEntry(file.path + ":" + std::to_string(band.entry_line ? band.entry_line : band.line) +
+                              ": the band has no entry " + std::to_string(stop) +
+                              " via stops outward from its outermost gate");
+            const Coord left = entries[stop], right = f.width - left;
+            g.band_boxes.push_back({left, t.track_y(low), right, t.track_y(high)});
+
+            auto inside = [&](int node) {
+                if (!node_at.count(node))
+                    return false;
+                const auto [stop, track] = node_at.at(node);
+                return track >= low && track <= high && g.stops[stop] >= left && g.stops[stop] <= right;
+            };
+            auto turned = [&](int node) {
+                const auto [stop, track] = node_at.at(node);
+                const int image_stop = stop_index.at(f.width - g.stops[stop]);
+                const auto& nodes = metal2_nodes.count(node) ? metal2_node : metal1_node;
+                return nodes.at({image_stop, low + high - track});
+            };
+            std::map<int, std::tuple<int, int, int>> growth_at;
+            for (const auto& [key, node] : growth_node)
+                growth_at[node] = key;
+            RouteProblem::BandPair pair{first, second, {}};
+            for (std::size_t e = 0; e < p.edges.size(); ++e) {
+                const RouteEdge& edge = p.edges[e];
+                int image = p.edge_image.empty() ? -1 : p.edge_image[e];
+                if (edge.kind == EdgeKind::pad) {
+                    if (inside(edge.b))
+                        image = edge_at(p.node_image[edge.a], turned(edge.b));
+                } else if (growth_at.count(edge.b) && inside(edge.a)) {
+                    const auto [stop, track, side] = growth_at.at(edge.b);
+                    auto found = growth_node.find({stop_index.at(f.width - g.stops[stop]), low + high - track, 2 - side});
+                    image = found == growth_node.end() ? -1 : edge_at(turned(edge.a), found->second);
+                } else if (edge.kind != EdgeKind::fixed && inside(edge.a) && inside(edge.b)) {
+                    image = edge_at(turned(edge.a), turned(edge.b));
+                }
+                pair.image.push_back(image);
+            }
+            p.band_pairs.push_back(pair);
         }
     }
 
@@ -432,6 +656,13 @@ private:
         const int gates = static_cast<int>(gate_node.size());
         for (int k = 0; k < gates; ++k)
             p.node_image[gate_node[k]] = gate_node[gates - 1 - k];
+        for (const auto& [key, node] : growth_node) {
+            const auto [stop, track, side] = key;
+            auto found = growth_node.find({stop_image[stop], track, 2 - side});
+            if (found == growth_node.end())
+                throw Error(file.name + ": stage routing: the layout is not symmetric; a pad growth has no mirror image");
+            p.node_image[node] = found->second;
+        }
 
         std::map<std::tuple<int, int, int, Coord, Coord, Coord, Coord>, int> fixed_at;
         for (std::size_t e = 0; e < p.edges.size(); ++e)
@@ -467,9 +698,9 @@ private:
 }  // namespace
 
 CellGraph build_graph(const Template& t, const Floorplan& floorplan, const Netlist& netlist, const CellFile& file,
-                      std::uint64_t rlimit)
+                      std::uint64_t rlimit, int band_entry)
 {
-    return GraphBuilder(t, floorplan, netlist, file).run(rlimit);
+    return GraphBuilder(t, floorplan, netlist, file, band_entry).run(rlimit);
 }
 
 }  // namespace drs

@@ -24,6 +24,18 @@ std::map<std::string, std::string> mirror_map(const std::string& where,
     return image;
 }
 
+Coord open_cost(const PlaceCosts& costs)
+{
+    const Coord space = costs.broken - 2 * costs.end;
+    return costs.end + std::max<Coord>(0, (space - costs.gate + 9) / 10 * 5);
+}
+
+const std::string& column_gate(const PlaceProblem& problem, const Placement& placement, std::size_t column)
+{
+    const int device = placement.empty(0, column) ? placement.rows[1][column].device : placement.rows[0][column].device;
+    return problem.devices.at(device).gate;
+}
+
 std::set<std::string> series_nodes(const std::vector<PlaceDevice>& devices, const std::set<std::string>& ports,
                                    const std::set<std::string>& supplies)
 {
@@ -113,6 +125,7 @@ private:
     std::size_t free_columns = 0;  // columns the solver chooses; a mirrored cell's right half follows the left
     std::vector<Class> classes;
     std::vector<int> row_classes[2];
+    int gap_class[2] = {-1, -1};
     // at[c][k][o]: a transistor of class c in column k, orientation o
     std::vector<std::vector<std::array<z3::expr, 2>>> at;
     int found = 0;
@@ -126,19 +139,18 @@ private:
             nets.insert(device.drain);
             nets.insert(device.source);
         }
-        if (row_devices[0].size() != row_devices[1].size())
-            throw Error(p.where + ": stage placement: " + std::to_string(row_devices[0].size()) + " n and " +
-                        std::to_string(row_devices[1].size()) +
-                        " p transistors; every column holds one of each on one poly line");
-        columns = row_devices[0].size();
+        columns = std::max(row_devices[0].size(), row_devices[1].size());
         if (columns == 0)
             throw Error(p.where + ": stage placement: no transistors");
 
+        // the shorter row leaves columns empty, and each of its gates shares a poly line with the longer row
         std::multiset<std::string> gates[2];
         for (int r = 0; r < 2; ++r)
             for (int d : row_devices[r])
                 gates[r].insert(p.devices[d].gate);
-        if (gates[0] != gates[1])
+        const int shorter = row_devices[0].size() <= row_devices[1].size() ? 0 : 1;
+        if (!std::includes(gates[1 - shorter].begin(), gates[1 - shorter].end(), gates[shorter].begin(),
+                           gates[shorter].end()))
             throw Error(p.where + ": stage placement: the n and p rows have different gate nets, so no column "
                                   "order shares every poly line");
     }
@@ -151,6 +163,23 @@ private:
             if (classes[c].pmos == pmos && classes[c].gate == gate && classes[c].first == a && classes[c].second == b)
                 return static_cast<int>(c);
         return -1;
+    }
+
+    // a class of no transistor, one member for each column that the row leaves empty
+    bool is_gap(int c) const { return classes[c].members.front() < 0; }
+
+    std::string describe(int c) const
+    {
+        if (is_gap(c))
+            return std::string(classes[c].pmos ? "the p" : "the n") + " row's empty columns";
+        return p.devices[classes[c].members.front()].name;
+    }
+
+    z3::expr empty(int r, std::size_t k)
+    {
+        if (gap_class[r] < 0)
+            return context.bool_val(false);
+        return at[gap_class[r]][k < free_columns ? k : columns - 1 - k][0];
     }
 
     void group_classes()
@@ -166,6 +195,12 @@ private:
             }
             classes[c].members.push_back(static_cast<int>(d));
         }
+        for (int r = 0; r < 2; ++r)
+            if (row_devices[r].size() < columns) {
+                classes.push_back({r == 1, "", "", "", std::vector<int>(columns - row_devices[r].size(), -1), -1});
+                gap_class[r] = static_cast<int>(classes.size()) - 1;
+                row_classes[r].push_back(gap_class[r]);
+            }
         free_columns = columns;
         if (!p.mirror)
             return;
@@ -174,13 +209,16 @@ private:
             throw Error(p.where + ": stage placement: mirror axis cuts a transistor, because the rows hold an odd "
                                   "number of columns (" + std::to_string(columns) + ")");
         free_columns = columns / 2;
-        for (auto& c : classes) {
-            c.image = class_index(c.pmos, image_of(image, c.gate), image_of(image, c.first), image_of(image, c.second));
-            const std::string& name = p.devices[c.members.front()].name;
+        for (std::size_t index = 0; index < classes.size(); ++index) {
+            Class& c = classes[index];
+            const int i = static_cast<int>(index);
+            c.image = is_gap(i) ? i
+                                : class_index(c.pmos, image_of(image, c.gate), image_of(image, c.first), image_of(image, c.second));
             if (c.image < 0 || classes[c.image].members.size() != c.members.size())
-                throw Unsat(p.where + ": stage placement: unsat, " + name + " has no mirror image among the transistors");
-            if (&classes[c.image] == &c && c.members.size() % 2 != 0)
-                throw Error(p.where + ": stage placement: mirror axis cuts " + name + ", which is its own mirror image");
+                throw Unsat(p.where + ": stage placement: unsat, " + describe(i) + " has no mirror image among the transistors");
+            if (c.image == i && c.members.size() % 2 != 0)
+                throw Error(p.where + ": stage placement: mirror axis cuts " + describe(i) +
+                            (is_gap(i) ? ", which are an odd number" : ", which is its own mirror image"));
         }
     }
 
@@ -270,10 +308,27 @@ private:
                     break;
                 }
 
-        // one poly line for both rows
-        for (std::size_t k = 0; k < free_columns; ++k)
+        if (!p.centre.empty()) {
+            if (!p.mirror || !nets.count(p.centre))
+                throw Error(p.where + ": stage placement: the centre net " + p.centre +
+                            " needs a mirrored cell whose transistors have it");
+            for (int r = 0; r < 2; ++r)
+                problem.add(right(r, free_columns - 1, p.centre));
+        }
+
+        // an empty column has no orientation
+        for (int r = 0; r < 2; ++r)
+            if (gap_class[r] >= 0)
+                for (std::size_t k = 0; k < free_columns; ++k)
+                    problem.add(!at[gap_class[r]][k][1]);
+
+        // one poly line for both rows, where a column holds two transistors
+        for (std::size_t k = 0; k < free_columns; ++k) {
+            const z3::expr both = !empty(0, k) && !empty(1, k);
+            problem.add(!empty(0, k) || !empty(1, k));
             for (const auto& net : nets)
-                problem.add(gate(0, k, net) == gate(1, k, net));
+                problem.add(z3::implies(both, gate(0, k, net) == gate(1, k, net)));
+        }
 
         // width: each gap and each end pays its least cost, and a boolean for every dearer level it reaches
         for (std::size_t k = 1; k < columns; ++k) {
@@ -294,12 +349,23 @@ private:
                 const z3::expr is_shared = any(shared), is_series = any(shared_series), is_signal = any(shared_signal);
                 const z3::expr before = any(before_signal), after = any(after_signal);
                 const Coord o = p.costs.offset;
-                cases.emplace_back(is_shared && is_series, p.costs.uncontacted);
-                cases.emplace_back(is_shared && !is_series && !is_signal, p.costs.contacted);
-                cases.emplace_back(is_shared && !is_series && is_signal, p.costs.contacted + 2 * o);
-                cases.emplace_back(!is_shared && !before && !after, p.costs.broken);
-                cases.emplace_back(!is_shared && (before != after), p.costs.broken + o);
-                cases.emplace_back(!is_shared && before && after, p.costs.broken + 2 * o);
+                const z3::expr held = !empty(r, k - 1) && !empty(r, k);
+                cases.emplace_back(held && is_shared && is_series, p.costs.uncontacted);
+                cases.emplace_back(held && is_shared && !is_series && !is_signal, p.costs.contacted);
+                cases.emplace_back(held && is_shared && !is_series && is_signal, p.costs.contacted + 2 * o);
+                cases.emplace_back(held && !is_shared && !before && !after, p.costs.broken);
+                cases.emplace_back(held && !is_shared && (before != after), p.costs.broken + o);
+                cases.emplace_back(held && !is_shared && before && after, p.costs.broken + 2 * o);
+
+                // beside an empty column the row's diffusion ends, and the nearest gates it holds are spaced
+                if (gap_class[r] >= 0) {
+                    const z3::expr left_open = empty(r, k - 1) && !empty(r, k);
+                    const z3::expr right_open = !empty(r, k - 1) && empty(r, k);
+                    cases.emplace_back(left_open && !after, p.costs.open);
+                    cases.emplace_back(left_open && after, p.costs.open + o);
+                    cases.emplace_back(right_open && !before, p.costs.open);
+                    cases.emplace_back(right_open && before, p.costs.open + o);
+                }
             }
             levels(cases, "gap" + std::to_string(k));
         }
@@ -321,6 +387,7 @@ private:
             std::vector<std::vector<z3::expr>> present(positions);
             for (std::size_t k = 0; k < columns; ++k) {
                 present[2 * k + 1].push_back(gate(0, k, net));
+                present[2 * k + 1].push_back(gate(1, k, net));
                 for (int r = 0; r < 2; ++r) {
                     present[2 * k].push_back(left(r, k, net));
                     present[2 * k + 2].push_back(right(r, k, net));
@@ -362,6 +429,15 @@ private:
         for (const auto& [net, crossing] : crossings)
             for (const auto& cross : crossing)
                 soft(!cross, 1, "wirelength");
+
+        // no cut is crossed by more signal nets than the tracks that can carry them past a contact
+        if (p.crossing_limit > 0)
+            for (int c = 0; c + 1 < positions; ++c) {
+                z3::expr_vector literals(context);
+                for (const auto& [net, crossing] : crossings)
+                    literals.push_back(crossing[c]);
+                problem.add(z3::atmost(literals, static_cast<unsigned>(p.crossing_limit)));
+            }
     }
 
     // a cost that is the largest of the cases that hold, as a ladder of booleans with one soft constraint a rung
@@ -403,7 +479,7 @@ private:
             auto take = [&](int c, std::size_t k, const std::string& left_net, const std::string& right_net) {
                 const Class& cls = classes[c];
                 const int device = cls.members.at(used[c]++);
-                result.rows[r][k] = {device, p.devices[device].drain != left_net, left_net, right_net};
+                result.rows[r][k] = {device, device >= 0 && p.devices[device].drain != left_net, left_net, right_net};
             };
             for (int c : row_classes[r])
                 for (std::size_t k = 0; k < free_columns; ++k)
@@ -430,13 +506,17 @@ private:
             for (std::size_t k = 1; k < columns; ++k) {
                 const auto& before = result.rows[r][k - 1];
                 const auto& after = result.rows[r][k];
-                if (before.right != after.left)
+                if (result.empty(r, k - 1) || result.empty(r, k))
+                    result.regions[r][k] = Region::open;
+                else if (before.right != after.left)
                     result.regions[r][k] = Region::broken;
                 else
                     result.regions[r][k] = series.count(after.left) ? Region::uncontacted : Region::contacted;
             }
         }
-        auto extra = [&](const std::string& net) { return p.supplies.count(net) ? Coord(0) : p.costs.offset; };
+        auto extra = [&](const std::string& net) {
+            return net.empty() || p.supplies.count(net) ? Coord(0) : p.costs.offset;
+        };
         auto cost = [&](int r, std::size_t k) {
             const Slot& before = result.rows[r][k - 1];
             const Slot& after = result.rows[r][k];
@@ -445,6 +525,10 @@ private:
                 return p.costs.contacted + 2 * extra(after.left);
             case Region::uncontacted:
                 return p.costs.uncontacted;
+            case Region::open:
+                if (result.empty(r, k - 1) && result.empty(r, k))
+                    return Coord(0);
+                return p.costs.open + (result.empty(r, k - 1) ? extra(after.left) : extra(before.right));
             default:
                 return p.costs.broken + extra(before.right) + extra(after.left);
             }
@@ -461,7 +545,7 @@ private:
 
         std::map<std::string, std::pair<int, int>> extent;
         auto mark = [&](const std::string& net, int position) {
-            if (p.supplies.count(net))
+            if (net.empty() || p.supplies.count(net))
                 return;
             auto found = extent.find(net);
             if (found == extent.end())
@@ -470,7 +554,7 @@ private:
                 found->second = {std::min(found->second.first, position), std::max(found->second.second, position)};
         };
         for (std::size_t k = 0; k < columns; ++k) {
-            mark(p.devices[result.rows[0][k].device].gate, static_cast<int>(2 * k + 1));
+            mark(column_gate(p, result, k), static_cast<int>(2 * k + 1));
             for (int r = 0; r < 2; ++r) {
                 mark(result.rows[r][k].left, static_cast<int>(2 * k));
                 mark(result.rows[r][k].right, static_cast<int>(2 * k + 2));

@@ -24,6 +24,7 @@ struct PlaceCosts {
     Coord uncontacted = 0;  // gap across a shared series node
     Coord broken = 0;       // gap across a diffusion break
     Coord end = 0;          // outer gate edge to the end of the diffusion
+    Coord open = 0;         // gate edge to the space beside a column that this row leaves empty
     Coord offset = 0;       // extra room between a contact of a signal net and each gate beside it
 };
 
@@ -36,14 +37,17 @@ struct PlaceProblem {
     // more nets that are each other's mirror image, with no matching
     std::vector<std::pair<std::string, std::string>> images;
     bool mirror = false;
+    std::string centre;  // net of the contacts on the centre line of a mirrored cell, in both rows
+    int crossing_limit = 0;  // most signal nets across any cut between neighbouring positions; 0 sets none
     PlaceCosts costs;
     std::uint64_t rlimit = 0;
 };
 
-enum class Region { end, contacted, uncontacted, broken };
+// open: beside a column that the row leaves empty
+enum class Region { end, contacted, uncontacted, broken, open };
 
 struct Slot {
-    int device = -1;      // index into PlaceProblem::devices
+    int device = -1;      // index into PlaceProblem::devices; none in a column that this row leaves empty
     bool flipped = false; // source on the left
     std::string left, right;
 };
@@ -58,7 +62,15 @@ struct Placement {
     std::uint64_t rlimit_spent = 0;
 
     std::size_t columns() const { return rows[0].size(); }
+    bool empty(int row, std::size_t column) const { return rows[row][column].device < 0; }
 };
+
+// the gate net of a column, from whichever row holds a transistor there
+const std::string& column_gate(const PlaceProblem& problem, const Placement& placement, std::size_t column);
+
+// two diffusion ends with their contacts keep the activ space that a break leaves, each half of it beside the
+// empty column's poly line
+Coord open_cost(const PlaceCosts& costs);
 
 // nets of each pair are each other's image; every other net is its own
 std::map<std::string, std::string> mirror_map(const std::string& where,

@@ -13,7 +13,10 @@ namespace {
 
 class Router {
 public:
-    explicit Router(const RouteProblem& problem) : p(problem), budget(problem.where, "routing", problem.rlimit) {}
+    Router(const RouteProblem& problem, std::uint64_t rlimit, bool tracked)
+        : p(problem), budget(problem.where, "routing", rlimit), tracked(tracked)
+    {
+    }
 
     RouteResult run()
     {
@@ -22,7 +25,7 @@ public:
         RouteResult result;
         // any matched route first
         if (!solve(result))
-            throw Unsat(budget.place() + ": unsat, no matched route exists for every net", budget.spent());
+            throw Unsat(budget.place() + ": unsat, no matched route exists", budget.spent());
 
         // then shorter ones, and then ones with fewer vias, until none is better or the rounds run out
         int rounds = 0;
@@ -56,11 +59,36 @@ public:
         return result;
     }
 
+    // the families in z3's unsat core, or a note that the problem routes once tracked
+    std::string families()
+    {
+        validate();
+        build();
+        RouteResult result;
+        if (solve(result))
+            return "the tracked solve found a route, so no core is given";
+        std::vector<std::string> named;
+        for (const auto& literal : problem.unsat_core())
+            for (const auto& [family, tracker] : family_literal)
+                if (z3::eq(literal, tracker))
+                    named.push_back(family);
+        std::sort(named.begin(), named.end());
+        std::string text = "unsat core (" + std::to_string(named.size()) + " of " + std::to_string(family_order.size()) +
+                           " constraint families):";
+        for (const auto& family : named)
+            text += "\n  " + family;
+        return text;
+    }
+
 private:
     const RouteProblem& p;
     Budget budget;
+    const bool tracked;
     z3::context context;
     z3::solver problem{context, "QF_FD"};
+    // with tracking, every constraint holds under the literal of its family, and an unsat core names families
+    std::map<std::string, z3::expr> family_literal;
+    std::vector<std::string> family_order;
     struct Term {
         int net, edge, weight;
     };
@@ -68,6 +96,7 @@ private:
     std::vector<std::map<int, z3::expr>> edge_use, node_use;
     std::vector<std::vector<int>> incident;
     bool mirrored = false;
+    std::set<int> growths;
 
     void validate()
     {
@@ -93,13 +122,65 @@ private:
         for (const auto& [first, second] : p.pairs)
             if (first < 0 || second < 0 || first >= net_count || second >= net_count)
                 throw Error(p.where + ": stage routing: internal error, a pair names no net");
+        for (const auto& rule : p.area_rules) {
+            bool inside = rule.edge >= 0 && rule.edge < edge_count;
+            for (const auto& fill : rule.fills)
+                for (int e : fill)
+                    inside = inside && e >= 0 && e < edge_count;
+            for (int e : rule.growths)
+                inside = inside && e >= 0 && e < edge_count;
+            if (!inside)
+                throw Error(p.where + ": stage routing: internal error, an area rule names an edge off the graph");
+        }
         mirrored = !p.net_image.empty();
         if (mirrored && (p.node_image.size() != static_cast<std::size_t>(p.node_count) || p.edge_image.size() != p.edges.size() ||
                          p.net_image.size() != p.nets.size()))
             throw Error(p.where + ": stage routing: internal error, the mirror maps do not cover the graph");
     }
 
+    void require(const z3::expr& constraint, const std::string& family)
+    {
+        if (!tracked) {
+            problem.add(constraint);
+            return;
+        }
+        auto found = family_literal.find(family);
+        if (found == family_literal.end()) {
+            found = family_literal.emplace(family, context.bool_const(("family" + std::to_string(family_order.size())).c_str())).first;
+            family_order.push_back(family);
+        }
+        problem.add(z3::implies(found->second, constraint));
+    }
+
+    z3::expr_vector assumptions()
+    {
+        z3::expr_vector literals(context);
+        for (const auto& family : family_order)
+            literals.push_back(family_literal.at(family));
+        return literals;
+    }
+
+    std::string name_of(int net) const { return p.nets[net].name; }
+
     // a net's use of an edge: a variable, or a constant for fixed shapes and edges it may not use
+    // whether a net may use an edge at all, without building an expression
+    bool may_use(int net, int edge) const
+    {
+        const RouteEdge& e = p.edges[edge];
+        if (e.kind == EdgeKind::fixed)
+            return e.fixed_net == net;
+        return edge_use[net].count(edge) > 0;
+    }
+
+    std::vector<int> users(int edge) const
+    {
+        std::vector<int> nets;
+        for (int n = 0; n < static_cast<int>(p.nets.size()); ++n)
+            if (may_use(n, edge))
+                nets.push_back(n);
+        return nets;
+    }
+
     z3::expr uses(int net, int edge)
     {
         const RouteEdge& e = p.edges[edge];
@@ -113,7 +194,7 @@ private:
 
     // the weighted sum of the first list equals that of the second, plus a constant
     void balance(const std::vector<std::pair<z3::expr, int>>& first, const std::vector<std::pair<z3::expr, int>>& second,
-                 int constant = 0)
+                 const std::string& family, int constant = 0)
     {
         z3::expr_vector literals(context);
         std::vector<int> weights;
@@ -132,10 +213,10 @@ private:
             add(term, -1);
         if (literals.empty()) {
             if (constant != 0)
-                problem.add(context.bool_val(false));
+                require(context.bool_val(false), family);
             return;
         }
-        problem.add(z3::pbeq(literals, weights.data(), constant));
+        require(z3::pbeq(literals, weights.data(), constant), family);
     }
 
     // false when no route exists; loops and loose pieces are cut and the solve repeated
@@ -143,7 +224,8 @@ private:
     {
         for (;;) {
             ++result.solves;
-            if (budget.check(problem) == z3::unsat)
+            const z3::check_result answer = tracked ? budget.check(problem, assumptions()) : budget.check(problem);
+            if (answer == z3::unsat)
                 return false;
             read(problem.get_model(), result);
             if (!cut(result))
@@ -185,6 +267,8 @@ private:
         edge_use.assign(net_count, {});
         node_use.assign(net_count, {});
         incident.assign(p.node_count, {});
+        for (const auto& rule : p.area_rules)
+            growths.insert(rule.growths.begin(), rule.growths.end());
         for (std::size_t e = 0; e < p.edges.size(); ++e)
             if (p.edges[e].kind != EdgeKind::fixed) {
                 incident[p.edges[e].a].push_back(static_cast<int>(e));
@@ -206,7 +290,7 @@ private:
             for (int terminal : net.terminals) {
                 if (!node_use[n].count(terminal))
                     node_use[n].emplace(terminal, variable(net.name + "@v" + std::to_string(terminal)));
-                problem.add(node_use[n].at(terminal));
+                require(node_use[n].at(terminal), "net " + net.name + " holds its terminals");
             }
         }
 
@@ -214,8 +298,9 @@ private:
         for (int n = 0; n < net_count; ++n) {
             const auto& terminals = p.nets[n].terminals;
             const auto& needs = p.nets[n].needs_edge;
+            const std::string family = "net " + name_of(n) + " is connected";
             for (const auto& [e, use] : edge_use[n])
-                problem.add(z3::implies(use, node_use[n].at(p.edges[e].a) && node_use[n].at(p.edges[e].b)));
+                require(z3::implies(use, node_use[n].at(p.edges[e].a) && node_use[n].at(p.edges[e].b)), family);
             for (const auto& [v, held] : node_use[n]) {
                 std::vector<z3::expr> edges;
                 for (int e : incident[v])
@@ -223,7 +308,7 @@ private:
                         edges.push_back(edge_use[n].at(e));
                 const bool terminal = std::find(terminals.begin(), terminals.end(), v) != terminals.end();
                 if (!terminal || std::find(needs.begin(), needs.end(), v) != needs.end())
-                    problem.add(z3::implies(held, any(edges)));
+                    require(z3::implies(held, any(edges)), family);
             }
             flows(n);
         }
@@ -235,11 +320,14 @@ private:
                 if (node_use[n].count(v))
                     holders.push_back(node_use[n].at(v));
             if (holders.size() > 1)
-                problem.add(z3::atmost(holders, 1));
+                require(z3::atmost(holders, 1), "one net a node");
         }
 
         for (const auto& conflict : p.conflicts)
             add_conflict(conflict);
+
+        for (const auto& rule : p.area_rules)
+            keep_area(rule);
 
         for (const auto& [first, second] : p.pairs)
             match(first, second);
@@ -253,17 +341,30 @@ private:
                     if (image < 0)
                         throw Error(p.where + ": stage routing: internal error, edge " + std::to_string(e) +
                                     " has no mirror image");
-                    problem.add(use == uses(p.net_image[n], image));
+                    require(use == uses(p.net_image[n], image), "net " + name_of(n) + " mirrors " + name_of(p.net_image[n]));
                 }
             }
 
-        // least length, then fewest vias and pads
+        for (const auto& band : p.band_pairs) {
+            const std::string family = "band " + name_of(band.first) + "/" + name_of(band.second) + " half-turn image";
+            for (int n : {band.first, band.second}) {
+                const int twin = n == band.first ? band.second : band.first;
+                for (const auto& [e, use] : edge_use[n]) {
+                    const int image = band.image[e];
+                    require(use == (image < 0 ? context.bool_val(false) : uses(twin, image)), family);
+                }
+            }
+        }
+        for (const auto& [n, e] : p.forced)
+            require(uses(n, e), "band crossing of " + name_of(n));
+
+        // least length, then fewest vias, pads and growths
         for (int n = 0; n < net_count; ++n)
             for (const auto& [e, use] : edge_use[n]) {
                 const RouteEdge& edge = p.edges[e];
                 if ((edge.kind == EdgeKind::metal1 || edge.kind == EdgeKind::metal2) && edge.length > 0)
                     length_costs.push_back({n, e, static_cast<int>(edge.length)});
-                else if (edge.kind == EdgeKind::via || edge.kind == EdgeKind::pad)
+                else if (edge.kind == EdgeKind::via || edge.kind == EdgeKind::pad || growths.count(e))
                     via_costs.push_back({n, e, 1});
             }
     }
@@ -280,11 +381,14 @@ private:
             const int sink = terminals[i];
             // forward runs from a to b
             std::map<int, std::pair<z3::expr, z3::expr>> flow;
+            // a growth ends nowhere, so it carries no flow
             for (const auto& [e, use] : edge_use[n]) {
+                if (growths.count(e))
+                    continue;
                 const std::string stem = name + "@f" + std::to_string(i) + "e" + std::to_string(e);
                 z3::expr forward = variable(stem + "+"), backward = variable(stem + "-");
-                problem.add(z3::implies(forward || backward, use));
-                problem.add(!(forward && backward));
+                require(z3::implies(forward || backward, use), "net " + name + " is connected");
+                require(!(forward && backward), "net " + name + " is connected");
                 flow.emplace(e, std::make_pair(forward, backward));
             }
             for (const auto& [v, held] : node_use[n]) {
@@ -298,7 +402,7 @@ private:
                     in.emplace_back(from_a ? found->second.second : found->second.first, 1);
                 }
                 const int demand = v == sink ? 1 : v == root ? -1 : 0;
-                balance(in, out, demand);
+                balance(in, out, "net " + name + " is connected", demand);
             }
         }
     }
@@ -309,27 +413,40 @@ private:
         const RouteEdge& second = p.edges[conflict.second];
         if (first.kind == EdgeKind::fixed && second.kind == EdgeKind::fixed)
             return;
-        const int net_count = static_cast<int>(p.nets.size());
-        for (int n = 0; n < net_count; ++n) {
+        const std::vector<int> second_users = users(conflict.second);
+        for (int n : users(conflict.first)) {
             z3::expr mine = uses(n, conflict.first);
-            if (mine.is_false())
-                continue;
-            for (int m = 0; m < net_count; ++m) {
-                if (m == n)
-                    continue;
-                z3::expr theirs = uses(m, conflict.second);
-                if (!theirs.is_false())
-                    problem.add(!(mine && theirs));
-            }
+            for (int m : second_users)
+                if (m != n)
+                    require(!(mine && uses(m, conflict.second)), "shapes of two nets apart");
             if (conflict.spacing) {
-                z3::expr both = mine && uses(n, conflict.second);
-                if (both.simplify().is_false())
+                if (!may_use(n, conflict.second))
                     continue;
+                const z3::expr both = mine && uses(n, conflict.second);
                 std::vector<z3::expr> closing;
                 for (int bridge : conflict.bridges)
                     closing.push_back(uses(n, bridge));
-                problem.add(z3::implies(both, any(closing)));
+                require(z3::implies(both, any(closing)), "no notch within a net");
             }
+        }
+    }
+
+    void keep_area(const AreaRule& rule)
+    {
+        for (int n = 0; n < static_cast<int>(p.nets.size()); ++n) {
+            const z3::expr used = uses(n, rule.edge);
+            if (used.is_false())
+                continue;
+            std::vector<z3::expr> ways;
+            for (const auto& fill : rule.fills) {
+                z3::expr_vector all(context);
+                for (int e : fill)
+                    all.push_back(uses(n, e));
+                ways.push_back(z3::mk_and(all));
+            }
+            for (int e : rule.growths)
+                ways.push_back(uses(n, e));
+            require(z3::implies(used, any(ways)), "pads keep the Metal1 minimum area");
         }
     }
 
@@ -350,9 +467,8 @@ private:
             for (int side = 0; side < 2; ++side) {
                 const int mine = side == 0 ? parallel.first : parallel.second;
                 const int theirs = side == 0 ? parallel.second : parallel.first;
-                z3::expr term = uses(net, mine) && uses(neighbour, theirs);
-                if (!term.simplify().is_false())
-                    terms.emplace_back(term, static_cast<int>(parallel.run));
+                if (may_use(net, mine) && may_use(neighbour, theirs))
+                    terms.emplace_back(uses(net, mine) && uses(neighbour, theirs), static_cast<int>(parallel.run));
             }
         return terms;
     }
@@ -370,11 +486,14 @@ private:
 
     void match(int first, int second)
     {
-        for (EdgeKind kind : {EdgeKind::metal1, EdgeKind::metal2, EdgeKind::via})
-            balance(length_terms(first, kind), length_terms(second, kind));
+        const std::string pair = "pair " + name_of(first) + "/" + name_of(second);
+        balance(length_terms(first, EdgeKind::metal1), length_terms(second, EdgeKind::metal1), pair + " Metal1 length");
+        balance(length_terms(first, EdgeKind::metal2), length_terms(second, EdgeKind::metal2), pair + " Metal2 length");
+        balance(length_terms(first, EdgeKind::via), length_terms(second, EdgeKind::via), pair + " Via1 count");
         for (int m = 0; m < static_cast<int>(p.nets.size()); ++m)
             if (m != first)
-                balance(run_terms(first, m), run_terms(second, twin_of(m)));
+                balance(run_terms(first, m), run_terms(second, twin_of(m)),
+                        pair + " parallel run beside " + (m == second ? name_of(m) + " (each other)" : name_of(m)));
     }
 
     void read(const z3::model& model, RouteResult& result)
@@ -401,13 +520,23 @@ private:
                     return parent[v] = v;
                 return it->second == v ? v : it->second = find(it->second);
             };
+            // a side net's forced edges join last, so that the loops they close are the ones it may keep
+            std::vector<int> order = result.edges[n];
+            std::set<int> forced;
+            for (const auto& [net_index, e] : p.forced)
+                if (net_index == static_cast<int>(n))
+                    forced.insert(e);
+            std::stable_partition(order.begin(), order.end(), [&](int e) { return !forced.count(e); });
+            int allowed = p.loops.empty() ? 0 : p.loops[n];
             std::vector<int> closing;
-            for (int e : result.edges[n]) {
+            for (int e : order) {
                 const int a = find(p.edges[e].a), b = find(p.edges[e].b);
-                if (a == b)
-                    closing.push_back(e);
-                else
+                if (a != b)
                     parent[a] = b;
+                else if (forced.count(e) && allowed > 0)
+                    --allowed;
+                else
+                    closing.push_back(e);
             }
             const int root = net.terminals.empty() ? find(p.edges[result.edges[n].front()].a) : find(net.terminals.front());
             std::map<int, std::vector<int>> pieces;
@@ -437,7 +566,7 @@ private:
         const z3::expr out = any(leaving);
         for (int v : members)
             if (node_use[net].count(v))
-                problem.add(z3::implies(node_use[net].at(v), out));
+                require(z3::implies(node_use[net].at(v), out), "net " + name_of(net) + " is one piece");
     }
 
     // the loop that the closing edge makes through the other used edges
@@ -463,7 +592,7 @@ private:
         if (from.count(goal))
             for (int v = goal; from.at(v).first >= 0; v = from.at(v).first)
                 loop.push_back(edge_use[net].at(from.at(v).second));
-        problem.add(!z3::mk_and(loop));
+        require(!z3::mk_and(loop), "net " + name_of(net) + " is a tree");
     }
 
     void finish(RouteResult& result)
@@ -485,7 +614,16 @@ private:
 
 RouteResult route(const RouteProblem& problem)
 {
-    return Router(problem).run();
+    return Router(problem, problem.rlimit, false).run();
+}
+
+std::string unsat_core(const RouteProblem& problem)
+{
+    try {
+        return Router(problem, problem.rlimit, true).families();
+    } catch (const Error& error) {
+        return "the unsat core is undecided (" + std::string(error.what()) + ")";
+    }
 }
 
 }  // namespace drs

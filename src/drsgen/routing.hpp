@@ -31,6 +31,15 @@ struct Parallel {
     Coord run = 0;
 };
 
+// an edge whose metal1 piece may be under the minimum area (a poly contact's pad): a net that uses it must also
+// use every edge of one of the fills, runs and straps that make the piece large enough, or one of the growths,
+// which lengthen the piece along its track
+struct AreaRule {
+    int edge = -1;
+    std::vector<std::vector<int>> fills;
+    std::vector<int> growths;
+};
+
 struct RouteNet {
     std::string name;
     std::vector<int> terminals;      // nodes the tree must hold
@@ -46,10 +55,20 @@ struct RouteProblem {
     std::vector<Conflict> conflicts;
     std::vector<Parallel> parallels;
     std::vector<std::pair<int, int>> pairs;  // net indices
+    std::vector<AreaRule> area_rules;
     // mirror images, empty when the problem is not mirrored
     std::vector<int> node_image, edge_image, net_image;
     // nets whose routes need not mirror their twins', because the two cross the centre line
     std::vector<bool> unmirrored;
+    // the rails of a band: each uses an edge exactly when its twin uses the edge's band image (-1 where none)
+    struct BandPair {
+        int first = -1, second = -1;
+        std::vector<int> image;
+    };
+    std::vector<BandPair> band_pairs;
+    std::vector<std::pair<int, int>> forced;  // (net, edge) that the route must use
+    // side nets of a band, which may close this many loops through their forced edges
+    std::vector<int> loops;
     std::uint64_t rlimit = 0;
     // rounds that look for a shorter route or one with fewer vias; 0 searches until the best is proved
     int improve_rounds = 0;
@@ -61,10 +80,14 @@ struct RouteResult {
     int vias = 0;
     int pads = 0;
     int solves = 0;
-    bool optimal = false;  // proved: no shorter route, nor one as short with fewer vias and poly contacts
+    bool optimal = false;  // proved: no shorter route, nor one as short with fewer vias, poly contacts and growths
     std::uint64_t rlimit_spent = 0;
 };
 
 RouteResult route(const RouteProblem& problem);
+
+// solves an unroutable problem again with every constraint under a literal of its family, and names the
+// families of z3's unsat core
+std::string unsat_core(const RouteProblem& problem);
 
 }  // namespace drs

@@ -44,18 +44,18 @@ std::string reason(z3::solver& problem) { return problem.reason_unknown(); }
 
 }  // namespace
 
-template <typename Problem>
-z3::check_result Budget::run(Problem& problem)
+template <typename Problem, typename Check>
+z3::check_result Budget::run(Problem& problem, Check check)
 {
     if (used >= total)
-        throw Error(place() + ": rlimit of " + std::to_string(total) + " exhausted");
+        throw Undecided(place() + ": rlimit of " + std::to_string(total) + " exhausted", used);
 
     // the count is kept for the whole context, while the limit set here counts from this check
     const std::uint64_t before = resource_count(problem.statistics());
     z3::params parameters(problem.ctx());
     parameters.set("rlimit", static_cast<unsigned>(total - used));
     problem.set(parameters);
-    const z3::check_result result = problem.check();
+    const z3::check_result result = check();
     const std::uint64_t after = resource_count(problem.statistics());
     used += after > before ? after - before : 0;
 
@@ -63,14 +63,26 @@ z3::check_result Budget::run(Problem& problem)
         const std::string why = reason(problem);
         if (why.find("canceled") != std::string::npos || why.find("resource") != std::string::npos ||
             used >= total)
-            throw Error(place() + ": rlimit of " + std::to_string(total) + " exhausted after " +
-                        std::to_string(used) + " (z3: " + why + ")");
-        throw Error(place() + ": z3 could not decide (" + why + ")");
+            throw Undecided(place() + ": rlimit of " + std::to_string(total) + " exhausted after " +
+                            std::to_string(used) + " (z3: " + why + ")", used);
+        throw Undecided(place() + ": z3 could not decide (" + why + ")", used);
     }
     return result;
 }
 
-z3::check_result Budget::check(z3::optimize& problem) { return run(problem); }
-z3::check_result Budget::check(z3::solver& problem) { return run(problem); }
+z3::check_result Budget::check(z3::optimize& problem)
+{
+    return run(problem, [&] { return problem.check(); });
+}
+
+z3::check_result Budget::check(z3::solver& problem)
+{
+    return run(problem, [&] { return problem.check(); });
+}
+
+z3::check_result Budget::check(z3::solver& problem, const z3::expr_vector& assumptions)
+{
+    return run(problem, [&] { return problem.check(assumptions); });
+}
 
 }  // namespace drs

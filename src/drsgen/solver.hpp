@@ -15,6 +15,12 @@ struct Unsat : Error {
     std::uint64_t spent;  // rlimit used to prove it
 };
 
+// a solve that ran out of its rlimit, or that z3 gave up, with no answer either way
+struct Undecided : Error {
+    Undecided(const std::string& what, std::uint64_t spent = 0) : Error(what), spent(spent) {}
+    std::uint64_t spent;
+};
+
 // z3 work is bounded by its resource count (rlimit), never by seconds, so a
 // result does not depend on machine load
 class Budget {
@@ -24,6 +30,7 @@ public:
     // sat or unsat; throws when the limit runs out or z3 gives up
     z3::check_result check(z3::optimize& problem);
     z3::check_result check(z3::solver& problem);
+    z3::check_result check(z3::solver& problem, const z3::expr_vector& assumptions);
 
     std::uint64_t spent() const { return used; }
     std::uint64_t limit() const { return total; }
@@ -34,8 +41,8 @@ private:
     std::uint64_t total = 0;
     std::uint64_t used = 0;
 
-    template <typename Problem>
-    z3::check_result run(Problem& problem);
+    template <typename Problem, typename Check>
+    z3::check_result run(Problem& problem, Check check);
 };
 
 std::uint64_t resource_count(const z3::stats& statistics);

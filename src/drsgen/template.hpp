@@ -21,6 +21,7 @@ struct Template {
     Coord rail_width = 0;
     Coord nwell_side = 0;
     Coord nwell_bottom = 0;
+    Coord nwell_band_bottom = 0;  // lower edge under a crossing band
     Coord nwell_top_extension = 0;
     Coord psd_side = 0;
     bool ntap = false;
