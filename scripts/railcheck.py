@@ -5,6 +5,7 @@ import os
 import sys
 import tomllib
 from collections import defaultdict
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +14,10 @@ METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
+NWELL = (31, 0)
+
+# the NWell is tied to VDD through the ntap, the substrate to VSS
+SUPPLIES = ("VDD", "VSS")
 
 # drawn sizes in um, as the generator writes them
 WIRE_WIDTH = {"metal1": 0.16, "metal2": 0.20}
@@ -29,10 +34,12 @@ CAPACITANCE_LIMIT = 0.1
 # extract, nominal variant "()" (the block headed "Nominal capacitances"):
 #   metal1 area and fringe to substrate: group "# metal1", defaultareacap and
 #     defaultperimeter allm1 metal1 (aF/um^2, aF/um)
+#   metal1 area and fringe to the NWell: group "# metal1->nwell",
+#     defaultoverlap and defaultsideoverlap allm1 metal1 nwell well
 #   metal1 sidewall coupling and its offset: group "# metal1", defaultsidewall
 #     allm1 metal1 (coupling = value * run / (spacing + offset), aF)
-#   metal2 area, fringe and sidewall: group "# metal2", the same keys for
-#     allm2 metal2
+#   metal2 area, fringe and sidewall: group "# metal2", and area and fringe
+#     to the NWell: group "# metal2->nwell", the same keys for allm2 metal2
 #   metal2 over metal1 of another net: group "# metal2->metal1",
 #     defaultoverlap allm2 metal2 allm1 metal1 (aF/um^2)
 #   coupling search distance: sidehalo (um, with "units microns")
@@ -42,9 +49,13 @@ COEFFICIENTS = {
     ("metal1", "area"): ("defaultareacap", "allm1 metal1", 1),
     ("metal1", "fringe"): ("defaultperimeter", "allm1 metal1", 1),
     ("metal1", "sidewall"): ("defaultsidewall", "allm1 metal1", 2),
+    ("metal1", "area over nwell"): ("defaultoverlap", "allm1 metal1 nwell well", 1),
+    ("metal1", "fringe over nwell"): ("defaultsideoverlap", "allm1 metal1 nwell well", 1),
     ("metal2", "area"): ("defaultareacap", "allm2 metal2", 1),
     ("metal2", "fringe"): ("defaultperimeter", "allm2 metal2", 1),
     ("metal2", "sidewall"): ("defaultsidewall", "allm2 metal2", 2),
+    ("metal2", "area over nwell"): ("defaultoverlap", "allm2 metal2 nwell well", 1),
+    ("metal2", "fringe over nwell"): ("defaultsideoverlap", "allm2 metal2 nwell well", 1),
     ("metal2", "over metal1"): ("defaultoverlap", "allm2 metal2 allm1 metal1", 1),
 }
 
@@ -157,6 +168,8 @@ def check_pairs(pairs, source):
         if pair[0] == pair[1]:
             raise CheckError(f"{source}: pair {pair[0]}/{pair[1]} names one net twice")
         for net in pair:
+            if net in SUPPLIES:
+                raise CheckError(f"{source}: pair {pair[0]}/{pair[1]} names the supply {net}")
             if net in seen:
                 raise CheckError(f"{source}: net {net} is in more than one pair")
             seen.add(net)
@@ -217,7 +230,7 @@ def overlaps(first, second):
 def inner_point(polygon):
     if polygon.is_box():
         return polygon.bbox().center()
-    piece = list(polygon.decompose_convex()[0].each_point_hull())
+    piece = list(polygon.decompose_convex()[0].each_point())
     return db.Point(round(sum(point.x for point in piece) / len(piece)),
                     round(sum(point.y for point in piece) / len(piece)))
 
@@ -259,6 +272,17 @@ class Cell:
         self.metal1 = collect(layout, top, METAL1, "metal1")
         self.metal2 = collect(layout, top, METAL2, "metal2")
         self.vias = collect(layout, top, VIA1, "via1").polygons
+        self.nwell = db.Region()
+        for polygon in collect(layout, top, NWELL, "nwell").polygons:
+            self.nwell.insert(polygon)
+        self.nwell_boxes = []
+        for piece in self.nwell.each():
+            for trapezoid in piece.decompose_trapezoids():
+                if not trapezoid.is_box():
+                    raise CheckError(f"{path}: the NWell holds a shape that is not Manhattan near"
+                                     f" ({self.um(trapezoid.bbox().left):.{self.digits}f},"
+                                     f" {self.um(trapezoid.bbox().bottom):.{self.digits}f}) um")
+                self.nwell_boxes.append(trapezoid.bbox())
         labels = collect_labels(layout, top, METAL1_TEXT)
 
         # nets by connectivity
@@ -295,6 +319,11 @@ class Cell:
                 raise CheckError(f"{path}: label {name} at {where} touches {len(hits)} nets")
             self.nets_of_name[name] |= hits
 
+        # a supply without a label has no metal here
+        self.supply = {name: self.net(name) for name in SUPPLIES if name in self.nets_of_name}
+        if len(set(self.supply.values())) < len(self.supply):
+            raise CheckError(f"{path}: VDD and VSS are one net")
+
     @staticmethod
     def owner(layer, point):
         for index, polygon in enumerate(layer.polygons):
@@ -322,45 +351,37 @@ class Cell:
 
 # centreline length
 
-def centreline(cell, layer, net, rail):
-    # Each wire is a rectangle that runs half its width past the two nodes it
-    # joins, so its spine runs between those nodes. The length is the union of
-    # all spines on a line, summed: mirroring keeps it, and d nm more wire adds
-    # exactly d nm. Pad outlines are skipped in the orientation they are drawn.
+def centreline(cell, layer, net):
+    # A net's length on a layer is that of a wire of the layer's width with the
+    # same area: the area of the union of its shapes over the width, less one
+    # width for each separate piece and plus one for each hole. A tree of such
+    # wires, each running half its width past its end nodes, gives the sum of
+    # its spines between nodes, and a ring gives its centreline. A shape of any
+    # other size, such as a minimum-area growth or a join, counts by the area it
+    # adds. A pad, recognised in the orientation it is drawn, stands for its
+    # node, so only a square of the wire width at its centre is counted.
     width = cell.size(WIRE_WIDTH[layer.name])
+    half = width // 2
     pads = {(cell.size(x), cell.size(y)) for x, y in PADS[layer.name]}
-    spines = defaultdict(list)
+    counted = db.Region()
     for shape, owner in zip(layer.shapes, layer.shape_nets):
         if owner != net:
             continue
         box = shape.bbox()
-        where = (f"({cell.um(box.left):.{cell.digits}f}, {cell.um(box.bottom):.{cell.digits}f};"
-                 f" {cell.um(box.right):.{cell.digits}f}, {cell.um(box.top):.{cell.digits}f}) um")
-        if not shape.is_box():
-            raise CheckError(f"{cell.path}: {rail} has a {layer.name} shape at {where} that is not a rectangle")
-        if (box.width(), box.height()) in pads:
-            continue
-        # doubled coordinates keep the spine ends on the grid
-        if box.height() == width and box.width() >= width:
-            spines[("x", box.bottom + box.top)].append((2 * box.left + width, 2 * box.right - width))
-        elif box.width() == width and box.height() > width:
-            spines[("y", box.left + box.right)].append((2 * box.bottom + width, 2 * box.top - width))
+        if shape.is_box() and (box.width(), box.height()) in pads:
+            centre = box.center()
+            counted.insert(db.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half))
         else:
-            raise CheckError(f"{cell.path}: {rail} has a {layer.name} shape at {where}"
-                             f" that is neither a {WIRE_WIDTH[layer.name]} um wire nor a pad")
+            counted.insert(shape)
+    counted.merge()
 
-    doubled = 0
-    for intervals in spines.values():
-        intervals.sort()
-        start, end = intervals[0]
-        for low, high in intervals[1:]:
-            if low > end:
-                doubled += end - start
-                start, end = low, high
-            else:
-                end = max(end, high)
-        doubled += end - start
-    return doubled // 2
+    pieces = holes = 0
+    for index, polygon in enumerate(layer.polygons):
+        if layer.net_of_polygon[index] == net:
+            pieces += 1
+            holes += polygon.holes()
+    # exact, in database units
+    return Fraction(counted.area(), width) - width * (pieces - holes)
 
 
 # capacitance
@@ -388,22 +409,40 @@ def region(layer, keep):
     return result
 
 
+def well_spans(cell, along, position, outward, horizontal):
+    spans = []
+    for box in cell.nwell_boxes:
+        if horizontal:
+            low, high, bottom, top = box.left, box.right, box.bottom, box.top
+        else:
+            low, high, bottom, top = box.bottom, box.top, box.left, box.right
+        beyond = bottom <= position < top if outward > 0 else bottom < position <= top
+        if beyond and low < along[1] and high > along[0]:
+            spans.append((max(low, along[0]), min(high, along[1])))
+    return spans
+
+
 def edge_capacitance(cell, layer, net, own, kit, rail):
     # Each outward edge of the rail sees, along every stretch of its length,
     # the nearest shape of the same layer within the halo. A shape of another
     # net couples to it (value * run / (spacing + offset)), and a shape of any
     # net, the rail's own included, shields what lies behind it and part of
-    # the edge's fringe to the substrate. The shielding follows Magic: the
-    # fringe left is 2/pi * atan(m * spacing), where m is the layer's area
-    # coefficient times FRINGE_MULT = 0.02 (Magic's extract/ExtTech.c; the
-    # kit file does not set it).
+    # the edge's fringe. The shielding follows Magic: the fringe left is
+    # 2/pi * atan(m * spacing), where m is the layer's area coefficient times
+    # FRINGE_MULT = 0.02 (Magic's extract/ExtTech.c; the kit file does not set
+    # it). The fringe of a stretch ends on whatever lies just outside the edge,
+    # so it goes to the NWell where the NWell reaches past the edge there and
+    # to the substrate elsewhere; an edge on the NWell's own edge is therefore
+    # counted by the side it faces.
     area, = kit[(layer.name, "area")]
-    fringe, = kit[(layer.name, "fringe")]
+    fringe_substrate, = kit[(layer.name, "fringe")]
+    fringe_well, = kit[(layer.name, "fringe over nwell")]
     value, offset = kit[(layer.name, "sidewall")]
     shielding = area * FRINGE_MULT
     halo = kit["halo"] / cell.dbu
     blockers = rectangles(cell, layer)
-    ground = coupling = 0.0
+    well = substrate = 0.0
+    coupling = defaultdict(float)
     for edge in own.edges().each():
         if edge.dy() == 0:
             along = sorted((edge.p1.x, edge.p2.x))
@@ -424,61 +463,86 @@ def edge_capacitance(cell, layer, net, own, kit, rail):
                 near = box.left - position if outward > 0 else position - box.right
             if low < along[1] and high > along[0] and 0 <= near < halo:
                 facing.append((max(low, along[0]), min(high, along[1]), near, owner))
+        wells = well_spans(cell, along, position, outward, edge.dy() == 0)
 
-        stops = sorted({along[0], along[1]} | {low for low, _, _, _ in facing} | {high for _, high, _, _ in facing})
+        stops = {along[0], along[1]}
+        for low, high, *_ in facing + wells:
+            stops |= {low, high}
+        stops = sorted(stops)
         for start, end in zip(stops, stops[1:]):
             run = cell.um(end - start)
+            in_well = any(low <= start and high >= end for low, high in wells)
+            left = (fringe_well if in_well else fringe_substrate) * run
             covering = [(near, owner) for low, high, near, owner in facing if low <= start and high >= end]
-            if not covering:
-                ground += fringe * run
-                continue
-            near, owner = min(covering)
-            spacing = cell.um(near)
-            ground += fringe * run * 2.0 / math.pi * math.atan(shielding * spacing)
-            if owner == net:
-                continue
-            if spacing + offset <= 0:
-                raise CheckError(f"{cell.path}: {rail} is {spacing} um from another {layer.name} shape,"
-                                 f" too close for the sidewall model")
-            coupling += value * run / (spacing + offset)
-    return ground, coupling
+            if covering:
+                near, owner = min(covering)
+                spacing = cell.um(near)
+                left *= 2.0 / math.pi * math.atan(shielding * spacing)
+                if owner != net:
+                    if spacing + offset <= 0:
+                        raise CheckError(f"{cell.path}: {rail} is {spacing} um from another {layer.name} shape,"
+                                         f" too close for the sidewall model")
+                    coupling[owner] += value * run / (spacing + offset)
+            if in_well:
+                well += left
+            else:
+                substrate += left
+    return well, substrate, coupling
 
 
 def capacitance(cell, net, kit, rail):
     area_unit = cell.dbu * cell.dbu
     own = {layer.name: region(layer, lambda owner: owner == net) for layer in (cell.metal1, cell.metal2)}
-    other = {layer.name: region(layer, lambda owner: owner != net) for layer in (cell.metal1, cell.metal2)}
-    metal1_all = own["metal1"] + other["metal1"]
+    metal1_all = region(cell.metal1, lambda owner: True)
 
-    # metal2 over any metal1 is shielded from the substrate; over another net it couples
-    ground = kit[("metal1", "area")][0] * own["metal1"].area() * area_unit
-    ground += kit[("metal2", "area")][0] * (own["metal2"] - metal1_all).area() * area_unit
-    crossing = ((own["metal2"] & other["metal1"]).area() + (own["metal1"] & other["metal2"]).area()) * area_unit
-    coupling = kit[("metal2", "over metal1")][0] * crossing
+    # every part goes to VDD, VSS or another signal net
+    parts = {"VDD": 0.0, "VSS": 0.0, "signal": 0.0}
+    supply_of = {number: name for name, number in cell.supply.items()}
+
+    # area, with metal2 over any metal1 shielded from the well and substrate
+    for name, exposed in (("metal1", own["metal1"]), ("metal2", own["metal2"] - metal1_all)):
+        over_well = (exposed & cell.nwell).area()
+        parts["VDD"] += kit[(name, "area over nwell")][0] * over_well * area_unit
+        parts["VSS"] += kit[(name, "area")][0] * (exposed.area() - over_well) * area_unit
+
+    # metal2 and metal1 crossings with other nets
+    overlap, = kit[("metal2", "over metal1")]
+    for mine, theirs in ((own["metal2"], cell.metal1), (own["metal1"], cell.metal2)):
+        for index, polygon in enumerate(theirs.polygons):
+            owner = theirs.net_of_polygon[index]
+            if owner != net and polygon.bbox().overlaps(mine.bbox()):
+                crossed = (mine & db.Region(polygon)).area() * area_unit
+                parts[supply_of.get(owner, "signal")] += overlap * crossed
 
     for layer in (cell.metal1, cell.metal2):
-        fringe, sidewall = edge_capacitance(cell, layer, net, own[layer.name], kit, rail)
-        ground += fringe
-        coupling += sidewall
+        well, substrate, coupling = edge_capacitance(cell, layer, net, own[layer.name], kit, rail)
+        parts["VDD"] += well
+        parts["VSS"] += substrate
+        for owner, value in coupling.items():
+            parts[supply_of.get(owner, "signal")] += value
 
     # aF to fF
-    return ground / 1000.0, coupling / 1000.0
+    result = {name: value / 1000.0 for name, value in parts.items()}
+    result["total"] = sum(result.values())
+    return result
 
 
 # report
 
 def measure(cell, name, kit):
     net = cell.net(name)
-    lengths = {layer.name: centreline(cell, layer, net, name) for layer in (cell.metal1, cell.metal2)}
+    for supply, number in cell.supply.items():
+        if number == net:
+            raise CheckError(f"{cell.path}: {name} is one net with {supply}")
+    lengths = {layer.name: centreline(cell, layer, net) for layer in (cell.metal1, cell.metal2)}
     vias = sum(1 for index, owner in enumerate(cell.via_nets) if owner == net)
     size = cell.size(VIA_SIZE)
     for index, via in enumerate(cell.vias):
         if cell.via_nets[index] == net and not (via.is_box() and via.bbox().width() == size
                                                and via.bbox().height() == size):
             raise CheckError(f"{cell.path}: {name} has a Via1 that is not a {VIA_SIZE} um square")
-    ground, coupling = capacitance(cell, net, kit, name)
     return {"net": net, "metal1": lengths["metal1"], "metal2": lengths["metal2"], "via1": vias,
-            "ground": ground, "coupling": coupling, "total": ground + coupling}
+            **capacitance(cell, net, kit, name)}
 
 
 def run(arguments):
@@ -507,27 +571,32 @@ def run(arguments):
 
     print(f"railcheck {cell_name}: {arguments.gds}, coefficients from {kit['path']} (variant {KIT_VARIANT}),"
           f" coupling halo {kit['halo']:g} um")
-    print("note: capacitance counts area and fringe to the substrate, same-layer sidewall coupling and"
-          " metal2/metal1 crossings of other nets; fringe onto lower layers, poly and diffusion is left out")
+    found = [name for name in SUPPLIES if name in cell.supply]
+    print(f"supplies: {', '.join(found) if found else 'none'} labelled,"
+          f" NWell {'drawn' if cell.nwell_boxes else 'not drawn'}")
+    print("note: capacitance counts area and fringe to the NWell (VDD) or the substrate (VSS), same-layer"
+          " sidewall coupling and metal2/metal1 crossings of other nets, each net's part going to VDD, VSS"
+          " or the signal nets; fringe onto lower layers, poly and diffusion is left out")
     failed = False
     for pair, figures in measured:
         for name, figure in zip(pair, figures):
-            print(f"rail {name}: metal1 {cell.um(figure['metal1']):.{digits}f} um,"
-                  f" metal2 {cell.um(figure['metal2']):.{digits}f} um, via1 {figure['via1']},"
+            print(f"rail {name}: metal1 {cell.um(float(figure['metal1'])):.{digits}f} um,"
+                  f" metal2 {cell.um(float(figure['metal2'])):.{digits}f} um, via1 {figure['via1']},"
                   f" capacitance {figure['total']:.4f} fF"
-                  f" (ground {figure['ground']:.4f}, coupling {figure['coupling']:.4f})")
+                  f" (VDD {figure['VDD']:.4f}, VSS {figure['VSS']:.4f}, signal {figure['signal']:.4f})")
 
         first, second = figures
         faults = []
         for layer in ("metal1", "metal2"):
             difference = abs(first[layer] - second[layer])
             if difference > LENGTH_LIMIT:
-                faults.append(f"{layer} {cell.um(difference):.{digits}f} um apart")
+                faults.append(f"{layer} {cell.um(float(difference)):.{digits}f} um apart")
         if first["via1"] != second["via1"]:
             faults.append(f"via1 {first['via1']} against {second['via1']}")
-        difference = abs(first["total"] - second["total"])
-        if difference > CAPACITANCE_LIMIT:
-            faults.append(f"capacitance {difference:.4f} fF apart")
+        for part, what in (("total", "capacitance"), ("VDD", "capacitance to VDD"), ("VSS", "capacitance to VSS")):
+            difference = abs(first[part] - second[part])
+            if difference > CAPACITANCE_LIMIT:
+                faults.append(f"{what} {difference:.4f} fF apart")
         verdict = "FAIL: " + ", ".join(faults) if faults else "PASS"
         print(f"pair {pair[0]}/{pair[1]} {verdict}")
         failed = failed or bool(faults)
