@@ -54,7 +54,16 @@ start       H or L for each input, the vector the stimulus starts from
 nodes       internal nodes of the statetable
 table       statetable rows, ``inputs : present : next``
 functions   each output as an expression of the inputs and nodes
+nets        nets inside the netlist, each with its level as an expression
+            of the inputs and nodes
 ==========  ===========================================================
+
+A held state has no unique operating point, so a state-holding cell names
+under ``[nets]`` the nets inside it that keep the state. Each statetable node
+must appear in the level of at least one net, a net must not be a port, and its
+name must be a net of the extracted netlist (compared without regard to case).
+drs_th22_1 gives ``Z = "!IQ"`` and drs_nclbit_1 gives ``Z0 = "!IQ0"`` and
+``Z1 = "!IQ1"``, the inputs of the output inverters.
 
 drschar checks that the pins equal the schematic's ports and that the extracted
 netlist has the schematic's ports in the same order.
@@ -65,17 +74,54 @@ Stimulus
 For each input pin drschar finds every held state from which an edge of that
 pin is legal. Every such edge is measured, whether or not an output switches.
 The states are reached from the start vector through single-input edges, found
-by a breadth-first search over held states, and the nearest unmeasured edge is
-taken next. Each edge has a slot of its ramp plus 4 ns to settle, and at the end
-of every slot each output must lie within 10% of its rail. Set-up edges ramp in
-33 ps (a 20 ps slew).
+by a breadth-first search over held states. The edges that switch an output are
+taken first, each time the nearest unmeasured one, and the edges that switch no
+output follow in the same way. These are used only at the lightest load (input
+power and pin capacitance), so at the other loads the transient ends after the
+last edge that switches an output.
+
+A measured edge ramps over its slew index divided by 0.6, and a set-up edge
+ramps in 33 ps (a 20 ps slew). Each is then given 2 ns to settle
+(``settle_ns``). At the end of every slot each output and each net of
+``[nets]`` must lie within 1% of its rail, so every grid point shows that its
+slots were long enough. The slowest output is KO of drs_nclbit_1 rising into
+40 fF at ss, through two p-channel devices in series. In a run with a 4 ns
+settling time (lib/drs_char.toml with drs_nclbit_1 alone, ``settle_ns = 4`` and
+``max_step_ns = 0.01``, KI process at ss), KO came within 1% of its rail 1.55 ns after the end of a
+10 ps input ramp and 0.85 ns after the end of a 1.2 ns one.
+
+The transient's largest time step is 50 ps (``max_step_ns``). Within an edge the
+step is set by the truncation error (``trtol=0.15``), so the limit only thins
+out the settled part of each slot. On a 3 by 3 subset of the grid (slews of
+10 ps, 200 ps and 1.2 ns, loads of 0.5 fF, 5 fF and 40 fF) at both corners,
+raising the limit from 10 ps to 50 ps moved no delay of either cell by more than
+0.12% and no transition by more than 0.44%. The internal energy of Y of
+drs_th22_1 rising into 40 fF moved by up to 2.1%, because the tail of the supply
+current is sampled more coarsely, and no other energy by more than 0.3%.
 
 There is one ngspice process for each cell, related pin and corner, with one
 thread. The grid is stepped inside ``.control`` with ``alterparam`` and
 ``reset``, and each grid point's transient is written with ``wrdata``. The held
 states' leakage comes from operating points in the same process, where the
-input levels and a ``.nodeset`` on each output are parameters that select the
-state. The processes run in a pool of workers, one run folder each.
+input levels and a ``.nodeset`` on each output and each net of ``[nets]`` are
+parameters that select the state. Every output and net must come within 10% of
+its rail at each of these operating points. The processes run in a pool of
+workers, one run folder each.
+
+ngspice writes its results to NAME.log in the run folder and its notes and
+warnings to NAME.err. The two are kept apart because a note on stderr can
+otherwise land in the middle of a result line. An error line in either file
+(one that starts with ``Error`` or reports an interrupted simulation) fails the
+process, and so does a result line that can't be read. The message of a failed
+process quotes the first error line, or else the last line of NAME.err.
+
+Run time
+--------
+
+With lib/drs_char.toml under ``taskset -c 0,1`` and ``--jobs 2`` (ngspice-45),
+drs_th22_1 alone took 26 s and 48 CPU-seconds, and drs_nclbit_1 alone took
+260 s and 431 CPU-seconds, of which its two KI processes took 233. The run of
+both cells, as ``make lib`` starts it, took 308 s and 503 CPU-seconds.
 
 Figures
 -------

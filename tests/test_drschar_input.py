@@ -135,8 +135,25 @@ def test_garbled_log_line(work):
     fails(work, r"\.log:2: can't read '1\.23193E-1O'", ngspice="ngspice_garbled_line.sh")
 
 
+def test_error_on_stderr(work):
+    fails(work, r"\.err:1: ngspice: Error:", ngspice="ngspice_stderr_error.sh")
+
+
+# ngspice's notes go to stderr, which has its own file, so one can't split a result line on stdout
+def test_notes_inside_result_lines(work):
+    extracted()
+    result = run(work, ngspice="ngspice_stderr_notes.sh")
+    assert result.returncode == 0, result.stderr
+    assert (work.out / f"drs_{CORNER}.lib").is_file(), result.stdout
+    for pin in "AB":
+        (errors,) = work.work.glob(f"worker*/{CELL}.{pin}.{CORNER}.err")
+        assert "Note: vki: dc value used for op" in errors.read_text()
+        (log,) = work.work.glob(f"worker*/{CELL}.{pin}.{CORNER}.log")
+        assert "Note: vki" not in log.read_text()
+
+
 def test_garbled_table(work):
-    fails(work, r"\.txt:3: 3 fields, not 7", ngspice="ngspice_garbled_table.sh")
+    fails(work, r"\.txt:3: 3 fields, not 8", ngspice="ngspice_garbled_table.sh")
 
 
 # a load of 1 uF inside the cell keeps the held levels but stops every edge
@@ -153,12 +170,12 @@ def test_output_tied_to_ground(work):
 # settings and char files
 
 def test_settings_syntax(work):
-    edit(work.settings, "settle_ns = 4\n", "settle_ns = 4 ns\n")
+    edit(work.settings, "settle_ns = 2\n", "settle_ns = 2 ns\n")
     fails_at(work, work.settings, line_of(work.settings, "settle_ns"))
 
 
 def test_settings_type(work):
-    edit(work.settings, "max_step_ns = 0.01", 'max_step_ns = "0.01"')
+    edit(work.settings, "max_step_ns = 0.05", 'max_step_ns = "0.05"')
     fails_at(work, work.settings, line_of(work.settings, "max_step_ns"))
 
 
@@ -182,6 +199,66 @@ def test_start_leaves_node_open(work):
     use_char_file(work, CHAR_FILE.read_text())
     edit(work.char_file, 'outputs = ["Y"]\n', 'outputs = ["Y"]\nstart = "HL"\n')
     fails_at(work, work.char_file, line_of(work.char_file, "start"))
+
+
+# nets inside the cell, set at each held state
+
+NET = 'Z = "!IQ"\n'
+
+
+def with_net(work, line):
+    text = CHAR_FILE.read_text()
+    assert NET in text
+    use_char_file(work, text.replace(NET, line))
+
+
+def test_net_not_in_netlist(work):
+    with_net(work, 'Z9 = "!IQ"\n')
+    fails(work, rf"the net Z9 is not in .*/build/extracted/{CELL}\.spice")
+
+
+@pytest.mark.parametrize("level", ['"!IQ &"', '""', '"!IQ & C"', "0"], ids=["garbled", "empty", "unknown", "number"])
+def test_net_level_unread(work, level):
+    with_net(work, f"Z = {level}\n")
+    fails_at(work, work.char_file, line_of(work.char_file, "Z ="))
+
+
+def test_net_is_a_port(work):
+    with_net(work, 'Y = "!IQ"\n')
+    fails_at(work, work.char_file, line_of(work.char_file, 'Y = "!IQ"'))
+
+
+def test_net_table_misspelt(work):
+    with_net(work, NET)
+    edit(work.char_file, "[nets]", "[net]")
+    fails_at(work, work.char_file, line_of(work.char_file, "[net]"))
+
+
+def test_nets_missing(work):
+    with_net(work, "")
+    edit(work.char_file, "[nets]\n", "")
+    fails_at(work, work.char_file, line_of(work.char_file, "nodes ="))
+
+
+def test_node_without_net(tmp_path):
+    char_file = tmp_path / "drs_nclbit_1.char.toml"
+    text = (ROOT / "cells" / "drs_nclbit_1" / "drs_nclbit_1.char.toml").read_text()
+    assert 'Z1 = "!IQ1"\n' in text
+    char_file.write_text(text.replace('Z1 = "!IQ1"\n', ""))
+    settings = tmp_path / "settings.toml"
+    text = (CASES / "small_grid.toml").read_text().replace('cells = ["drs_th22_1"]', 'cells = ["drs_nclbit_1"]')
+    settings.write_text(text.replace('cell_file = "cells/{cell}/{cell}.char.toml"', f'cell_file = "{tmp_path}/{{cell}}.char.toml"'))
+    result = subprocess.run([str(drschar()), "--config", str(settings), "--out", str(tmp_path / "out"), "--work", str(tmp_path / "work")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+    assert result.returncode != 0, result.stdout
+    assert f"{char_file}:{line_of(char_file, 'nodes =')}: no net of [nets] follows the node 'IQ1'" in result.stderr, result.stderr
+
+
+# Z is the inverse of IQ, so a deck that expects them equal finds Z off its rail
+def test_net_level_wrong(work):
+    extracted()
+    with_net(work, 'Z = "IQ"\n')
+    fails(work, r"\bZ is at [-\d.e]+ V, not [\d.]+ V, at the end of edge \d+")
 
 
 # clean run

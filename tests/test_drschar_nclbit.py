@@ -9,6 +9,7 @@ if not BUILD.is_absolute():
     BUILD = ROOT / BUILD
 CELL = "drs_nclbit_1"
 SMALL_GRID = ROOT / "tests" / "cases" / "drschar" / "small_grid.toml"
+EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 ARCS = {
     ("Q0", "D0"): "positive_unate", ("Q0", "KI"): "positive_unate",
     ("Q1", "D1"): "positive_unate", ("Q1", "KI"): "positive_unate",
@@ -25,20 +26,16 @@ def timing_groups(text):
     return found
 
 
-# drs_nclbit_1 has no layout yet, so drschar runs on its schematic, with the kit's devices called as the
-# subcircuits they are, to show that it handles three outputs and two internal nodes
-def test_nclbit_schematic_characterises(tmp_path):
+# the extracted netlist on the small grid: three outputs, two internal nodes, and Z0 and Z1 set in every held state
+def test_nclbit_characterises(tmp_path):
     drschar = BUILD / "drschar"
     assert drschar.is_file(), f"{drschar} is not built"
-    netlist = tmp_path / f"{CELL}.spice"
-    schematic = (ROOT / "cells" / CELL / f"{CELL}.spice").read_text()
-    netlist.write_text(re.sub(r"^M", "X", schematic, flags=re.M))
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run signoff extract first"
     lef = tmp_path / f"{CELL}.lef"
     lef.write_text(f"MACRO {CELL}\n  SIZE 10.56 BY 3.78 ;\nEND {CELL}\n")
     settings = tmp_path / "settings.toml"
     text = SMALL_GRID.read_text()
     text = text.replace('cells = ["drs_th22_1"]', f'cells = ["{CELL}"]')
-    text = text.replace('netlist = "build/extracted/{cell}.spice"', f'netlist = "{tmp_path}/{{cell}}.spice"')
     text = text.replace('lef = "lef/{cell}.lef"', f'lef = "{tmp_path}/{{cell}}.lef"')
     settings.write_text(text)
 
@@ -57,3 +54,11 @@ def test_nclbit_schematic_characterises(tmp_path):
               for value in re.findall(r"[-\d.e]+", block)]
     assert len(delays) == 2 * len(ARCS) * 4
     assert all(0 < delay < 2 for delay in delays)
+
+    # every output and net sits at its rail in every held state, Z0 and Z1 among them
+    logs = list((tmp_path / "work").glob("worker*/*.log"))
+    assert len(logs) == 3
+    for log in logs:
+        levels = re.findall(r"^drschar level \d+ (\w+) (\S+)$", log.read_text(), re.M)
+        assert sorted({name for name, _ in levels}) == ["KO", "Q0", "Q1", "Z0", "Z1"]
+        assert all(min(float(volts), 1.2 - float(volts)) < 0.12 for _, volts in levels)

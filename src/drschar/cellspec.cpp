@@ -33,6 +33,13 @@ bool matches(const std::string& pattern, const Levels& levels)
     return true;
 }
 
+std::string lower(std::string text)
+{
+    for (auto& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
 Levels all_levels(std::size_t count, unsigned long code)
 {
     Levels levels(count);
@@ -97,12 +104,23 @@ bool CellSpec::output(const std::string& pin, const Levels& in, const Levels& pr
     return functions.at(pin).eval(values(in, present));
 }
 
+bool CellSpec::level(const std::string& name, const Levels& in, const Levels& present) const
+{
+    if (functions.count(name))
+        return output(name, in, present);
+    for (const auto& net : nets)
+        if (net.name == name)
+            return net.level.eval(values(in, present));
+    throw Error(path + ": no output or net '" + name + "'");
+}
+
 CellSpec read_cellspec(const std::string& path)
 {
     toml::table root = parse_toml(path, "characterisation file");
     TomlReader reader{path};
     CellSpec spec;
     spec.path = path;
+    reader.only(root, {"cell", "statetable", "functions", "nets"});
 
     const auto& cell = reader.table(root, "cell");
     reader.only(cell, {"name", "inputs", "outputs", "power", "ground", "legal", "start"});
@@ -171,6 +189,50 @@ CellSpec read_cellspec(const std::string& path)
         if (!spec.functions.count(pin))
             throw Error(reader.at(functions) + ": output '" + pin + "' has no function");
 
+    // nets inside the cell, each set by a .nodeset at every held state
+    const toml::table no_nets;
+    const auto& nets = root.get("nets") ? reader.table(root, "nets") : no_nets;
+    std::vector<std::string> taken;
+    for (const auto& port : ports)
+        taken.push_back(lower(port));
+    for (const auto& [key, node] : nets) {
+        std::string net(key.str());
+        std::string where = reader.at(node);
+        bool plain = !net.empty() && std::all_of(net.begin(), net.end(), [](char c) {
+            return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
+        });
+        if (!plain)
+            throw Error(where + ": '" + net + "' is not a net name of letters, digits and underscores");
+        if (std::count(taken.begin(), taken.end(), lower(net)))
+            throw Error(where + ": '" + net + "' is a port or a net named twice");
+        taken.push_back(lower(net));
+        auto text = node.value_exact<std::string>();
+        if (!text)
+            throw Error(where + ": the level of a net must be a string");
+        NetLevel entry{net, {}};
+        try {
+            entry.level = Expression(*text);
+        } catch (const Error& error) {
+            throw Error(where + ": " + error.what());
+        }
+        for (const auto& name : entry.level.names())
+            if (std::find(spec.nodes.begin(), spec.nodes.end(), name) == spec.nodes.end() &&
+                std::find(spec.inputs.begin(), spec.inputs.end(), name) == spec.inputs.end())
+                throw Error(where + ": '" + name + "' is neither an input nor a node");
+        spec.nets.push_back(entry);
+    }
+
+    // a node that no net follows would be left to the operating point, which can settle between the rails
+    for (const auto& name : spec.nodes) {
+        bool followed = false;
+        for (const auto& entry : spec.nets) {
+            auto names = entry.level.names();
+            followed = followed || std::count(names.begin(), names.end(), name);
+        }
+        if (!followed)
+            throw Error(reader.at(reader.need(state, "nodes")) + ": no net of [nets] follows the node '" + name + "'");
+    }
+
     // every input vector and present state must meet exactly one outcome
     for (unsigned long in = 0; in < (1ul << spec.inputs.size()); ++in)
         for (unsigned long present = 0; present < (1ul << spec.nodes.size()); ++present) {
@@ -195,43 +257,86 @@ std::string join_names(const std::vector<std::string>& names)
     return text;
 }
 
-std::vector<std::string> subckt_ports(const std::string& path, const std::string& name)
+namespace {
+
+// the .subckt NAME card and the cards after it up to .ends, each with its continuation lines joined
+std::vector<std::string> subckt_cards(const std::string& path, const std::string& name)
 {
     std::ifstream file(path);
     if (!file)
         throw Error(path + ": can't read the netlist");
-    std::string line, joined;
+    std::vector<std::string> cards;
+    std::string line;
     bool inside = false;
-    auto lower = [](std::string text) {
-        for (auto& c : text)
-            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-        return text;
-    };
     while (std::getline(file, line)) {
         if (inside) {
             if (!line.empty() && line[0] == '+') {
-                joined += " " + line.substr(1);
+                cards.back() += " " + line.substr(1);
                 continue;
             }
-            break;
+            std::stringstream words(line);
+            std::string first;
+            words >> first;
+            if (lower(first) == ".ends")
+                break;
+            cards.push_back(line);
+            continue;
         }
         std::stringstream words(line);
         std::string first, second;
         words >> first >> second;
         if (lower(first) == ".subckt" && second == name) {
             inside = true;
-            joined = line;
+            cards.push_back(line);
         }
     }
     if (!inside)
         throw Error(path + ": no .subckt " + name);
-    std::stringstream words(joined);
+    return cards;
+}
+
+}  // namespace
+
+std::vector<std::string> subckt_ports(const std::string& path, const std::string& name)
+{
+    std::stringstream words(subckt_cards(path, name).front());
     std::vector<std::string> ports;
     std::string word;
     words >> word >> word;
     while (words >> word && word.find('=') == std::string::npos)
         ports.push_back(word);
     return ports;
+}
+
+std::vector<std::string> subckt_nets(const std::string& path, const std::string& name)
+{
+    auto cards = subckt_cards(path, name);
+    std::vector<std::string> nets;
+    for (const auto& port : subckt_ports(path, name))
+        nets.push_back(lower(port));
+    for (std::size_t i = 1; i < cards.size(); ++i) {
+        std::stringstream words(cards[i]);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word && word.find('=') == std::string::npos;)
+            fields.push_back(lower(word));
+        if (fields.empty() || fields[0][0] == '*' || fields[0][0] == '.')
+            continue;
+
+        // the nets of an instance stand before its model or subcircuit name
+        std::size_t count = 0;
+        switch (fields[0][0]) {
+        case 'm': count = 4; break;
+        case 'x': count = fields.size() > 2 ? fields.size() - 2 : 0; break;
+        case 'd': count = 2; break;
+        case 'q': count = 3; break;
+        default: count = 2;
+        }
+        for (std::size_t k = 1; k <= count && k < fields.size(); ++k)
+            nets.push_back(fields[k]);
+    }
+    std::sort(nets.begin(), nets.end());
+    nets.erase(std::unique(nets.begin(), nets.end()), nets.end());
+    return nets;
 }
 
 }  // namespace drs

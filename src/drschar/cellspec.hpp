@@ -17,6 +17,12 @@ struct StateRow {
     std::string next;
 };
 
+// a net inside the cell that the held states' operating points must find at its level
+struct NetLevel {
+    std::string name;
+    Expression level;
+};
+
 struct CellSpec {
     std::string name;
     std::string path;
@@ -28,6 +34,7 @@ struct CellSpec {
     std::vector<StateRow> table;
     Levels start;
     std::map<std::string, Expression> functions;
+    std::vector<NetLevel> nets;
     Expression legal;
 
     std::size_t input_index(const std::string& pin) const;
@@ -37,6 +44,8 @@ struct CellSpec {
     bool allowed(const Levels& inputs) const;
     std::map<std::string, bool> values(const Levels& inputs, const Levels& present) const;
     bool output(const std::string& pin, const Levels& inputs, const Levels& present) const;
+    // an output's or a net's level
+    bool level(const std::string& name, const Levels& inputs, const Levels& present) const;
 };
 
 CellSpec read_cellspec(const std::string& path);
@@ -46,5 +55,8 @@ std::string join_names(const std::vector<std::string>& names);
 
 // the ports of the first .subckt NAME line of a SPICE file, with continuation lines joined
 std::vector<std::string> subckt_ports(const std::string& path, const std::string& name);
+
+// the nets that the devices of that .subckt connect, in lower case
+std::vector<std::string> subckt_nets(const std::string& path, const std::string& name);
 
 }  // namespace drs

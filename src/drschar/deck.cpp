@@ -1,5 +1,6 @@
 #include "drschar/deck.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cstdio>
 #include <sstream>
@@ -24,18 +25,33 @@ std::string lower(std::string text)
 
 }  // namespace
 
+std::string net_node(const std::string& net)
+{
+    return "xdut." + lower(net);
+}
+
 std::string Job::label() const
 {
     return cell->name + " pin " + plan.pin + " at " + corner->name;
 }
 
-Timing timing(const CharConfig& config, const Job& job, double slew_ns)
+std::size_t simulated_steps(const Job& job, std::size_t load)
+{
+    return load == 0 ? job.plan.steps.size() : std::max<std::size_t>(1, job.plan.switching_steps);
+}
+
+Timing timing(const CharConfig& config, const Job& job, double slew_ns, std::size_t load)
 {
     Timing result;
     result.ramp = slew_ns * 1e-9 / 0.6;
-    result.first_edge = config.first_edge * 1e-9;
-    result.slot = result.ramp + config.settle * 1e-9;
-    result.stop = result.edge(job.plan.steps.size());
+    const double setup_ramp = config.setup_slew * 1e-9 / 0.6;
+    double at = config.first_edge * 1e-9;
+    for (std::size_t step = 0; step < simulated_steps(job, load); ++step) {
+        result.starts.push_back(at);
+        at += (job.plan.steps[step].event >= 0 ? result.ramp : setup_ramp) + config.settle * 1e-9;
+        result.ends.push_back(at);
+    }
+    result.stop = at;
     return result;
 }
 
@@ -51,6 +67,8 @@ std::vector<std::string> data_columns(const Job& job)
         columns.push_back("v(" + lower(pin) + ")");
     for (const auto& pin : job.cell->outputs)
         columns.push_back("v(" + lower(pin) + ")");
+    for (const auto& net : job.cell->nets)
+        columns.push_back("v(" + net_node(net.name) + ")");
     columns.push_back("i(v" + lower(job.cell->power) + ")");
     for (const auto& pin : job.cell->inputs)
         columns.push_back("i(v" + lower(pin) + ")");
@@ -83,6 +101,8 @@ std::string write_deck(const CharConfig& config, const Job& job, const std::stri
         deck << " l_" << lower(cell.inputs[i]) << "=" << (start.inputs[i] ? vdd : "0");
     for (const auto& output : cell.outputs)
         deck << " n_" << lower(output) << "=" << (cell.output(output, start.inputs, start.nodes) ? vdd : "0");
+    for (const auto& net : cell.nets)
+        deck << " n_" << lower(net.name) << "=" << (cell.level(net.name, start.inputs, start.nodes) ? vdd : "0");
     deck << "\n";
     deck << ".include \"" << job.netlist << "\"\n";
 
@@ -93,10 +113,19 @@ std::string write_deck(const CharConfig& config, const Job& job, const std::stri
     deck << "v" << lower(cell.power) << " " << cell.power << " 0 " << vdd << "\n";
     deck << "v" << lower(cell.ground) << " " << cell.ground << " 0 0\n";
 
-    // each edge starts at its slot; a measured edge ramps over r, a set-up edge over the fixed set-up ramp
-    const double first = config.first_edge * 1e-9;
+    // each step starts after the slots before it, a measured edge's of r plus the settling time and a set-up edge's
+    // of the set-up ramp plus the same
     const double settle = config.settle * 1e-9;
-    const std::string setup_ramp = number(config.setup_slew * 1e-9 / 0.6);
+    const double setup_ramp = config.setup_slew * 1e-9 / 0.6;
+    std::vector<std::string> starts;
+    double fixed = config.first_edge * 1e-9;
+    std::size_t measured = 0;
+    for (const auto& edge : job.plan.steps) {
+        starts.push_back(number(fixed) + "+" + std::to_string(measured) + "*r");
+        fixed += settle + (edge.event >= 0 ? 0.0 : setup_ramp);
+        measured += edge.event >= 0 ? 1 : 0;
+    }
+    const std::string setup = number(setup_ramp);
     for (std::size_t pin = 0; pin < cell.inputs.size(); ++pin) {
         bool level = start.inputs[pin];
         deck << "v" << lower(cell.inputs[pin]) << " " << cell.inputs[pin] << " 0 dc {l_" << lower(cell.inputs[pin]) << "} pwl(0 "
@@ -105,9 +134,9 @@ std::string write_deck(const CharConfig& config, const Job& job, const std::stri
             const Step& edge = job.plan.steps[step];
             if (edge.pin != pin)
                 continue;
-            std::string at = number(first) + "+" + std::to_string(step) + "*(r+" + number(settle) + ")";
-            std::string ramp = edge.event >= 0 ? "r" : setup_ramp;
-            deck << "\n+ {" << at << "} " << (level ? vdd : "0") << " {" << at << "+" << ramp << "} " << (edge.rising ? vdd : "0");
+            std::string ramp = edge.event >= 0 ? "r" : setup;
+            deck << "\n+ {" << starts[step] << "} " << (level ? vdd : "0") << " {" << starts[step] << "+" << ramp << "} "
+                 << (edge.rising ? vdd : "0");
             level = edge.rising;
         }
         deck << "\n+ 1 " << (level ? vdd : "0") << ")\n";
@@ -116,6 +145,8 @@ std::string write_deck(const CharConfig& config, const Job& job, const std::stri
         deck << "cload_" << lower(output) << " " << output << " 0 {cl}\n";
         deck << ".nodeset v(" << output << ")={n_" << lower(output) << "}\n";
     }
+    for (const auto& net : cell.nets)
+        deck << ".nodeset v(" << net_node(net.name) << ")={n_" << lower(net.name) << "}\n";
     deck << ".option " << config.options << "\n";
 
     deck << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset numdgt=10\n";
@@ -124,7 +155,7 @@ std::string write_deck(const CharConfig& config, const Job& job, const std::stri
         columns += " " + column;
     for (std::size_t slew = 0; slew < config.slews.size(); ++slew)
         for (std::size_t load = 0; load < config.loads.size(); ++load) {
-            Timing times = timing(config, job, config.slews[slew]);
+            Timing times = timing(config, job, config.slews[slew], load);
             deck << "alterparam r=" << number(times.ramp) << "\n";
             deck << "alterparam cl=" << number(config.loads[load] * 1e-12) << "\n";
             deck << "reset\n";
@@ -140,6 +171,8 @@ std::string write_deck(const CharConfig& config, const Job& job, const std::stri
             deck << "alterparam l_" << lower(cell.inputs[i]) << "=" << (state.inputs[i] ? vdd : "0") << "\n";
         for (const auto& output : cell.outputs)
             deck << "alterparam n_" << lower(output) << "=" << (cell.output(output, state.inputs, state.nodes) ? vdd : "0") << "\n";
+        for (const auto& net : cell.nets)
+            deck << "alterparam n_" << lower(net.name) << "=" << (cell.level(net.name, state.inputs, state.nodes) ? vdd : "0") << "\n";
         deck << "reset\nop\n";
         deck << "let leak = -(" << vdd << ")*i(v" << lower(cell.power) << ")";
         for (const auto& pin : cell.inputs)
@@ -147,6 +180,8 @@ std::string write_deck(const CharConfig& config, const Job& job, const std::stri
         deck << "\necho \"drschar leakage " << index << " $&leak\"\n";
         for (const auto& output : cell.outputs)
             deck << "let level = v(" << lower(output) << ")\necho \"drschar level " << index << " " << output << " $&level\"\n";
+        for (const auto& net : cell.nets)
+            deck << "let level = v(" << net_node(net.name) << ")\necho \"drschar level " << index << " " << net.name << " $&level\"\n";
         deck << "destroy all\n";
     }
     deck << "echo \"drschar done\"\nquit\n.endc\n.end\n";

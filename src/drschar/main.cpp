@@ -133,8 +133,8 @@ int run(const Options& options)
                 std::cout << "arc " << cell.name << " " << pin << " -> " << output << "\n";
         for (const auto& job : jobs)
             std::cout << "process " << job.name << ": " << job.plan.events.size() << " edges measured, " << job.plan.steps.size()
-                      << " edges in all, " << config.slews.size() * config.loads.size() << " grid points, " << job.held.size()
-                      << " held states\n";
+                      << " edges in all, " << simulated_steps(job, 1) << " at the heavier loads, " << config.slews.size() * config.loads.size()
+                      << " grid points, " << job.held.size() << " held states\n";
         std::cout << "processes " << jobs.size() << "\ncells " << cells.size() << "\narcs " << arcs << "\ncorners " << config.corners.size()
                   << "\n";
         return 0;

@@ -140,30 +140,37 @@ PinPlan plan_pin(const CellSpec& cell, const std::string& name)
         plan.events.push_back(event);
     }
 
-    // visit the events nearest first, the earlier one of equals, to keep the set-up edges few
+    // edges that switch an output come first, since the heavier loads, where the others are not used, stop after them;
+    // within each group the nearest is visited first, the earlier one of equals, to keep the set-up edges few
     State current = start_state(cell);
     std::vector<bool> done(plan.events.size(), false);
-    for (std::size_t count = 0; count < plan.events.size(); ++count) {
-        std::size_t index = 0;
-        std::vector<std::size_t> route;
-        bool found = false;
-        for (std::size_t candidate = 0; candidate < plan.events.size(); ++candidate) {
-            if (done[candidate])
-                continue;
-            auto edges = path(cell, current, plan.events[candidate].before);
-            if (!found || edges.size() < route.size()) {
-                index = candidate;
-                route = edges;
-                found = true;
+    for (bool quiet : {false, true}) {
+        for (;;) {
+            std::size_t index = 0;
+            std::vector<std::size_t> route;
+            bool found = false;
+            for (std::size_t candidate = 0; candidate < plan.events.size(); ++candidate) {
+                if (done[candidate] || plan.events[candidate].quiet() != quiet)
+                    continue;
+                auto edges = path(cell, current, plan.events[candidate].before);
+                if (!found || edges.size() < route.size()) {
+                    index = candidate;
+                    route = edges;
+                    found = true;
+                }
             }
+            if (!found)
+                break;
+            done[index] = true;
+            for (std::size_t setup : route) {
+                current = flip(cell, current, setup);
+                plan.steps.push_back({setup, static_cast<bool>(current.inputs[setup]), -1, current});
+            }
+            current = plan.events[index].after;
+            plan.steps.push_back({pin, plan.events[index].rising, static_cast<int>(index), current});
         }
-        done[index] = true;
-        for (std::size_t setup : route) {
-            current = flip(cell, current, setup);
-            plan.steps.push_back({setup, static_cast<bool>(current.inputs[setup]), -1, current});
-        }
-        current = plan.events[index].after;
-        plan.steps.push_back({pin, plan.events[index].rising, static_cast<int>(index), current});
+        if (!quiet)
+            plan.switching_steps = plan.steps.size();
     }
     return plan;
 }

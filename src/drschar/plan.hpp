@@ -36,6 +36,7 @@ struct PinPlan {
     std::string pin;
     std::vector<Event> events;
     std::vector<Step> steps;
+    std::size_t switching_steps = 0;  // the steps up to the last edge that switches an output
 };
 
 std::string describe(const CellSpec& cell, const State& state);

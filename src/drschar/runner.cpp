@@ -2,7 +2,9 @@
 
 #include "gds/layout.hpp"
 
+#include <algorithm>
 #include <atomic>
+#include <cctype>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -22,6 +24,23 @@ std::string quote(const std::string& text)
     return result + "'";
 }
 
+// the first error line of the files, or else the last line of the first, for the message of a failed run
+std::string first_error(const std::vector<std::string>& paths)
+{
+    std::string last;
+    for (std::size_t index = 0; index < paths.size(); ++index) {
+        std::ifstream file(paths[index]);
+        std::string line;
+        for (std::size_t number = 1; std::getline(file, line); ++number) {
+            if (ngspice_error(line))
+                return ": " + paths[index] + ":" + std::to_string(number) + ": " + line;
+            if (index == 0 && line.find_first_not_of(" \t\r") != std::string::npos)
+                last = ": " + paths[index] + ":" + std::to_string(number) + ": " + line;
+        }
+    }
+    return last;
+}
+
 void run_one(const CharConfig& config, const Job& job, const RunSettings& settings, const std::string& folder, Outcome& outcome)
 {
     namespace fs = std::filesystem;
@@ -31,27 +50,33 @@ void run_one(const CharConfig& config, const Job& job, const RunSettings& settin
         if (extracted != drawn)
             throw Error("the ports of " + job.netlist + " (" + join_names(extracted) + ") differ from those of " + job.schematic +
                         " (" + join_names(drawn) + ")");
+        auto nets = subckt_nets(job.netlist, job.cell->name);
+        for (const auto& net : job.cell->nets) {
+            std::string name = net.name;
+            std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+            if (!std::binary_search(nets.begin(), nets.end(), name))
+                throw Error(job.cell->path + ": the net " + net.name + " is not in " + job.netlist);
+        }
         for (std::size_t slew = 0; slew < config.slews.size(); ++slew)
             for (std::size_t load = 0; load < config.loads.size(); ++load)
                 fs::remove(folder + "/" + data_file(job, slew, load));
-        fs::remove(folder + "/" + job.name + ".log");
+        const std::string log = folder + "/" + job.name + ".log";
+        const std::string errors = folder + "/" + job.name + ".err";
+        fs::remove(log);
+        fs::remove(errors);
         {
             std::ofstream deck(folder + "/" + job.name + ".sp");
             deck << write_deck(config, job, settings.pdk_root);
             if (!deck)
                 throw Error(folder + ": can't write the deck");
         }
+        // stderr has its own file, since its notes would otherwise land inside the result lines
         std::string command = "cd " + quote(folder) + " && OMP_NUM_THREADS=1 " + quote(settings.ngspice) + " -b " +
-                              quote(job.name + ".sp") + " > " + quote(job.name + ".log") + " 2>&1";
+                              quote(job.name + ".sp") + " > " + quote(job.name + ".log") + " 2> " + quote(job.name + ".err");
         int status = std::system(command.c_str());
         if (status != 0) {
             std::string reason = WIFEXITED(status) ? "exit code " + std::to_string(WEXITSTATUS(status)) : "status " + std::to_string(status);
-            std::ifstream log(folder + "/" + job.name + ".log");
-            std::string line, first_error;
-            while (first_error.empty() && std::getline(log, line))
-                if (line.rfind("Error", 0) == 0 || line.rfind("error", 0) == 0)
-                    first_error = ": " + line;
-            throw Error(folder + "/" + job.name + ".log: ngspice ended with " + reason + first_error);
+            throw Error(log + ": ngspice ended with " + reason + first_error({errors, log}));
         }
         outcome.result = read_results(config, job, folder);
     } catch (const std::exception& error) {

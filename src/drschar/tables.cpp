@@ -21,6 +21,15 @@ bool owns_energy(const CellSpec& cell, const Event& event, const std::string& ou
     return false;
 }
 
+const EventSample& sample(const JobResult& result, std::size_t slew, std::size_t load, std::size_t event)
+{
+    const EventSample& found = result.samples.at(slew).at(load).at(event);
+    if (!found.measured)
+        throw Error("edge " + std::to_string(event) + " was not simulated at slew " + std::to_string(slew) + " and load " +
+                    std::to_string(load));
+    return found;
+}
+
 }  // namespace
 
 std::size_t slowest(const std::vector<OutputSample>& candidates)
@@ -113,7 +122,7 @@ liberty::Cell build_cell(const CellSpec& cell, double area, const CharConfig& co
         int rise_count = 0, fall_count = 0;
         for (std::size_t slew = 0; slew < slews; ++slew)
             for (std::size_t index = 0; index < events.size(); ++index) {
-                double farads = result.samples[slew][0][index].charge / vdd;
+                double farads = sample(result, slew, 0, index).charge / vdd;
                 (events[index].rising ? rise_sum : fall_sum) += farads;
                 ++(events[index].rising ? rise_count : fall_count);
             }
@@ -134,7 +143,7 @@ liberty::Cell build_cell(const CellSpec& cell, double area, const CharConfig& co
                 bool found = false;
                 for (std::size_t index = 0; index < events.size(); ++index)
                     if (events[index].quiet() && events[index].rising == rising) {
-                        double energy = result.samples[slew][0][index].energy * 1e12;
+                        double energy = sample(result, slew, 0, index).energy * 1e12;
                         most = found ? std::max(most, energy) : energy;
                         found = true;
                     }
@@ -173,12 +182,12 @@ liberty::Cell build_cell(const CellSpec& cell, double area, const CharConfig& co
                     for (std::size_t load = 0; load < loads; ++load) {
                         std::vector<OutputSample> samples;
                         for (std::size_t index : candidates)
-                            samples.push_back(result.samples[slew][load][index].outputs.at(output.name));
+                            samples.push_back(sample(result, slew, load, index).outputs.at(output.name));
                         std::size_t pick = slowest(samples);
                         std::size_t event = candidates[pick];
                         delays.push_back(samples[pick].delay * 1e9);
                         transitions.push_back(samples[pick].transition * 1e9);
-                        energies.push_back(result.samples[slew][load][event].energy * 1e12);
+                        energies.push_back(sample(result, slew, load, event).energy * 1e12);
                         owned = owned && owns_energy(cell, events[event], output.name);
                     }
                     delay.values.push_back(delays);

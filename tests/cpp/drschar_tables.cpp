@@ -1,9 +1,13 @@
 #include "drschar/measure.hpp"
 #include "drschar/tables.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
+#include <unistd.h>
 
 namespace {
 
@@ -28,6 +32,7 @@ CharConfig small_grid()
     config.loads = {0.001, 0.01};
     config.first_edge = 0.5;
     config.settle = 4;
+    config.setup_slew = 0.02;
     return config;
 }
 
@@ -47,6 +52,7 @@ JobResult synthetic(const Job& job, const CharConfig& config, double first, doub
         for (std::size_t load = 0; load < config.loads.size(); ++load) {
             std::vector<EventSample> samples(job.plan.events.size());
             for (std::size_t i = 0; i < job.plan.events.size(); ++i) {
+                samples[i].measured = load == 0 || !job.plan.events[i].quiet();
                 for (const auto& name : job.plan.events[i].rises)
                     samples[i].outputs[name] = {100e-12, 50e-12};
                 for (const auto& name : job.plan.events[i].falls)
@@ -128,7 +134,7 @@ void measure_synthetic()
     job.plan = plan_pin(cell, "A");
     job.held = held_states(cell);
     const double vdd = 1.2, delay = 120e-12, out_slew = 60e-12, current = 50e-6, pulse = 1e-9, load = 0.01;
-    Timing times = timing(config, job, 0.2);
+    Timing times = timing(config, job, 0.2, 0);
 
     Trace trace;
     trace.names = data_columns(job);
@@ -137,7 +143,7 @@ void measure_synthetic()
         State before = start_state(cell);
         double value = high(before) ? vdd : 0;
         for (std::size_t step = 0; step < job.plan.steps.size(); ++step) {
-            double at = times.edge(step) + center;
+            double at = times.starts[step] + center;
             double target = high(job.plan.steps[step].after) ? vdd : 0;
             if (moment >= at + full / 2)
                 value = target;
@@ -153,9 +159,11 @@ void measure_synthetic()
             trace.columns[column++].push_back(level([&](const State& s) { return s.inputs[pin]; }, moment, times.ramp / 2, times.ramp));
         trace.columns[column++].push_back(
             level([&](const State& s) { return cell.output("Y", s.inputs, s.nodes); }, moment, times.ramp / 2 + delay, out_slew / 0.6));
+        trace.columns[column++].push_back(
+            level([&](const State& s) { return cell.level("Z", s.inputs, s.nodes); }, moment, times.ramp / 2 + delay / 2, out_slew / 0.6));
         double supply = 0, input = 0;
         for (std::size_t step = 0; step < job.plan.steps.size(); ++step) {
-            double since = moment - times.edge(step);
+            double since = moment - times.starts[step];
             if (since >= 0 && since < pulse)
                 supply = -current;
             if (since >= 0 && since < times.ramp && job.plan.steps[step].pin == 0)
@@ -174,10 +182,132 @@ void measure_synthetic()
             check(near(sample.delay, delay, 2e-12), "delay of the synthetic trace");
             check(near(sample.transition, out_slew, 2e-12), "transition of the synthetic trace");
         }
-        double expected = vdd * current * pulse - 2e-10 * times.slot - (event.rises.empty() ? 0 : load * 1e-12 * vdd * vdd);
+        double slot = times.ramp + config.settle * 1e-9;
+        double expected = vdd * current * pulse - 2e-10 * slot - (event.rises.empty() ? 0 : load * 1e-12 * vdd * vdd);
         check(near(samples[i].energy, expected, 1e-3 * std::fabs(expected)), "energy of the synthetic trace");
         check(near(samples[i].charge, 4e-6 * times.ramp, 0.01 * 4e-6 * times.ramp), "input charge of the synthetic trace");
     }
+}
+
+// the heavier loads stop after the last edge that switches an output; set-up edges take their own ramp
+void heavier_loads()
+{
+    CellSpec cell = read_cellspec("cells/drs_nclbit_1/drs_nclbit_1.char.toml");
+    CharConfig config = small_grid();
+    Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
+    for (const auto& pin : cell.inputs) {
+        Job job;
+        job.cell = &cell;
+        job.corner = &corner;
+        job.plan = plan_pin(cell, pin);
+        job.held = held_states(cell);
+        std::size_t last = 0;
+        bool quiet_first = false;
+        for (std::size_t step = 0; step < job.plan.steps.size(); ++step) {
+            int event = job.plan.steps[step].event;
+            if (event >= 0 && !job.plan.events[event].quiet())
+                last = step + 1;
+            if (event >= 0 && job.plan.events[event].quiet() && step < job.plan.switching_steps)
+                quiet_first = true;
+        }
+        check(!quiet_first, pin + ": no quiet edge before the last switching one");
+        check(last > 0 && job.plan.switching_steps == last, pin + ": the switching steps end at the last switching edge");
+        check(simulated_steps(job, 0) == job.plan.steps.size() && simulated_steps(job, 1) == last, pin + ": steps simulated");
+
+        Timing light = timing(config, job, 0.2, 0), heavy = timing(config, job, 0.2, 1);
+        check(heavy.starts.size() == last && heavy.stop < light.stop, pin + ": the heavier loads stop early");
+        for (std::size_t step = 0; step < light.starts.size(); ++step) {
+            double ramp = job.plan.steps[step].event >= 0 ? 0.2e-9 / 0.6 : 0.02e-9 / 0.6;
+            check(near(light.ends[step] - light.starts[step], ramp + 4e-9, 1e-15), pin + ": slot of step " + std::to_string(step));
+            check(step == 0 || light.starts[step] == light.ends[step - 1], pin + ": slots follow each other");
+            check(step >= heavy.starts.size() || heavy.starts[step] == light.starts[step], pin + ": the same slots at every load");
+        }
+    }
+
+    // a table that reads an edge that was not simulated fails
+    Job job;
+    job.cell = &cell;
+    job.corner = &corner;
+    job.plan = plan_pin(cell, "KI");
+    job.held = held_states(cell);
+    JobResult result = synthetic(job, config, 300e-12, 200e-12);
+    for (std::size_t i = 0; i < job.plan.events.size(); ++i)
+        if (!job.plan.events[i].quiet())
+            result.samples[1][1][i].measured = false;
+    bool threw = false;
+    try {
+        std::vector<PinResult> pins{{&job, &result}};
+        build_cell(cell, 10, config, pins);
+    } catch (const std::exception&) {
+        threw = true;
+    }
+    check(threw, "an edge left out of a grid point fails the tables");
+}
+
+// results on stdout, notes and errors on stderr
+void log_reading()
+{
+    namespace fs = std::filesystem;
+    CellSpec cell = read_cellspec("cells/drs_th22_1/drs_th22_1.char.toml");
+    Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
+    Job job;
+    job.cell = &cell;
+    job.corner = &corner;
+    job.plan = plan_pin(cell, "A");
+    job.held = held_states(cell);
+    const fs::path folder = fs::temp_directory_path() / ("drschar_tables_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    auto write = [&](const std::string& name, const std::string& text) {
+        std::ofstream(folder / name) << text;
+        return (folder / name).string();
+    };
+    auto lines = [&](std::size_t off, double volts) {
+        std::string text;
+        for (std::size_t i = 0; i < job.held.size(); ++i) {
+            bool stored = job.held[i].nodes[0];
+            text += "drschar leakage " + std::to_string(i) + " 1e-10\n";
+            text += "drschar level " + std::to_string(i) + " Y " + (stored ? "1.2" : "0") + "\n";
+            text += "drschar level " + std::to_string(i) + " Z " + (i == off ? std::to_string(volts) : stored ? "0" : "1.2") + "\n";
+        }
+        return text + "drschar done\n";
+    };
+    const std::string note = "Note: vki: dc value used for op instead of transient time=0 value.\n";
+    const std::string notes = write("notes.err", note + note);
+
+    LogReading reading = read_log(job, write("clean.log", lines(99, 0)), notes);
+    check(reading.leakage.size() == job.held.size() && reading.wrong_level.empty(), "a clean log with notes on stderr");
+
+    reading = read_log(job, write("off.log", lines(2, 0.6)), notes);
+    check(reading.wrong_level.find(": Z is at 0.600000 V in the held state") != std::string::npos, "a net off its rail: " + reading.wrong_level);
+
+    // a note inside a result line, as one stream for both would hold it
+    std::string joined = lines(99, 0);
+    joined.replace(joined.find(" Y "), 3, " Y" + note.substr(0, note.size() - 1) + "\n ");
+    auto fails = [&](const std::string& log, const std::string& errors, const std::string& what, const std::string& expected) {
+        std::string message;
+        try {
+            read_log(job, log, errors);
+        } catch (const std::exception& error) {
+            message = error.what();
+        }
+        check(message.find(expected) != std::string::npos, what + ": " + message);
+    };
+    fails(write("joined.log", joined), notes, "a split result line", "joined.log:2: can't read 'drschar level 0 YNote:");
+    fails(write("clean2.log", lines(99, 0)), write("error.err", note + "Error: unknown subckt\n"), "an error on stderr", "error.err:2: ngspice: Error");
+    fails(write("cut.log", "drschar leakage 0 1e-10\n"), write("last.err", note + "doAnalyses: TRAN: Timestep too small\n"), "a log cut short",
+          "last.err:2: doAnalyses");
+    fails(write("clean3.log", lines(99, 0)), (folder / "missing.err").string(), "no stderr file", "wrote no stderr file");
+    fs::remove_all(folder);
+}
+
+// the nets of the schematic, not its models
+void netlist_nets()
+{
+    auto nets = subckt_nets("cells/drs_nclbit_1/drs_nclbit_1.spice", "drs_nclbit_1");
+    for (const char* net : {"z0", "z1", "n1_0", "x1", "ko", "vdd"})
+        check(std::count(nets.begin(), nets.end(), net) == 1, std::string("net ") + net);
+    for (const char* other : {"sg13_lv_nmos", "sg13_lv_pmos", "mn1_0", "w=0.50u"})
+        check(std::count(nets.begin(), nets.end(), other) == 0, std::string("not a net: ") + other);
 }
 
 }  // namespace
@@ -187,6 +317,9 @@ int main()
     try {
         slowest_side_state();
         measure_synthetic();
+        heavier_loads();
+        netlist_nets();
+        log_reading();
     } catch (const std::exception& error) {
         std::cerr << "FAIL " << error.what() << "\n";
         return 1;

@@ -15,7 +15,7 @@ load_pf = [0.002, 0.01]
 
 [stimulus]
 first_edge_ns = 0.5
-settle_ns = 4
+settle_ns = 2
 setup_slew_ns = 0.02
-max_step_ns = 0.01
+max_step_ns = 0.05
 options = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
