@@ -1,7 +1,7 @@
 BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 TEMPLATE := template/sg13g2_slice.toml
-CELLS := drs_th22_1
+CELLS := drs_th22_1 drs_nclbit_1
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 # prints how long a recipe took, for the step table of CI
@@ -19,12 +19,18 @@ setup:
 tools:
 	@$(call timed,bash scripts/build_tools.sh $(CMAKE_BUILD) $(JOBS))
 
+# the cells solve in parallel, one z3 thread each, and each prints its own lines in one block
 cells: tools
+	@$(call timed,$(MAKE) --no-print-directory --output-sync=target -j$(JOBS) $(CELLS:%=$(BUILD)/gds/%.gds))
+
+# a fault's build names one cell's GDS, so that only the cells its patch touches are made again
+.SECONDEXPANSION:
+$(BUILD)/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.toml $(TEMPLATE) $(CMAKE_BUILD)/drsgen
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
-	@$(call timed,for cell in $(CELLS); do \
-	  $(CMAKE_BUILD)/drsgen --template $(TEMPLATE) --cell cells/$$cell \
-	    --gds $(BUILD)/gds/$$cell.gds --lef $(BUILD)/lef/$$cell.lef || exit 1; \
-	done)
+	$(CMAKE_BUILD)/drsgen --template $(TEMPLATE) --cell cells/$* --gds $@ --lef $(BUILD)/lef/$*.lef
+
+$(CMAKE_BUILD)/drsgen:
+	bash scripts/build_tools.sh $(CMAKE_BUILD) $(JOBS)
 
 # the sign-off's extraction, which drschar characterises
 extract: cells

@@ -141,10 +141,10 @@ completion signal is KO = NOR(Q0, Q1). With KI at rfd (1) the bit takes DATA0 or
 DATA1 from D0 and D1 and lowers KO. With KI at rfn (0) it returns to NULL once D
 is NULL and raises KO again. While D and KI disagree, each rail holds its state.
 
-The cell has 32 transistors. Each rail is the 12-transistor TH22 of drs_th22_1
+The cell has 30 transistors. Each rail is the 12-transistor TH22 of drs_th22_1
 with A on the data input, B on KI and Y on the rail output. The internal nodes
 of rail 0 are Z0, N1_0, N2_0, P1_0 and P2_0, and those of rail 1 carry the
-suffix 1. KO is a balanced NOR2 of eight transistors. The cell has no reset.
+suffix 1. KO is a balanced NOR2 of six transistors. The cell has no reset.
 After power-up the rails hold whatever state they woke in, both high included,
 until D is NULL and KI is 0 at the same time.
 
@@ -177,33 +177,31 @@ MN2_0   NMOS  0.50    0.13    KI in the pull-down D0·KI of Z0, on the VSS side
 MN3_0   NMOS  0.50    0.13    feedback Q0 in the pull-down Q0·(D0+KI)
 MN4_0   NMOS  0.50    0.13    D0 in the pull-down Q0·(D0+KI)
 MN5_0   NMOS  0.50    0.13    KI in the pull-down Q0·(D0+KI)
-MP1_0   PMOS  0.92    0.13    D0 in the pull-up !D0·!KI of Z0, on the Z0 side
-MP2_0   PMOS  0.92    0.13    KI in the pull-up !D0·!KI of Z0, on the VDD side
-MP3_0   PMOS  0.92    0.13    feedback Q0 in the pull-up !Q0·(!D0+!KI)
-MP4_0   PMOS  0.92    0.13    D0 in the pull-up !Q0·(!D0+!KI)
-MP5_0   PMOS  0.92    0.13    KI in the pull-up !Q0·(!D0+!KI)
+MP1_0   PMOS  0.90    0.13    D0 in the pull-up !D0·!KI of Z0, on the Z0 side
+MP2_0   PMOS  0.90    0.13    KI in the pull-up !D0·!KI of Z0, on the VDD side
+MP3_0   PMOS  0.90    0.13    feedback Q0 in the pull-up !Q0·(!D0+!KI)
+MP4_0   PMOS  0.90    0.13    D0 in the pull-up !Q0·(!D0+!KI)
+MP5_0   PMOS  0.90    0.13    KI in the pull-up !Q0·(!D0+!KI)
 MN6_0   NMOS  0.50    0.13    rail 0 output inverter, pull-down of Q0
-MP6_0   PMOS  0.92    0.13    rail 0 output inverter, pull-up of Q0
+MP6_0   PMOS  0.90    0.13    rail 0 output inverter, pull-up of Q0
 MN1_1   NMOS  0.50    0.13    D1 in the pull-down D1·KI of Z1, on the Z1 side
 MN2_1   NMOS  0.50    0.13    KI in the pull-down D1·KI of Z1, on the VSS side
 MN3_1   NMOS  0.50    0.13    feedback Q1 in the pull-down Q1·(D1+KI)
 MN4_1   NMOS  0.50    0.13    D1 in the pull-down Q1·(D1+KI)
 MN5_1   NMOS  0.50    0.13    KI in the pull-down Q1·(D1+KI)
-MP1_1   PMOS  0.92    0.13    D1 in the pull-up !D1·!KI of Z1, on the Z1 side
-MP2_1   PMOS  0.92    0.13    KI in the pull-up !D1·!KI of Z1, on the VDD side
-MP3_1   PMOS  0.92    0.13    feedback Q1 in the pull-up !Q1·(!D1+!KI)
-MP4_1   PMOS  0.92    0.13    D1 in the pull-up !Q1·(!D1+!KI)
-MP5_1   PMOS  0.92    0.13    KI in the pull-up !Q1·(!D1+!KI)
+MP1_1   PMOS  0.90    0.13    D1 in the pull-up !D1·!KI of Z1, on the Z1 side
+MP2_1   PMOS  0.90    0.13    KI in the pull-up !D1·!KI of Z1, on the VDD side
+MP3_1   PMOS  0.90    0.13    feedback Q1 in the pull-up !Q1·(!D1+!KI)
+MP4_1   PMOS  0.90    0.13    D1 in the pull-up !Q1·(!D1+!KI)
+MP5_1   PMOS  0.90    0.13    KI in the pull-up !Q1·(!D1+!KI)
 MN6_1   NMOS  0.50    0.13    rail 1 output inverter, pull-down of Q1
-MP6_1   PMOS  0.92    0.13    rail 1 output inverter, pull-up of Q1
+MP6_1   PMOS  0.90    0.13    rail 1 output inverter, pull-up of Q1
 MN7_0   NMOS  0.50    0.13    Q0 in the pull-down of KO
-MN8_0   NMOS  0.50    0.13    Q0 in the pull-down of KO
 MN7_1   NMOS  0.50    0.13    Q1 in the pull-down of KO
-MN8_1   NMOS  0.50    0.13    Q1 in the pull-down of KO
-MP7_0   PMOS  0.92    0.13    Q0 in the pull-up of KO through X0, on the VDD side
-MP8_0   PMOS  0.92    0.13    Q1 in the pull-up of KO through X0, on the KO side
-MP7_1   PMOS  0.92    0.13    Q1 in the pull-up of KO through X1, on the VDD side
-MP8_1   PMOS  0.92    0.13    Q0 in the pull-up of KO through X1, on the KO side
+MP7_0   PMOS  0.90    0.13    Q0 in the pull-up of KO through X0, on the VDD side
+MP8_0   PMOS  0.90    0.13    Q1 in the pull-up of KO through X0, on the KO side
+MP7_1   PMOS  0.90    0.13    Q1 in the pull-up of KO through X1, on the VDD side
+MP8_1   PMOS  0.90    0.13    Q0 in the pull-up of KO through X1, on the KO side
 ======  ====  ======  ======  ==================================================
 
 Balanced NOR2
@@ -215,8 +213,8 @@ the sender waits for depends on the data even when the two rails switch alike.
 This is the failing case of row R2.1 of the Design review. drs_nclbit_1
 therefore pulls KO up through two series stacks in opposite order. One runs from
 VDD through X0 to KO with Q0 at VDD and Q1 at KO, and the other through X1 with
-Q1 at VDD and Q0 at KO. The pull-down has two NMOS on each input. Q0 and Q1 each
-drive two NMOS gates, one PMOS gate at VDD and one at KO, so both see the same
+Q1 at VDD and Q0 at KO. The pull-down has one NMOS on each input. Q0 and Q1 each
+drive one NMOS gate, one PMOS gate at VDD and one at KO, so both see the same
 load and the same position in the stacks, and the NOR2 maps onto itself under
 the rail exchange.
 
@@ -252,66 +250,134 @@ steps with alterparam and takes the step with the smallest difference between
 the rise and fall delays of Q0. The sweep runs past the 0.96 um PMOS limit of
 the slice template so that a clamp to the limit would show. The run script
 converts the schematics to X instances with the width parameters wn and wp, as
-the drs_th22_1 bench does, and fails unless the copy of drs_nclbit_1 holds 16
-NMOS and 16 PMOS and the copy of drs_th22_1 holds six of each. The sizes and
-delays below were made with this command, which takes about 100 s and writes its
-run folder build/sizing/nclbit::
+the drs_th22_1 bench does, and fails unless the copy of drs_nclbit_1 holds 14
+NMOS and 16 PMOS and the copy of drs_th22_1 holds six of each. It also fails
+unless every figure of the two corners below is present. The sizes and delays
+below were made with this command, which takes about 110 s and writes its run
+folder build/sizing/nclbit::
 
    benches/sizing/run_nclbit.sh
 
-The rise and fall delays of Q0 cross between 0.92 um and 0.94 um, and 0.92 um
-is the closer step, so no clamp applies. The chosen PMOS width of 0.92 um
-differs from the 0.78 um of drs_th22_1. At 0.78 um the fall of Q0 is 8.2 ps
+The rise and fall delays of Q0 cross between 0.90 um and 0.92 um, and 0.90 um
+is the closer step, so no clamp applies. The chosen PMOS width of 0.90 um
+differs from the 0.78 um of drs_th22_1. At 0.78 um the fall of Q0 is 7.3 ps
 longer than its rise. Besides the load of the drs_th22_1 bench, Q0 carries the
-two NMOS and two PMOS gates of the NOR2, and it falls through the 0.50 um NMOS
+NMOS gate and two PMOS gates of the NOR2, and it falls through the 0.50 um NMOS
 of the output inverter. A wider PMOS raises Z0, the gate of that NMOS, sooner.
 
 =====  ======
 Type   W (um)
 =====  ======
 NMOS   0.50
-PMOS   0.92
+PMOS   0.90
 =====  ======
+
+With two NMOS on each input of the NOR2, Q0 carried one more NMOS gate and the
+run chose 0.92 um. At 0.92 um the rise of Q0 is now 1.2 ps longer than its
+fall, so the schematic holds the new 0.90 um.
 
 The run measured these delays at the chosen sizes. The ss rows are for
 information and do not enter the choice. The figures come from the schematic
-without the cell's layout parasitics. Liberty characterised on the extracted
-layout will supersede them once the bit has a layout. Its characterisation file,
-cells/drs_nclbit_1/drs_nclbit_1.char.toml, is written, and drschar finds seven
-arcs for it: D0 to Q0 and KO, D1 to Q1 and KO, and KI to Q0, Q1 and KO.
-tests/test_drschar_nclbit.py characterises the schematic on a 2 by 2 grid at tt
-and checks those arcs and their senses.
+without the cell's layout parasitics. lib/drs_tt.lib and lib/drs_ss.lib,
+characterised on the extracted layout, supersede them. drschar finds seven arcs
+for the bit: D0 to Q0 and KO, D1 to Q1 and KO, and KI to Q0, Q1 and KO.
 
 ======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
 Corner  Process  Supply (V)  Temperature (C)  Rail  D slew 10-90% (ps)  Q rise (ps)  Q fall (ps)  KO fall (ps)  KO rise (ps)
 ======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
-tt      mos_tt   1.20        25               0     45.4                161.0        161.1        226.2         241.5
-tt      mos_tt   1.20        25               1     45.4                161.0        161.1        226.2         241.5
-ss      mos_ss   1.08        125              0     56.3                257.3        254.3        362.6         384.4
-ss      mos_ss   1.08        125              1     56.3                257.3        254.3        362.6         384.4
+tt      mos_tt   1.20        25               0     45.3                157.9        157.8        245.9         232.3
+tt      mos_tt   1.20        25               1     45.3                157.9        157.8        245.9         232.3
+ss      mos_ss   1.08        125              0     55.9                252.4        249.2        393.9         369.4
+ss      mos_ss   1.08        125              1     55.9                252.4        249.2        393.9         369.4
 ======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
 
 Rail 0 is measured from D0 and rail 1 from D1, and the two agree to the 0.1 ps
 of the printout, as expected of two copies of one circuit in a symmetric bench.
 The KO delays include the TH22 of the rail. The transient runs with a 5 ps
-maximum step. A copy of the bench run with a 1 ps step at 0.92 um moved every
-delay of the table by 0.1 ps or less.
+maximum step. A copy of the bench run with a 1 ps step at 0.90 um moved every
+delay and slew of this table by 0.2 ps or less, and the KO delays of the next
+table not at the 0.1 ps of the printout.
+
+KO delays
+~~~~~~~~~
+
+The same run measures KO from the rail that switches it, at the tt (mos_tt,
+1.20 V, 25 C) and ss (mos_ss, 1.08 V, 125 C) corners. KO falls after Q0 rises in
+DATA0 and after Q1 rises in DATA1, and it rises after the same rail falls in the
+following NULL, with the other rail low throughout. Delays are taken from the
+rail at half the supply to KO at half the supply. The figures come from the
+schematic at a PMOS width of 0.90 um, without layout parasitics.
+
+======  =======  ==========  ===============  ====  =========================  =========================
+Corner  Process  Supply (V)  Temperature (C)  Rail  KO fall after Q rise (ps)  KO rise after Q fall (ps)
+======  =======  ==========  ===============  ====  =========================  =========================
+tt      mos_tt   1.20        25               0     88.0                       74.4
+tt      mos_tt   1.20        25               1     88.0                       74.4
+ss      mos_ss   1.08        125              0     141.5                      120.2
+ss      mos_ss   1.08        125              1     141.5                      120.2
+======  =======  ==========  ===============  ====  =========================  =========================
+
+In a plain NOR2 the rise of KO would depend on which rail fell. Here the rise
+delays after Q0 and after Q1 agree in every digit that ngspice prints to
+build/sizing/nclbit/nclbit_tran.log (74.40954 ps at tt, 120.1882 ps at ss), so
+the difference is below 0.0001 ps. The fall delays agree in the same way.
+
+KO now falls through one 0.50 um NMOS where it had two in parallel. A copy of
+the bench with the width fixed at 0.90 um, run on the schematic of commit
+851ba34 with two NMOS on each input, gave a fall of KO of 65.3 ps at tt and
+105.6 ps at ss after either rail. KO therefore falls 1.35 times as slowly at tt
+and 1.34 times at ss, alike for either rail, which is well short of twice. The
+same copy gave a rise of KO of 81.1 ps at tt and 131.1 ps at ss, so KO now
+rises 6.7 ps and 10.9 ps sooner, with two NMOS drains fewer on KO. Measured
+from D, KO falls 20.2 ps later at tt and 32.3 ps later at ss.
 
 Layout
 ~~~~~~
 
-The generator file lists the pairs D0/D1, Q0/Q1, Z0/Z1, N2_0/N2_1 and
-P2_0/P2_1, and the diffusion-only nodes N1, P1 and X as mirror images, and asks
-for two mirror halves. drsgen places the bit, but the layout is not drawn yet,
-because no route that matches Q0 with Q1 has been found (doc/design_review.rst,
-row R3.1, and the README).
+The bit is drawn as two mirror halves about its vertical centre line, with the
+TH22 of rail 0 on the left and that of rail 1 on the right. The generator file
+lists the pairs D0/D1, Q0/Q1, Z0/Z1, N2_0/N2_1 and P2_0/P2_1, and the
+diffusion-only nodes N1, P1 and X as mirror images.
+
+The NOR2 stands under the four poly columns at the centre, with the gate order
+Q0, Q1, Q0, Q1. Its two NMOS are under the inner columns, and the outer two
+columns hold a PMOS only, so their poly ends at its poly contact. KO's n and p
+contacts stand on the centre line and are joined there by a Metal2 wire, so no
+KO wire runs along a Metal1 track across it.
+
+Q0 and Q1 must reach gates on both sides of the centre line, so they cross it
+in a band (doc/generator.rst, section Crossing band). KI comes from a mirrored
+pair of Metal2 columns that Metal1 on tracks 3 and 6 closes into a ring, and Q0
+and Q1 cross between these two wires on tracks 4 and 5. Inside the band each
+rail is the other's half-turn image, and outside it their mirror images, so
+each rail has the other and KI beside it over equal runs. Under the band the
+NWell reaches down to y = 1.31 um, so that both rails lie over the well.
+
+===================  =====================================================
+Generator file key   Value
+===================  =====================================================
+[floorplan] centre   KO
+crossing_limit       4, so that no stretch of the row carries more signal
+                     nets than tracks 3 to 6 can hold past a contact
+spare_columns        2, one Metal2 column in each half beside the band
+[[band]]             pair Q0/Q1 on tracks 4 and 5, side net KI on tracks 3
+                     and 6, entry 0
+===================  =====================================================
+
+Without the spare columns, z3 proved the first placement unroutable with the
+band at each entry from 0 to 2, and the unsat cores named the connections of
+D0, KI, Q0, Z0, N2 and P2 next to the band, not the pair constraints. The width
+search that set these keys, and the size and solver figures of the cell, are
+in the README (section Generator figures). scripts/railcheck.py finds the five
+pairs matched, with Q0 and Q1 at 2.021 fF and 2.020 fF.
 
 Simulation model
 ~~~~~~~~~~~~~~~~
 
 cells/drs_nclbit_1/drs_nclbit_1.v models the bit for logic simulation as module
-drs_nclbit_1 (D0, D1, KI, Q0, Q1, KO), with no power pins and no delays yet,
-since ``make specify`` writes them only from a characterised cell. Each rail is a C-element of its data input
+drs_nclbit_1 (D0, D1, KI, Q0, Q1, KO), with no power pins. Its specify block is
+written by ``make specify`` from lib/drs_tt.lib at an input slew of 80 ps and a
+load of 5 fF. Each rail is a C-element of its data input
 and KI with the x handling of drs_th22_1, so an unknown input makes the rail
 unknown unless every value that input could take leaves the rail as it is. KO is
 the NOR of Q0 and Q1. Both rails start unknown, and D at NULL with KI at 0

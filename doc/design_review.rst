@@ -8,6 +8,9 @@ its budgets, and reported a fault only when they could give a case that fails.
 Every fault in rows DR1 to DR10 was fixed in the plan, and no requirement of the
 specification was eased to fix one. Rows R2.1 and R2.2 hold the cases of a
 second review, which read the plan and the specification and simulated nothing.
+Row R3.1 was found while routing the NCL bit. The change to the plan that it
+needed, the crossing band, was reviewed on its own by a reviewer who had only
+the specification and the plan, and rows R3.2 to R3.5 hold that review's cases.
 
 A row is covered when the test or run that covers it is part of the build and
 runs in CI. An open row names the test or run to come and the key under which
@@ -75,11 +78,10 @@ its missing part stands in signoff/pending.
      - tests/test_template.py, whose planted copy with a wire on track 1 must
        fail, the z3 router, which builds its grid from the template's signal
        tracks, and the kit DRC of the sign-off on drs_th22_1 as the router
-       draws it. To come is the kit DRC on the other slices
-       (own:cell:drs_nclbit_1, own:cell:drs_pchbbit_1,
-       own:cell:drs_dffbit_1).
-     - covered for the template, the router and drs_th22_1, open for the
-       other slices
+       draws it, and on drs_nclbit_1. To come is the kit DRC on the other
+       slices (own:cell:drs_pchbbit_1, own:cell:drs_dffbit_1).
+     - covered for the template, the router, drs_th22_1 and drs_nclbit_1,
+       open for the other slices
    * - DR5
      - medium
      - The PCHB NULL delay was measured from the inputs returning to NULL,
@@ -116,10 +118,11 @@ its missing part stands in signoff/pending.
        a TH22 gives the same output for either order of its inputs.
      - The patch exchanges the ports D1 and KI of drs_nclbit_1, in schematic
        and layout alike, so the change reaches both TH22 gates.
-     - The swap [[fault]], which must fail the logic item of drs_nclbit_1 at tt
-       and ss (own:fault:data_ki_swap,
-       own:cell:drs_nclbit_1).
-     - open
+     - tests/faults/data_ki_swap.patch as the [[fault]] data_ki_swap, with
+       fails = "logic", which the sign-off's faults item catches. In the
+       faulted copy drs_nclbit_1 still passes LVS, because its schematic and
+       its layout carry the exchanged names alike.
+     - covered
    * - DR8
      - high
      - A jog of one track adds 0.035 fF to a rail of about 10 fF, which moves
@@ -140,13 +143,13 @@ its missing part stands in signoff/pending.
        tests/test_solver_cases.py, several of which are decided by the run
        rule; tests/test_railcheck.py, whose planted pairs just past each
        limit in both orders and whose rail beside a 3.78 um Metal2
-       feed-through that its twin lacks must fail. To come are railcheck.py
-       on a generated dual-rail slice (own:cell:drs_nclbit_1), the rail-jog
-       [[fault]] entries (own:fault:rail_jog, own:check:q_pair_alone) and a
+       feed-through that its twin lacks must fail; railcheck.py on the
+       generated drs_nclbit_1 in tests/test_railcheck.py. To come are the
+       rail-jog [[fault]] entries (own:fault:rail_jog, own:check:q_pair_alone) and a
        ``signoff sim`` sweep of 0.3 fF, 0.6 fF and 1.2 fF on Q1
        (own:run:q1_jog_sweep).
-     - covered for the solver and railcheck.py, open for the slices and the
-       jog
+     - covered for the solver, railcheck.py and drs_nclbit_1, open for the
+       other slices and the jog
    * - DR9
      - medium
      - With one ngspice process for each grid point, models were loaded about
@@ -238,17 +241,84 @@ its missing part stands in signoff/pending.
        runs found that drsgen's drawing stage gives no minimum-area growth to
        the pieces of a pair left out of the mirror, and that the router does
        not count minimum area.
-     - Partly fixed: a pair whose terminals lie on both sides of the centre
-       line is left out of the mirror and matched by the hard constraints
-       alone, every other net keeps its mirror image, and a parallel run
-       counts up to 0.28 um apart, the gap between neighbouring Metal2
-       columns. Not fixed: the crossing must meet the same neighbours on
-       both rails, for example KI brought in on a Metal2 feed-through in each
-       half and joined in the macro, with VSS and VDD at the centre so that
-       Q0, KO and Q1 can cross on tracks 3, 4 and 5. The specification keeps
-       routing to Metal1 and Metal2, so the crossing can't move to Metal3.
-       That change to the plan needs its own review before the slice is
-       drawn.
-     - The router's unmirrored pairs and the solver cases; the slice is not
-       drawn (own:cell:drs_nclbit_1).
+     - Fixed by a change to the plan, which had its own review (rows R3.2 to
+       R3.5). KO's n and p contacts stand on the centre line and are joined
+       there on Metal2. KI comes from a mirrored pair of Metal2 columns closed
+       into a ring by Metal1 on tracks 3 and 6, and Q0 and Q1 cross between
+       them on tracks 4 and 5, as a band that the generator file names. Inside
+       the band each rail is the other's half-turn image and outside it their
+       mirror images, so every run beside another net is equal on both rails.
+       The NOR2 now has one 0.50 um NMOS for each rail, so the PMOS-only
+       columns hold the outer inputs. drsgen also grows the pieces of a band's
+       rails with their half-turn twins, and the router counts Metal1
+       minimum area at every poly contact.
+     - ``make cells`` draws drs_nclbit_1 (12.00 um by 3.78 um, one placement
+       at a contact offset of 0.085 um, with [floorplan] spare_columns = 2
+       and [[band]] entry = 0). ``signoff run signoff/regstudy.toml``
+       passes drc, abutment, lvs, pex, lef and original on it, and
+       scripts/railcheck.py passes all five of its pairs in
+       tests/test_railcheck.py. tests/test_drsgen_band.py checks the crossing
+       tracks on a small band cell.
+     - covered
+   * - R3.2
+     - high
+     - Widening a cell only after every placement at a width was proved
+       unroutable needed 16 decided proofs of up to 1270 s each, about 5.6
+       CPU-hours against a budget of 4 CPU-minutes for every cell. Two tries
+       ran out of rlimit undecided, and a spare column at x = 0 frees nothing,
+       because KO's contact holds the centre column.
+     - The generator file sets the spare columns, a mirrored pair at the ends
+       of the band, and the band's entry, and CI generates only that width.
+       ``drsgen --search`` is a separate run that reports every try as
+       routed, unsat or undecided, and calls a width unroutable only when
+       every try was unsat and the placer proved that no further placement
+       exists.
+     - drs_nclbit_1 is generated in CI by ``make cells``, which prints its
+       rlimits and time (README, section Generator figures).
+       tests/test_drsgen_input.py runs the search with too small an rlimit
+       and requires every try and the width to be reported as undecided, and
+       a proved case to be reported as unroutable.
+     - covered
+   * - R3.3
+     - high
+     - Both PCHB floorplans fail. Every crossing is on Metal1 at the centre
+       line, where L0, L1, R0, R1, RACK and EN would all cross on six signal
+       tracks, and a column off the centre adds no place to cross.
+     - Both options are struck. The PCHB floorplan review starts from this
+       count, with a bit two rows high and one band a row, or a validity
+       circuit with no series stack of both rails.
+     - The PCHB floorplan review, before the slice is drawn
+       (own:cell:drs_pchbbit_1).
      - open
+   * - R3.4
+     - medium
+     - A PMOS-only column beside a contacted NMOS source lets the source
+       Activ reach 0.035 um under the column's poly, which forms a stray
+       transistor. A broken diffusion there leaves 0.135 um of Activ space,
+       against 0.21 um for rule Act.b.
+     - A one-row column's poly ends at its poly contact, at least 0.07 um
+       (Gat.d) from the other row's Activ. In the empty row the placer ends
+       the diffusion with a contact on each side and spaces the nearest gates
+       that the row holds by 0.38 um each side of the empty column.
+     - The kit DRC and LVS of drs_nclbit_1 in ``signoff run``; the place
+       cases place_open_nor2, place_mirror_open_nor2 and
+       place_mirror_open_slice of tests/cases/solver, whose optima
+       tests/solver_search.py derives; tests/test_drsgen_band.py, which
+       counts the gate regions of a cell with one-row columns.
+     - covered
+   * - R3.5
+     - medium
+     - The band straddles the NWell edge at y = 1.75 um. Q0 on track 4 lies
+       over the substrate and Q1 on track 5 over the NWell, so 0.1 fF to
+       0.2 fF of Q0 returns to VSS and as much of Q1 to VDD, while the totals
+       that railcheck.py compares stay equal.
+     - Under the band the NWell's lower edge is drawn at y = 1.31 um (NW.d),
+       and railcheck.py compares each rail's capacitance to VDD-tied and to
+       VSS-tied nodes separately as well as in total.
+     - tests/test_railcheck.py, whose planted pair with one rail over the
+       NWell and its twin over the substrate fails, and railcheck.py on
+       drs_nclbit_1. On drs_nclbit_1 the rails' parts to VDD differ by
+       0.0006 fF with the lowered NWell and by 0.011 fF in a copy with the
+       NWell left at 1.75 um, both under the 0.1 fF bound, because the band
+       is short.
+     - covered

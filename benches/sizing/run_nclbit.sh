@@ -33,7 +33,7 @@ convert() {
         exit failed
     }' "$1"
 }
-convert cells/drs_nclbit_1/drs_nclbit_1.spice 1 16 16 > "$run/drs_nclbit_1_sim.spice"
+convert cells/drs_nclbit_1/drs_nclbit_1.spice 1 14 16 > "$run/drs_nclbit_1_sim.spice"
 convert cells/drs_th22_1/drs_th22_1.spice 0 6 6 > "$run/drs_th22_1_sim.spice"
 
 cd "$run"
@@ -50,8 +50,12 @@ if grep -i -e '^ *error' -e 'not available' -e 'no such file' ngspice.log >&2; t
     echo "run_nclbit.sh: ngspice reported errors, see $run/ngspice.log" >&2
     exit 1
 fi
-for rail in 0 1; do
-    grep -q "^ss	1.08	125	$rail	" nclbit_sizing.txt ||
-        { echo "run_nclbit.sh: no ss result for rail $rail in $run/nclbit_sizing.txt" >&2; exit 1; }
+
+# seven figures for every corner and rail
+for corner in "tt	1.20	25" "ss	1.08	125"; do
+    for rail in 0 1; do
+        grep -E -q "^$corner	$rail(	[0-9]+(\.[0-9]+)?){7}\$" nclbit_sizing.txt ||
+            { echo "run_nclbit.sh: no complete result for ${corner%%	*} rail $rail in $run/nclbit_sizing.txt" >&2; exit 1; }
+    done
 done
 cat nclbit_sizing.txt

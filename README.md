@@ -40,23 +40,31 @@ scripts/setup.sh installs the Debian and PyPI packages where they are missing an
 | cell | function | size (um) | state |
 |---|---|---|---|
 | drs_th22_1 | TH22 hysteresis gate, 12 transistors | 4.32 by 3.78 | placed and routed by drsgen; characterised at tt and ss by drschar; passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
-| drs_nclbit_1 | NCL register bit, two TH22 and a balanced NOR2, 32 transistors | none | schematic, sizing run, generator file, characterisation file and Verilog model; no layout, since no matched route has been found (signoff/pending), so no Liberty either |
+| drs_nclbit_1 | NCL register bit, two TH22 and a balanced NOR2, 30 transistors | 12.00 by 3.78 | placed and routed by drsgen with Q0 and Q1 crossing in a band; characterised at tt and ss by drschar; passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs; railcheck.py finds its five pairs matched |
 
-The size of drs_th22_1 is from `signoff run signoff/regstudy.toml` (figure drs_th22_1.area_um2 = 16.33 um2). Everything else that the specification names stands in signoff/pending.
+The sizes are from `signoff run signoff/regstudy.toml` (figures drs_th22_1.area_um2 = 16.33 um2 and drs_nclbit_1.area_um2 = 45.36 um2). Everything else that the specification names stands in signoff/pending.
 
 ## Generator figures
 
-`make cells` printed these on this machine (8 cores; z3 runs on one). drsgen proved no shorter route of drs_th22_1 exists, nor one as short with fewer vias.
+Each cell was generated on one core of this machine (`taskset -c 5` and `taskset -c 6`, with the command that `make cells` runs for it). `make cells` runs the cells in parallel, one drsgen process a cell, and took 67 s on 8 cores (126 CPU-seconds), within the architecture's budget of 4 CPU-minutes for every cell.
 
-| cell | size (um) | placement rlimit | routing rlimit | wire (um) | vias | wall time (s) |
+| cell | size (um) | placement rlimit | routing rlimit | wire (um) | vias | wall time on one core (s) |
 |---|---|---|---|---|---|---|
-| drs_th22_1 | 4.32 by 3.78 | 3,733,963 over 7 placements | 53,550,945 over 7 routings | 13.815 | 5 | 39 |
+| drs_th22_1 | 4.32 by 3.78 | 3,808,713 over 7 placements | 53,087,262 over 7 routings | 13.815 | 5 | 72.9 |
+| drs_nclbit_1 | 12.00 by 3.78 | 9,863,922 over 1 placement | 120,437,388 over 1 routing | 73.420 | 38 | 84.6 |
 
-The first six placements, at a contact offset of 0 um, were proved unroutable in about 1 s each, and the seventh routed. drs_nclbit_1 is not in `make cells`. drsgen places it in 18 s to 47 s, depending on the contact offset, but z3 proved that the first placement at a contact offset of 0.085 um has no route that matches Q0 with Q1 (1270 s), while the same placement routed in 564 s without the pair constraints. doc/design_review.rst, row R3.1, gives the cause and the change to the plan that it needs.
+For drs_th22_1 the first six placements, at a contact offset of 0 um, were proved unroutable in about 1 s each, and the seventh routed. drsgen proved that no shorter route exists, nor one as short with fewer vias, poly contacts and pad growths. drs_nclbit_1 routes at its first placement, at a contact offset of 0.085 um, in 14 solves, and its one improvement round leaves the route not proved least.
+
+The spare columns and the band entry of drs_nclbit_1 were set by the width search, a separate run outside CI:
+
+    build/cmake/drsgen --template template/sg13g2_slice.toml --cell cells/drs_nclbit_1 \
+        --search 2 --entries 3 --placements 1
+
+It proved placement 1 unroutable without spare columns at the band entries 0, 1 and 2 (about 75 s each, rlimits 65.6 to 94.5 million), and called that width undecided, because it tried one placement only. With 2 spare columns it routed the bit at entry 0 in 78 s, and `make cells` draws that route.
 
 ## Characterisation
 
-drschar characterises each cell on the netlist that `signoff extract` writes, with one ngspice process for each cell, related pin and corner (doc/characterisation.rst). For drs_th22_1 that is four processes, each of which steps a 6 by 6 grid of input slew and load. `build/cmake/drschar --config lib/drs_char.toml --out build/lib --work build/char` took 24 s with `--jobs 8` on 8 cores (88 CPU-seconds) and 44 s with `--jobs 2` under `taskset -c 0,1`. The ctest drschar_budget fails when a dry run would start more than one process for each arc and corner.
+drschar characterises each cell on the netlist that `signoff extract` writes, with one ngspice process for each cell, related pin and corner (doc/characterisation.rst). That is four processes for drs_th22_1 and six for drs_nclbit_1, each of which steps a 6 by 6 grid of input slew and load. `build/cmake/drschar --config lib/drs_char.toml --out build/lib --work build/char --jobs 2` took 308 s under `taskset -c 0,1` (503 CPU-seconds), of which drs_nclbit_1 took 431, and `make lib JOBS=4` took 200 s on 8 cores. The ctest drschar_budget fails when a dry run would start more than one process for each arc and corner.
 
 ## TH22 hold bench
 
@@ -70,18 +78,18 @@ Input slew 80 ps (20% to 80%), output load 5 fF, delays from 50% to 50%.
 
 | circuit | corner | area (um2) | rise A→Y (ps) | fall A→Y (ps) | energy per cycle of Y (fJ) |
 |---|---|---|---|---|---|
-| drs_th22_1 | tt | 16.33 | 142.2 | 159.4 | 17.49 |
-| drs_th22_1 | ss | 16.33 | 214.4 | 240.0 | 14.28 |
+| drs_th22_1 | tt | 16.33 | 141.8 | 159.4 | 17.42 |
+| drs_th22_1 | ss | 16.33 | 213.8 | 240.1 | 14.22 |
 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | tt | 23.59 | 113.2 | 182.1 | 28.73 |
 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | ss | 23.59 | 166.0 | 268.9 | 22.79 |
 
-The energy is the sum of the rise_power and fall_power tables of every output that switches in one cycle of Y. For the kit circuit that is the inner sg13g2_nand2_1, the sg13g2_o21ai_1 and the output sg13g2_nand2_1, plus the charge of its two inner nets and of the o21ai's B1 pin on Y. drs_th22_1 is 31% smaller and 12% faster to fall, 26% slower to rise, and takes 39% less energy a cycle at tt.
+The energy is the sum of the rise_power and fall_power tables of every output that switches in one cycle of Y. For the kit circuit that is the inner sg13g2_nand2_1, the sg13g2_o21ai_1 and the output sg13g2_nand2_1, plus the charge of its two inner nets and of the o21ai's B1 pin on Y. drs_th22_1 is 31% smaller and 12% faster to fall, 25% slower to rise, and takes 39% less energy a cycle at tt.
 
-tests/test_kitcmp.py measures the tt rise delay of both circuits in one direct ngspice run (benches/kitcmp/celement_delay.sp) and fails when a table figure differs from it by more than 5%. The direct run gave 142.2 ps for drs_th22_1 and 114.7 ps for the kit circuit, against 142.2 ps and 113.2 ps from the tables. The composed kit fall (182.1 ps) was 6.3% under a direct ngspice run of the same circuit (194.4 ps) in a one-off run that is not part of the tests.
+tests/test_kitcmp.py measures the tt rise delay of both circuits in one direct ngspice run (benches/kitcmp/celement_delay.sp) and fails when a table figure differs from it by more than 5%. The direct run gave 141.8 ps for drs_th22_1 and 114.7 ps for the kit circuit, against 141.8 ps and 113.2 ps from the tables. The composed kit fall (182.1 ps) was 6.3% under a direct ngspice run of the same circuit (194.4 ps) in a one-off run that is not part of the tests.
 
 ## Solver cases
 
-tests/cases/solver holds 30 small placement and routing cases, each with at least one pair and its matched-length optimum, found by tests/solver_search.py, an exhaustive search that shares no code with drsgen. Six of them are unsat by construction and must make drsgen fail. `python3 -m pytest tests/test_solver_cases.py` printed a hit rate of 100% (30 of 30; 24 of 24 among the cases with a figure), so no case stands in signoff/pending as a miss.
+tests/cases/solver holds 33 small placement and routing cases, each with at least one pair and its matched-length optimum, found by tests/solver_search.py, an exhaustive search that shares no code with drsgen. Three of them place a row that leaves columns empty, and six are unsat by construction and must make drsgen fail. `python3 -m pytest -rP tests/test_solver_cases.py` printed a hit rate of 100% (33 of 33), so no case stands in signoff/pending as a miss.
 
 ## CI
 
