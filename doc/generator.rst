@@ -289,9 +289,18 @@ Checks
 drsgen refuses a schematic it can't read, a template or generator-file key
 that is missing, unknown, negative, not a number or off the 5 nm grid, an
 rlimit of zero or above z3's limit, a pair that names a net the schematic
-lacks, a net in two pairs and a transistor cut by the mirror axis.
+lacks, a net in two pairs and a transistor cut by the mirror axis. It refuses a
+band whose tracks are not neighbours or not signal tracks, whose side tracks
+are not its outer neighbours, whose side net is a rail or has a mirror twin,
+whose pair is not one of the cell's pairs, or that stands in a cell that is not
+mirrored, and an odd or negative spare-column count in a mirrored cell. Each of
+these names the file and line, exits with status 1 and leaves no output.
 tests/test_drsgen_input.py plants each of these in a copy, together with an
-exhausted rlimit and an unsat cell. tests/test_drsgen_cells.py generates
+exhausted rlimit, an unsat cell whose unsat core is printed, and width searches
+that end routed, unroutable and undecided. tests/test_drsgen_band.py generates
+drs_test_band_1, a small cell with one band, and checks the tracks of the
+crossing, the NWell under the band and the gate count of its one-row columns.
+tests/test_drsgen_cells.py generates
 drs_test_aoi21, whose lone pads can stand close together on one track, and
 measures every Metal1 piece against the minimum area. The drawn result is
 judged by tests/test_template.py against the template, by scripts/railcheck.py

@@ -95,18 +95,18 @@ tests/cases/solver holds 33 small placement and routing cases, each with at leas
 
 .ci/run installs its packages, runs `make check`, prints the time of each step and the pending list, and fails unless the sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
 
-The step times below were measured with `bash .ci/run` from a fresh clone and an empty HOME: on 8 cores at commit 5e5a615 with the machine otherwise idle, and under `taskset -c 0,1` at commit b1f0fbf, which lacked only the drs_nclbit_1 schematic test (about 40 s of the unit step on 2 cores). The packages were already installed, so the install step only checked them.
+The step times below were measured with `bash .ci/run` from a fresh clone of commit c2d4ebf and an empty HOME: on 8 cores with the machine otherwise idle, and under `taskset -c 0,1`. The packages were already installed, so the install step only checked them.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install | 2 | 2 |
-| make setup | 1 | 2 |
-| make tools | 15 | 61 |
-| make cells | 18 | 30 |
-| make extract | 1 | 1 |
-| make lib | 18 | 52 |
-| make unit | 51 | 40 |
-| make signoff | 106 | 190 |
-| total | 212 | 378 |
+| install | 2 | 3 |
+| make setup | 2 | 2 |
+| make tools | 26 | 91 |
+| make cells | 65 | 70 |
+| make extract | 2 | 2 |
+| make lib | 128 | 231 |
+| make unit | 145 | 129 |
+| make signoff | 262 | 508 |
+| total | 632 | 1036 |
 
-In an earlier 8-core run at commit b1f0fbf (290 s in all), the faults item took 140 s of the sign-off's 149 s, in which each of the two feedback-cut faults builds the tools and drs_th22_1 again in its own copy, and the kit DRC and the abutment check took about 8 s each. The hold bench took 6 s at both corners (the spec item), and the liberty and arcs items 5 s together. The characterisation step (make lib) spent 88 CPU-seconds on 8 cores against the architecture's estimate of 8 CPU-minutes.
+On 2 cores the faults item took 442 s of the sign-off's 508 s. Each of the two feedback-cut faults builds the tools and drs_th22_1 again in its own copy, and the swap fault builds the tools and drs_nclbit_1, which keeps its route because its patch exchanges the two names back as drsgen reads them. `make cells` runs its two cells at once, so on 2 cores it takes about as long as drs_nclbit_1 alone.
