@@ -124,6 +124,10 @@ CellFile load_cell_file(const std::string& path)
                 if (band.side == first || band.side == second)
                     throw Error(read.at(read.need(*entry, "side")) + ": the side net " + band.side +
                                 " is a rail of a pair, and a side net must be its own mirror image");
+            for (const auto& [first, second] : file.images)
+                if (band.side == first || band.side == second)
+                    throw Error(read.at(read.need(*entry, "side")) + ": the side net " + band.side +
+                                " has a mirror twin, and a side net must be its own image");
             auto two = [&](const char* key, std::pair<int, int>& out, int& line) {
                 const toml::node& value = read.need(*entry, key);
                 line = static_cast<int>(value.source().begin.line);

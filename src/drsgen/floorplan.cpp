@@ -12,6 +12,14 @@ constexpr const char* supply_high = "VDD";
 
 }  // namespace
 
+int band_outer_column(const std::vector<std::string>& gate_nets, const std::pair<std::string, std::string>& pair)
+{
+    int outer = -1;
+    for (int k = static_cast<int>(gate_nets.size()) / 2 - 1; k >= 0 && (gate_nets[k] == pair.first || gate_nets[k] == pair.second); --k)
+        outer = k;
+    return outer;
+}
+
 PlaceCosts placement_costs(const Template& t)
 {
     PlaceCosts costs;
@@ -47,10 +55,10 @@ Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& pr
     // a spare column is a gap of one Metal2 pitch with no transistor
     Coord spare_ends = 0;
     if (spare_columns > 0 && band_pair) {
-        int outer = -1;
-        for (int k = static_cast<int>(columns) / 2 - 1;
-             k >= 0 && (column_gate(problem, placement, k) == band_pair->first || column_gate(problem, placement, k) == band_pair->second); --k)
-            outer = k;
+        std::vector<std::string> gate_nets;
+        for (std::size_t k = 0; k < columns; ++k)
+            gate_nets.push_back(column_gate(problem, placement, k));
+        const int outer = band_outer_column(gate_nets, *band_pair);
         if (outer < 1)
             throw Error(where + ": the band of " + band_pair->first + "/" + band_pair->second +
                         " has no gap outside its outermost gate for spare columns");

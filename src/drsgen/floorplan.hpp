@@ -39,6 +39,9 @@ struct Floorplan {
 
 PlaceCosts placement_costs(const Template& t);
 
+// the outermost of the columns beside the centre line whose gates are the pair's rails, or -1
+int band_outer_column(const std::vector<std::string>& gate_nets, const std::pair<std::string, std::string>& pair);
+
 // spare columns widen the gaps outside the outermost gates of the first band, or else the cell's ends
 Floorplan plan(const Template& t, const Netlist& netlist, const PlaceProblem& problem, const Placement& placement,
                int spare_columns = 0, const std::pair<std::string, std::string>* band_pair = nullptr);

@@ -106,10 +106,6 @@ void check_cell(const Template& t, const Netlist& netlist, const CellFile& file)
                 if (!t.is_signal_track(track))
                     throw Error(at + std::to_string(line) + ": track " + std::to_string(track) +
                                 " is not one of the template's signal tracks");
-        for (const auto& [first, second] : file.images)
-            if (band.side == first || band.side == second)
-                throw Error(at + std::to_string(band.side_line) + ": the side net " + band.side +
-                            " has a mirror twin, and a side net must be its own image");
     }
     for (const auto& [pin, direction] : file.pin_directions)
         if (std::find(netlist.ports.begin(), netlist.ports.end(), pin) == netlist.ports.end())

@@ -558,10 +558,7 @@ private:
             force(side, band.side_tracks.second);
 
             // the band reaches from a via stop outside its outermost gate to the image of that stop
-            const std::set<std::string> rails{band.pair.first, band.pair.second};
-            int outer = -1;
-            for (int k = static_cast<int>(f.gate_x.size()) / 2 - 1; k >= 0 && rails.count(f.gate_net[k]); --k)
-                outer = k;
+            const int outer = band_outer_column(f.gate_net, band.pair);
             if (outer < 0)
                 throw Error(file.name + ": stage routing: no gate of " + band.pair.first + " or " + band.pair.second +
                             " stands beside the centre line, so the band has nothing to reach");

@@ -162,7 +162,6 @@ private:
 
     std::string name_of(int net) const { return p.nets[net].name; }
 
-    // a net's use of an edge: a variable, or a constant for fixed shapes and edges it may not use
     // whether a net may use an edge at all, without building an expression
     bool may_use(int net, int edge) const
     {
@@ -181,6 +180,7 @@ private:
         return nets;
     }
 
+    // a net's use of an edge: a variable, or a constant for fixed shapes and edges it may not use
     z3::expr uses(int net, int edge)
     {
         const RouteEdge& e = p.edges[edge];
@@ -433,10 +433,8 @@ private:
 
     void keep_area(const AreaRule& rule)
     {
-        for (int n = 0; n < static_cast<int>(p.nets.size()); ++n) {
+        for (int n : users(rule.edge)) {
             const z3::expr used = uses(n, rule.edge);
-            if (used.is_false())
-                continue;
             std::vector<z3::expr> ways;
             for (const auto& fill : rule.fills) {
                 z3::expr_vector all(context);
