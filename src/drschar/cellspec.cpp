@@ -33,13 +33,6 @@ bool matches(const std::string& pattern, const Levels& levels)
     return true;
 }
 
-std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 Levels all_levels(std::size_t count, unsigned long code)
 {
     Levels levels(count);
@@ -247,6 +240,13 @@ CellSpec read_cellspec(const std::string& path)
         if (spec.next(spec.start, all_levels(spec.nodes.size(), present)) != spec.next(spec.start, Levels(spec.nodes.size())))
             throw Error(start_at + ": the start inputs do not set every node");
     return spec;
+}
+
+std::string lower(std::string text)
+{
+    for (auto& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
 }
 
 std::string join_names(const std::vector<std::string>& names)

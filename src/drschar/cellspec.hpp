@@ -53,6 +53,8 @@ CellSpec read_cellspec(const std::string& path);
 // names joined by single spaces, for messages
 std::string join_names(const std::vector<std::string>& names);
 
+std::string lower(std::string text);
+
 // the ports of the first .subckt NAME line of a SPICE file, with continuation lines joined
 std::vector<std::string> subckt_ports(const std::string& path, const std::string& name);
 

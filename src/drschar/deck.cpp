@@ -16,13 +16,6 @@ std::string number(double value)
     return text;
 }
 
-std::string lower(std::string text)
-{
-    for (auto& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 }  // namespace
 
 std::string net_node(const std::string& net)

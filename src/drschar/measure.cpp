@@ -20,13 +20,6 @@ double parse_number(const std::string& text, const std::string& where)
     return value;
 }
 
-std::string lowered(std::string name)
-{
-    for (auto& c : name)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return name;
-}
-
 std::size_t state_index(const std::string& text, std::size_t count, const std::string& where)
 {
     double value = parse_number(text, where);
@@ -116,7 +109,7 @@ std::vector<EventSample> measure(const Job& job, const Trace& trace, const Timin
 {
     const CellSpec& cell = *job.cell;
     const double vdd = job.corner->vdd;
-    const std::size_t supply = trace.column("i(v" + lowered(cell.power) + ")");
+    const std::size_t supply = trace.column("i(v" + lower(cell.power) + ")");
     std::vector<EventSample> samples(job.plan.events.size());
 
     auto measure_edge = [&](std::size_t index, double start, double end) {
@@ -124,7 +117,7 @@ std::vector<EventSample> measure(const Job& job, const Trace& trace, const Timin
         EventSample& sample = samples[index];
         const double input_mid = start + 0.5 * times.ramp;
         auto timed = [&](const std::string& output, bool rising) {
-            std::size_t column = trace.column("v(" + lowered(output) + ")");
+            std::size_t column = trace.column("v(" + lower(output) + ")");
             OutputSample result;
             result.delay = trace.crossing(column, 0.5 * vdd, rising, start, end) - input_mid;
             double low = trace.crossing(column, 0.2 * vdd, rising, start, end);
@@ -144,7 +137,7 @@ std::vector<EventSample> measure(const Job& job, const Trace& trace, const Timin
         sample.measured = true;
         sample.energy = -vdd * trace.integral(supply, start, end) - idle * (end - start) -
                         static_cast<double>(event.rises.size()) * load_pf * 1e-12 * vdd * vdd;
-        double charge = -trace.integral(trace.column("i(v" + lowered(cell.inputs[event.pin]) + ")"), start, end);
+        double charge = -trace.integral(trace.column("i(v" + lower(cell.inputs[event.pin]) + ")"), start, end);
         sample.charge = event.rising ? charge : -charge;
     };
 
@@ -158,7 +151,7 @@ std::vector<EventSample> measure(const Job& job, const Trace& trace, const Timin
         // every output and net must then sit within 1% of its rail, which shows at each grid point that the slot was long enough
         std::vector<std::pair<std::string, std::string>> watched;
         for (const auto& output : cell.outputs)
-            watched.emplace_back(output, "v(" + lowered(output) + ")");
+            watched.emplace_back(output, "v(" + lower(output) + ")");
         for (const auto& net : cell.nets)
             watched.emplace_back(net.name, "v(" + net_node(net.name) + ")");
         for (const auto& [output, column] : watched) {

@@ -52,9 +52,7 @@ void run_one(const CharConfig& config, const Job& job, const RunSettings& settin
                         " (" + join_names(drawn) + ")");
         auto nets = subckt_nets(job.netlist, job.cell->name);
         for (const auto& net : job.cell->nets) {
-            std::string name = net.name;
-            std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-            if (!std::binary_search(nets.begin(), nets.end(), name))
+            if (!std::binary_search(nets.begin(), nets.end(), lower(net.name)))
                 throw Error(job.cell->path + ": the net " + net.name + " is not in " + job.netlist);
         }
         for (std::size_t slew = 0; slew < config.slews.size(); ++slew)
