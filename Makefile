@@ -54,7 +54,8 @@ specify: tools
 compare: tools
 	$(CMAKE_BUILD)/drschar compare --drs-tt lib/drs_tt.lib --drs-ss lib/drs_ss.lib
 
-unit: cells extract
+# test_kitcmp.py reads the Liberty that lib has just written
+unit: cells extract lib
 	@$(call timed,ctest --test-dir $(CMAKE_BUILD) --output-on-failure && \
 	  DRS_BUILD=$(CMAKE_BUILD) $(PYTHON) -m pytest -q -rP tests)
 

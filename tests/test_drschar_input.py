@@ -131,6 +131,11 @@ def test_error_line(work):
     fails(work, r"\.log:2: ngspice: Error:", ngspice="ngspice_error.sh")
 
 
+def test_log_without_end_marker(work):
+    extracted()
+    fails(work, r"\.log: ngspice stopped before the end of the deck", ngspice="ngspice_no_end.sh")
+
+
 def test_garbled_log_line(work):
     fails(work, r"\.log:2: can't read '1\.23193E-1O'", ngspice="ngspice_garbled_line.sh")
 
@@ -177,6 +182,23 @@ def test_settings_syntax(work):
 def test_settings_type(work):
     edit(work.settings, "max_step_ns = 0.05", 'max_step_ns = "0.05"')
     fails_at(work, work.settings, line_of(work.settings, "max_step_ns"))
+
+
+def test_missing_corners_file(work):
+    missing = work.folder / "absent_corners.toml"
+    edit(work.settings, 'corners = "tests/cases/drschar/corners_tt.toml"', f'corners = "{missing}"')
+    result = run(work)
+    assert result.returncode != 0, result.stdout
+    no_library(work)
+    assert str(missing) in result.stderr, result.stderr
+
+
+def test_missing_char_file(work):
+    edit(work.settings, 'cell_file = "cells/{cell}/{cell}.char.toml"', f'cell_file = "{work.folder}/absent/{{cell}}.char.toml"')
+    result = run(work)
+    assert result.returncode != 0, result.stdout
+    no_library(work)
+    assert f"{work.folder}/absent/{CELL}.char.toml" in result.stderr, result.stderr
 
 
 def test_statetable_columns(work):

@@ -12,9 +12,13 @@ sys.path.insert(0, str(REPOSITORY / "scripts"))
 
 import kitcmp_sim  # noqa: E402
 
-DRSCHAR = Path(os.environ.get("DRS_BUILD", REPOSITORY / "build" / "cmake")) / "drschar"
-DRS_TT = REPOSITORY / "lib" / "drs_tt.lib"
-DRS_SS = REPOSITORY / "lib" / "drs_ss.lib"
+BUILD = Path(os.environ.get("DRS_BUILD", REPOSITORY / "build" / "cmake"))
+if not BUILD.is_absolute():
+    BUILD = REPOSITORY / BUILD
+DRSCHAR = BUILD / "drschar"
+# the Liberty that make lib has just characterised, not the committed copy
+DRS_TT = REPOSITORY / "build" / "lib" / "drs_tt.lib"
+DRS_SS = REPOSITORY / "build" / "lib" / "drs_ss.lib"
 RUN = REPOSITORY / "build" / "kitcmp" / "pytest"
 SLEW = 0.08
 LOAD = 0.005
@@ -27,6 +31,11 @@ def compare(*files, slew=SLEW, load=LOAD):
     for option, path in zip(("--drs-tt", "--drs-ss", "--kit-tt", "--kit-ss"), files):
         arguments += [option, str(path)]
     return subprocess.run(arguments, cwd=REPOSITORY, capture_output=True, text=True)
+
+
+def built(path):
+    assert path.is_file(), f"{path} is missing; run make lib"
+    return path
 
 
 def figures(*files, **point):
@@ -51,11 +60,11 @@ def check_delay(table, simulated):
 
 
 def test_kit_rise_delay_matches_ngspice(simulated):
-    check_delay(figures(DRS_TT, DRS_SS)[("kit", "tt")]["rise_ns"], simulated["kit"])
+    check_delay(figures(built(DRS_TT), built(DRS_SS))[("kit", "tt")]["rise_ns"], simulated["kit"])
 
 
 def test_drs_rise_delay_matches_ngspice(simulated):
-    check_delay(figures(DRS_TT, DRS_SS)[("drs_th22_1", "tt")]["rise_ns"], simulated["drs_th22_1"])
+    check_delay(figures(built(DRS_TT), built(DRS_SS))[("drs_th22_1", "tt")]["rise_ns"], simulated["drs_th22_1"])
 
 
 # composition on small libraries
@@ -228,4 +237,4 @@ def test_two_fitting_arcs_fail(tmp_path):
 
 
 def test_swapped_corners_fail():
-    assert "nom_voltage" in failure(DRS_SS, DRS_TT)
+    assert "nom_voltage" in failure(built(DRS_SS), built(DRS_TT))

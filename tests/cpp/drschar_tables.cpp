@@ -36,17 +36,11 @@ CharConfig small_grid()
     return config;
 }
 
-// every sample 100 ps and 50 ps, except the two KI edges that drop KO, which get the given delays
-JobResult synthetic(const Job& job, const CharConfig& config, double first, double second)
+// every sample 100 ps and 50 ps, with the energy rising with the event's index
+JobResult uniform(const Job& job, const CharConfig& config)
 {
     JobResult result;
     result.leakage.assign(job.held.size(), 1e-10);
-    std::vector<std::size_t> dropping;
-    for (std::size_t i = 0; i < job.plan.events.size(); ++i)
-        for (const auto& name : job.plan.events[i].falls)
-            if (name == "KO" && job.plan.events[i].rising)
-                dropping.push_back(i);
-    check(dropping.size() == 2, "KI rising drops KO from two side states");
     result.samples.resize(config.slews.size());
     for (std::size_t slew = 0; slew < config.slews.size(); ++slew)
         for (std::size_t load = 0; load < config.loads.size(); ++load) {
@@ -60,11 +54,33 @@ JobResult synthetic(const Job& job, const CharConfig& config, double first, doub
                 samples[i].energy = 1e-15 * static_cast<double>(i + 1);
                 samples[i].charge = 4e-15;
             }
-            if (dropping.size() == 2) {
-                samples[dropping[0]].outputs["KO"] = {first, first / 10};
-                samples[dropping[1]].outputs["KO"] = {second, second / 10};
-            }
             result.samples[slew].push_back(samples);
+        }
+    return result;
+}
+
+std::vector<std::size_t> ko_dropping(const Job& job)
+{
+    std::vector<std::size_t> dropping;
+    for (std::size_t i = 0; i < job.plan.events.size(); ++i)
+        for (const auto& name : job.plan.events[i].falls)
+            if (name == "KO" && job.plan.events[i].rising)
+                dropping.push_back(i);
+    check(dropping.size() == 2, "KI rising drops KO from two side states");
+    return dropping;
+}
+
+// uniform samples, except the two KI edges that drop KO, which get the given delays
+JobResult synthetic(const Job& job, const CharConfig& config, double first, double second)
+{
+    JobResult result = uniform(job, config);
+    std::vector<std::size_t> dropping = ko_dropping(job);
+    if (dropping.size() != 2)
+        return result;
+    for (auto& row : result.samples)
+        for (auto& samples : row) {
+            samples[dropping[0]].outputs["KO"] = {first, first / 10};
+            samples[dropping[1]].outputs["KO"] = {second, second / 10};
         }
     return result;
 }
@@ -187,6 +203,155 @@ void measure_synthetic()
         check(near(samples[i].energy, expected, 1e-3 * std::fabs(expected)), "energy of the synthetic trace");
         check(near(samples[i].charge, 4e-6 * times.ramp, 0.01 * 4e-6 * times.ramp), "input charge of the synthetic trace");
     }
+
+    // each edge must leave Y within 1% of its rail, 12 mV at 1.2 V, on either side
+    const std::size_t y = trace.column("v(y)");
+    for (double offset : {0.011, -0.011, 0.013, -0.013}) {
+        Trace shifted = trace;
+        for (double& value : shifted.columns[y])
+            value += offset;
+        std::string message;
+        try {
+            measure(job, shifted, times, load, leakage);
+        } catch (const std::exception& error) {
+            message = error.what();
+        }
+        std::string what = "Y " + std::to_string(offset) + " V off its rail";
+        if (std::fabs(offset) < 0.012)
+            check(message.empty(), what + " settles: " + message);
+        else
+            check(message.find("Y is at") != std::string::npos, what + " does not settle: " + message);
+    }
+}
+
+Job pin_job(const CellSpec& cell, const Corner& corner, const std::string& pin)
+{
+    Job job;
+    job.cell = &cell;
+    job.corner = &corner;
+    job.plan = plan_pin(cell, pin);
+    job.held = held_states(cell);
+    return job;
+}
+
+const liberty::Pin* find_pin(const liberty::Cell& cell, const std::string& name)
+{
+    for (const auto& pin : cell.pins)
+        if (pin.name == name)
+            return &pin;
+    return nullptr;
+}
+
+const liberty::Power* find_power(const liberty::Pin& pin, const std::string& related)
+{
+    for (const auto& power : pin.powers)
+        if (power.related_pin == related)
+            return &power;
+    return nullptr;
+}
+
+bool every_value(const std::optional<liberty::Table>& table, double expected)
+{
+    if (!table || table->values.empty())
+        return false;
+    for (const auto& row : table->values)
+        for (double value : row)
+            if (!near(value, expected, 1e-9))
+                return false;
+    return true;
+}
+
+// leakage, pin capacitance and the energy of edges that switch no output, against hand values
+void input_figures()
+{
+    CellSpec cell = read_cellspec("cells/drs_th22_1/drs_th22_1.char.toml");
+    CharConfig config = small_grid();
+    Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
+    Job job = pin_job(cell, corner, "A");
+    check(job.held.size() == 6, "drs_th22_1 has six held states");
+
+    // unequal leakage, whose mean is 1800 pW / 6 = 300 pW
+    JobResult result = uniform(job, config);
+    result.leakage = {100e-12, 200e-12, 600e-12, 300e-12, 400e-12, 200e-12};
+
+    // 4.8 fC on a rising edge of A and 2.4 fC on a falling one are 4 fF and 2 fF at 1.2 V
+    for (auto& row : result.samples)
+        for (auto& samples : row)
+            for (std::size_t i = 0; i < samples.size(); ++i)
+                samples[i].charge = job.plan.events[i].rising ? 4.8e-15 : 2.4e-15;
+
+    std::vector<std::size_t> quiet_rising, quiet_falling;
+    for (std::size_t i = 0; i < job.plan.events.size(); ++i)
+        if (job.plan.events[i].quiet())
+            (job.plan.events[i].rising ? quiet_rising : quiet_falling).push_back(i);
+    check(quiet_rising.size() == 2 && quiet_falling.size() == 2, "A has two quiet edges each way");
+    if (quiet_rising.size() != 2 || quiet_falling.size() != 2)
+        return;
+
+    // the larger quiet energy in the first and then the second side state
+    for (bool swapped : {false, true}) {
+        for (auto& row : result.samples)
+            for (auto& samples : row) {
+                samples[quiet_rising[0]].energy = swapped ? 5e-15 : 3e-15;
+                samples[quiet_rising[1]].energy = swapped ? 3e-15 : 5e-15;
+                samples[quiet_falling[0]].energy = swapped ? 7e-15 : 2e-15;
+                samples[quiet_falling[1]].energy = swapped ? 2e-15 : 7e-15;
+            }
+        std::vector<PinResult> pins{{&job, &result}};
+        liberty::Cell built = build_cell(cell, 10, config, pins);
+        std::string order = swapped ? " (larger first)" : " (larger second)";
+
+        check(near(built.leakage, 300, 1e-9), "cell leakage is the mean of the held states");
+        check(built.leakages.size() == 6 && near(built.leakages[2].value, 600, 1e-9), "leakage of each held state");
+
+        const liberty::Pin* pin = find_pin(built, "A");
+        check(pin != nullptr, "pin A is written");
+        if (!pin)
+            continue;
+        check(pin->rise_capacitance && near(*pin->rise_capacitance, 0.004, 1e-12), "rise capacitance of A is 4 fF");
+        check(pin->fall_capacitance && near(*pin->fall_capacitance, 0.002, 1e-12), "fall capacitance of A is 2 fF");
+        check(pin->capacitance && near(*pin->capacitance, 0.003, 1e-12), "capacitance of A is the mean, 3 fF");
+
+        const liberty::Power* passive = find_power(*pin, "");
+        check(passive != nullptr, "A has the energy of its quiet edges");
+        if (!passive)
+            continue;
+        check(every_value(passive->rise, 0.005), "rising quiet energy is the larger, 5 fJ" + order);
+        check(every_value(passive->fall, 0.007), "falling quiet energy is the larger, 7 fJ" + order);
+    }
+}
+
+// an arc's energy comes from the side state whose delay it takes
+void chosen_energy()
+{
+    CellSpec cell = read_cellspec("cells/drs_nclbit_1/drs_nclbit_1.char.toml");
+
+    // KO listed first owns the energy of every edge that switches it
+    cell.outputs = {"KO", "Q0", "Q1"};
+    CharConfig config = small_grid();
+    Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
+    Job job = pin_job(cell, corner, "KI");
+    std::vector<std::size_t> dropping = ko_dropping(job);
+    if (dropping.size() != 2)
+        return;
+
+    for (auto [first, second] : {std::pair{300e-12, 200e-12}, std::pair{200e-12, 300e-12}}) {
+        JobResult result = synthetic(job, config, first, second);
+        for (auto& row : result.samples)
+            for (auto& samples : row) {
+                samples[dropping[0]].energy = 11e-15;
+                samples[dropping[1]].energy = 13e-15;
+            }
+        std::vector<PinResult> pins{{&job, &result}};
+        liberty::Cell built = build_cell(cell, 10, config, pins);
+        const liberty::Pin* ko = find_pin(built, "KO");
+        const liberty::Power* power = ko ? find_power(*ko, "KI") : nullptr;
+        check(power && power->fall, "KO has fall energy from KI");
+        if (!power || !power->fall)
+            continue;
+        double expected = first > second ? 0.011 : 0.013;
+        check(every_value(power->fall, expected), "the fall energy of the slower side state, " + std::to_string(expected) + " pJ");
+    }
 }
 
 // the heavier loads stop after the last edge that switches an output; set-up edges take their own ramp
@@ -297,6 +462,37 @@ void log_reading()
     fails(write("cut.log", "drschar leakage 0 1e-10\n"), write("last.err", note + "doAnalyses: TRAN: Timestep too small\n"), "a log cut short",
           "last.err:2: doAnalyses");
     fails(write("clean3.log", lines(99, 0)), (folder / "missing.err").string(), "no stderr file", "wrote no stderr file");
+
+    // every result present but the end marker
+    std::string unfinished = lines(99, 0);
+    unfinished.erase(unfinished.find("drschar done\n"));
+    fails(write("unfinished.log", unfinished), notes, "a log without its end marker", "stopped before the end of the deck");
+
+    // a held level may lie 10% of the supply off its rail, 0.12 V at 1.2 V
+    std::size_t high = 0;
+    while (high < job.held.size() && !job.held[high].nodes[0])
+        ++high;
+    check(high < job.held.size(), "drs_th22_1 holds a 1");
+    auto held = [&](double y, double z) {
+        std::string text;
+        for (std::size_t i = 0; i < job.held.size(); ++i) {
+            bool stored = job.held[i].nodes[0];
+            std::string y_level = i == high ? std::to_string(y) : stored ? "1.2" : "0";
+            std::string z_level = i == high ? std::to_string(z) : stored ? "0" : "1.2";
+            text += "drschar leakage " + std::to_string(i) + " 1e-10\n";
+            text += "drschar level " + std::to_string(i) + " Y " + y_level + "\n";
+            text += "drschar level " + std::to_string(i) + " Z " + z_level + "\n";
+        }
+        return text + "drschar done\n";
+    };
+    reading = read_log(job, write("y_near.log", held(1.2 - 0.11, 0)), notes);
+    check(reading.wrong_level.empty(), "Y 0.11 V under its rail is held: " + reading.wrong_level);
+    reading = read_log(job, write("y_off.log", held(1.2 - 0.13, 0)), notes);
+    check(reading.wrong_level.find(": Y is at 1.07") != std::string::npos, "Y 0.13 V under its rail is off: " + reading.wrong_level);
+    reading = read_log(job, write("z_near.log", held(1.2, 0.11)), notes);
+    check(reading.wrong_level.empty(), "Z 0.11 V over its rail is held: " + reading.wrong_level);
+    reading = read_log(job, write("z_off.log", held(1.2, 0.13)), notes);
+    check(reading.wrong_level.find(": Z is at 0.13") != std::string::npos, "Z 0.13 V over its rail is off: " + reading.wrong_level);
     fs::remove_all(folder);
 }
 
@@ -317,6 +513,8 @@ int main()
     try {
         slowest_side_state();
         measure_synthetic();
+        input_figures();
+        chosen_energy();
         heavier_loads();
         netlist_nets();
         log_reading();

@@ -85,7 +85,7 @@ Input slew 80 ps (20% to 80%), output load 5 fF, delays from 50% to 50%.
 
 The energy is the sum of the rise_power and fall_power tables of every output that switches in one cycle of Y. For the kit circuit that is the inner sg13g2_nand2_1, the sg13g2_o21ai_1 and the output sg13g2_nand2_1, plus the charge of its two inner nets and of the o21ai's B1 pin on Y. drs_th22_1 is 31% smaller and 12% faster to fall, 25% slower to rise, and takes 39% less energy a cycle at tt.
 
-tests/test_kitcmp.py measures the tt rise delay of both circuits in one direct ngspice run (benches/kitcmp/celement_delay.sp) and fails when a table figure differs from it by more than 5%. The direct run gave 141.8 ps for drs_th22_1 and 114.7 ps for the kit circuit, against 141.8 ps and 113.2 ps from the tables. The composed kit fall (182.1 ps) was 6.3% under a direct ngspice run of the same circuit (194.4 ps) in a one-off run that is not part of the tests.
+tests/test_kitcmp.py measures the tt rise delay of both circuits in one direct ngspice run (benches/kitcmp/celement_delay.sp) and fails when a figure composed from the Liberty that `make lib` has just written in build/lib differs from it by more than 5%. The direct run gave 141.8 ps for drs_th22_1 and 114.7 ps for the kit circuit, against 141.8 ps and 113.2 ps from the tables. The composed kit fall (182.1 ps) was 6.3% under a direct ngspice run of the same circuit (194.4 ps) in a one-off run that is not part of the tests.
 
 ## Solver cases
 
