@@ -93,9 +93,17 @@ share of the supply, and hold_current_na, the largest magnitude of the cell's
 supply current in any hold window. It fails on a missing or truncated raw file,
 a missing vector, a value that is not a number, a Y that never rises through
 half the supply before the first hold, and a run that ends before the last
-hold. tests/test_hold_crosscheck.py runs the same stimulus directly in ngspice
-and fails when drsmeasure differs by more than 2% from ``.measure`` lines for
-the droop of hold 1 and the current of hold 3.
+hold, and a supply v(rail) that is not above zero. A hold needs at least two
+samples.
+
+tests/test_hold_crosscheck.py runs the same stimulus directly in ngspice at tt
+(1.2 V) and at ss (1.08 V), once as the bench stands and once with Y loaded by
+a resistor to ground (27 kOhm at tt, 39 kOhm at ss), which droops Y by 8.82%
+and 9.06% of the supply in holds 1 and 2. It fails when drsmeasure differs by
+more than 2% from ``.measure`` lines for the droop of hold 1, the current of
+hold 3 and the largest of each over all holds. The loaded runs compare a droop
+near the 10% limit, where dividing by 1.2 V instead of 1.08 V at ss is a 10%
+error.
 
 ============================  ==========  ==========  =======
 Figure                        tt          ss          Limit

@@ -66,6 +66,8 @@ def fails(name, fault, holds=4):
 @pytest.mark.parametrize("name, holds, droop, current", [
     ("droop_over.raw", 4, 10.05, QUIET_CURRENT_NA),
     ("droop_under.raw", 4, 9.95, QUIET_CURRENT_NA),
+    ("droop_over_ss.raw", 4, 10.05, QUIET_CURRENT_NA),
+    ("droop_under_ss.raw", 4, 9.95, QUIET_CURRENT_NA),
     ("current_over.raw", 4, QUIET_DROOP_PCT, 500.5),
     ("current_under.raw", 4, QUIET_DROOP_PCT, 499.5),
     ("droop_order_rising.raw", 2, 7, QUIET_CURRENT_NA),
@@ -76,6 +78,9 @@ def fails(name, fault, holds=4):
     ("spike_last.raw", 4, QUIET_DROOP_PCT, 250),
     ("spike_edge.raw", 4, QUIET_DROOP_PCT, QUIET_CURRENT_NA),
     ("marker_wobble.raw", 4, QUIET_DROOP_PCT, 250),
+    ("marker_low.raw", 4, QUIET_DROOP_PCT, QUIET_CURRENT_NA),
+    ("marker_high.raw", 4, QUIET_DROOP_PCT, QUIET_CURRENT_NA),
+    ("two_sample_hold.raw", 4, 5, 250),
     ("same_binary.raw", 4, 4.56, 321),
     ("same_ascii.raw", 4, 4.56, 321),
 ])
@@ -110,6 +115,22 @@ def test_spike_at_the_end_of_a_hold(name, hold, start, end):
     assert holds[hold]["current"] == pytest.approx(250, rel=1e-3)
 
 
+# 0.12 off the marker is on an edge, so hold 2 keeps its quiet window and figures
+@pytest.mark.parametrize("name", ["marker_low.raw", "marker_high.raw"])
+def test_marker_off_the_hold(name):
+    holds, _, _ = measure(name)
+    assert (holds[2]["start"], holds[2]["end"]) == (34.0, 53.0)
+    assert holds[2]["droop"] == pytest.approx(QUIET_DROOP_PCT, rel=1e-3)
+    assert holds[2]["current"] == pytest.approx(QUIET_CURRENT_NA, rel=1e-3)
+
+
+def test_two_sample_hold():
+    holds, _, _ = measure("two_sample_hold.raw")
+    assert (holds[2]["start"], holds[2]["end"]) == (34.0, 35.0)
+    assert holds[2]["droop"] == pytest.approx(5, rel=1e-3)
+    assert holds[2]["current"] == pytest.approx(250, rel=1e-3)
+
+
 def test_ascii_and_binary_agree():
     *_, binary = measure("same_binary.raw")
     *_, ascii_output = measure("same_ascii.raw")
@@ -122,6 +143,8 @@ def test_limits_lie_between_the_cases():
     current_limit = specs["th22_null_hold.hold_current_na"]
     assert measure("droop_over.raw")[1]["droop_pct"] > droop_limit
     assert measure("droop_under.raw")[1]["droop_pct"] < droop_limit
+    assert measure("droop_over_ss.raw")[1]["droop_pct"] > droop_limit
+    assert measure("droop_under_ss.raw")[1]["droop_pct"] < droop_limit
     assert measure("current_over.raw")[1]["hold_current_na"] > current_limit
     assert measure("current_under.raw")[1]["hold_current_na"] < current_limit
 
@@ -138,6 +161,8 @@ def test_limits_lie_between_the_cases():
     ("stops_in_hold3.raw", r"ended in phase 3"),
     ("short_hold.raw", r"hold 2 has 1 points"),
     ("phases_out_of_order.raw", r"phase 2 follows phase 3"),
+    ("rail_zero_in_hold2.raw", r"supply v\(rail\) is not above zero at point 44"),
+    ("rail_zero.raw", r"supply v\(rail\) is not above zero at point 0"),
 ])
 def test_faults(name, fault):
     fails(name, fault)

@@ -8,6 +8,7 @@ FOLDER = Path(__file__).resolve().parent
 OUTPUT = FOLDER
 NAMES = ["time", "v(y)", "i(vdut)", "v(phase)", "v(level)", "v(rail)"]
 RAIL = 1.2
+SS_RAIL = 1.08
 STEP = 1e-9
 HOLD_SAMPLES = 20
 GAP_SAMPLES = 4
@@ -21,23 +22,24 @@ SWITCHING_CURRENT = 20e-6
 class Run:
     """A hold sequence sampled every STEP, with the phase markers stepping between samples as in the bench."""
 
-    def __init__(self, holds):
+    def __init__(self, holds, rail=RAIL):
         # Y holds 1 in the first half of the holds and 0 in the rest, as in the bench
         self.levels = [1 if k < (holds + 1) // 2 else 0 for k in range(holds)]
+        self.rail = rail
         self.rows = []
         self.spans = {}
 
         # preamble: Y rises from 0 to the rail, with switching current
         for share in (0, 0, 0, 0, 0.25, 0.5, 0.75, 1, 1, 1):
             switching = 0 < share < 1
-            self.add(share * RAIL, -SWITCHING_CURRENT if switching else -QUIET_CURRENT, 0, self.levels[0])
+            self.add(share * rail, -SWITCHING_CURRENT if switching else -QUIET_CURRENT, 0, self.levels[0])
 
         for k in range(1, holds + 1):
             level = self.levels[k - 1]
             first = len(self.rows)
             for j in range(HOLD_SAMPLES):
-                offset = QUIET_DROOP * (1 + j % 3) * RAIL
-                self.add(RAIL - offset if level else offset, -QUIET_CURRENT * (1 + 0.1 * (j % 3)), k, level)
+                offset = QUIET_DROOP * (1 + j % 3) * rail
+                self.add(rail - offset if level else offset, -QUIET_CURRENT * (1 + 0.1 * (j % 3)), k, level)
             self.spans[k] = (first, len(self.rows) - 1)
 
             # the gap to the next hold moves Y to that hold's level
@@ -46,14 +48,14 @@ class Run:
                 share = (j + 1) / GAP_SAMPLES
                 y = level + (following - level) * share
                 moving = following != level and j < GAP_SAMPLES - 1
-                self.add(y * RAIL, -SWITCHING_CURRENT if moving else -QUIET_CURRENT, 0, following)
+                self.add(y * rail, -SWITCHING_CURRENT if moving else -QUIET_CURRENT, 0, following)
 
         # after the last hold, Y is free and nothing is measured
         for _ in range(3):
-            self.add(0.5 * RAIL, -SWITCHING_CURRENT, holds + 1, self.levels[-1])
+            self.add(0.5 * rail, -SWITCHING_CURRENT, holds + 1, self.levels[-1])
 
     def add(self, y, current, phase, level):
-        self.rows.append([len(self.rows) * STEP, y, current, float(phase), float(level), RAIL])
+        self.rows.append([len(self.rows) * STEP, y, current, float(phase), float(level), self.rail])
 
     def counted(self, hold):
         """Samples of a hold, each with v(phase) at the hold's number."""
@@ -67,7 +69,7 @@ class Run:
     def droop(self, hold, share, sample=None):
         sample = self.middle(hold) if sample is None else sample
         level = self.levels[hold - 1]
-        self.rows[sample][1] = RAIL * (1 - share) if level else RAIL * share
+        self.rows[sample][1] = self.rail * (1 - share) if level else self.rail * share
 
     def current(self, hold, amps, sample=None):
         sample = self.middle(hold) if sample is None else sample
@@ -131,6 +133,15 @@ def main(folder=FOLDER):
     run.droop(3, 0.0995)
     write("droop_under.raw", ascii_text(run, "droop of 9.95% in hold 3"))
 
+    # the same, as shares of the ss corner's supply
+    run = Run(4, SS_RAIL)
+    run.droop(2, 0.1005)
+    write("droop_over_ss.raw", binary(run, "droop of 10.05% of 1.08 V in hold 2"))
+
+    run = Run(4, SS_RAIL)
+    run.droop(3, 0.0995)
+    write("droop_under_ss.raw", ascii_text(run, "droop of 9.95% of 1.08 V in hold 3"))
+
     run = Run(4)
     run.current(3, -500.5e-9)
     write("current_over.raw", binary(run, "hold current of 500.5 nA in hold 3"))
@@ -183,6 +194,32 @@ def main(folder=FOLDER):
     run.current(2, -250e-9)
     write("marker_wobble.raw", binary(run, "v(phase) at 1.95 and 2.06 in turn in hold 2, 250 nA in it"))
 
+    # 0.12 off is past the tolerance, so these samples belong to no hold whatever they carry
+    run = Run(4)
+    edge = run.spans[2][0] - 1
+    run.rows[edge][3] = 1.88
+    run.current(2, -250e-9, edge)
+    run.droop(2, 0.05, edge)
+    write("marker_low.raw", binary(run, "v(phase) at 1.88 just before hold 2, with 250 nA and a droop of 5%"))
+
+    # v(level) steps in the gap after hold 2, so Y is still held at 1 just after it
+    run = Run(4)
+    edge = run.spans[2][1] + 1
+    run.rows[edge][3] = 2.12
+    run.rows[edge][4] = 1.0
+    run.current(2, -250e-9, edge)
+    run.droop(2, 0.05, edge)
+    write("marker_high.raw", ascii_text(run, "v(phase) at 2.12 just after hold 2, with 250 nA and a droop of 5%"))
+
+    # the fewest samples a hold may have
+    run = Run(4)
+    first, last = run.spans[2]
+    for row in run.rows[first + 2: last + 1]:
+        row[3] = 0.0
+    run.droop(2, 0.05, first)
+    run.current(2, -250e-9, first + 1)
+    write("two_sample_hold.raw", binary(run, "hold 2 has two samples, 5% droop in the first, 250 nA in the second"))
+
     # same data in both formats
     run = Run(4)
     run.droop(1, 0.0123)
@@ -231,6 +268,15 @@ def main(folder=FOLDER):
         for row in run.rows[first: last + 1]:
             row[3] = float(phase)
     write("phases_out_of_order.raw", binary(run, "hold 3 comes before hold 2"))
+
+    run = Run(4)
+    run.rows[run.middle(2)][5] = 0.0
+    write("rail_zero_in_hold2.raw", binary(run, "v(rail) is 0 in the middle of hold 2"))
+
+    run = Run(4)
+    for row in run.rows:
+        row[5] = 0.0
+    write("rail_zero.raw", ascii_text(run, "v(rail) is 0 throughout"))
 
 
 if __name__ == "__main__":
