@@ -219,6 +219,22 @@ def test_missing_cell_file(small):
     no_output(small)
 
 
+def test_missing_schematic(small):
+    small.schematic.unlink()
+    result = run(small)
+    assert result.returncode == 1
+    assert f"drsgen: {small.schematic}: " in result.stderr, result.stderr
+    no_output(small)
+
+
+def test_missing_template(small):
+    small.template = small.folder / "absent.toml"
+    result = run(small)
+    assert result.returncode == 1
+    assert f"drsgen: {small.template}: " in result.stderr, result.stderr
+    no_output(small)
+
+
 @pytest.mark.parametrize("setting, message", [
     ("placement_rlimit = 0", "positive whole number"),
     ("routing_rlimit = 0", "positive whole number"),
@@ -296,6 +312,13 @@ def test_template_rlimit_at_z3_limit(small):
     edit(small.template, "routing_rlimit = 2000000000", f"routing_rlimit = {Z3_LIMIT}")
     solver_table(small, "routing_rlimit = 1000")
     assert "rlimit of 1000 exhausted" in fails_in(small, "routing")
+
+
+# a small rlimit on the other stage stops the run soon after the file is read
+@pytest.mark.parametrize("stage, other, limit", [("placement", "routing", 1000), ("routing", "placement", 1)])
+def test_rlimit_at_z3_limit(small, stage, other, limit):
+    solver_table(small, f"{stage}_rlimit = {Z3_LIMIT}\n{other}_rlimit = {limit}")
+    assert f"rlimit of {limit} exhausted" in fails_in(small, other)
 
 
 # unsat

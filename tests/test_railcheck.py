@@ -866,7 +866,7 @@ def test_supply_in_pair_cannot_run(tmp_path):
     layout = matched_slice()
     neighbour(layout, 1, 1000, name="VDD")
     gds = layout.write(tmp_path / "rails.gds")
-    cannot_run(check_pair(gds, pairs=("R0:VDD",)), "VDD")
+    cannot_run(check_pair(gds, pairs=("R0:VDD",)), "--pairs", "VDD")
 
 
 def test_rail_on_supply_net_cannot_run(tmp_path):
@@ -887,6 +887,50 @@ def test_generator_without_pairs_cannot_run(tmp_path):
     generator = tmp_path / "rails.toml"
     generator.write_text('[cell]\nname = "rails"\n')
     cannot_run(railcheck("--gds", gds, "--generator", generator), str(generator))
+
+
+@pytest.mark.parametrize("text, word", [
+    ('[cell\nname = "rails"\npairs = [["R0", "R1"]]\n', "unreadable"),
+    ('[cell]\npairs = [["R0", "R1"]]\n', "no name"),
+    ('[cell]\nname = "rails"\npairs = [["R0", "R1", "R2"]]\n', "two-net lists"),
+    ('[cell]\nname = "rails"\npairs = "R0:R1"\n', "two-net lists"),
+    ('[cell]\nname = "rails"\npairs = ["R0", "R1"]\n', "two-net lists"),
+], ids=["syntax_error", "no_name", "three_net_pair", "string", "flat_list"])
+def test_bad_generator_file_cannot_run(tmp_path, text, word):
+    gds = matched_slice().write(tmp_path / "rails.gds")
+    generator = tmp_path / "rails.toml"
+    generator.write_text(text)
+    cannot_run(railcheck("--gds", gds, "--generator", generator), str(generator), word)
+
+
+@pytest.mark.parametrize("pairs, word", [
+    (("R0",), "'R0'"),
+    (("R0:R1:R2",), "'R0:R1:R2'"),
+    (("R0:",), "'R0:'"),
+    ((":R1",), "':R1'"),
+    (("R0:R0",), "R0/R0"),
+    (("R0:R1", "R1:R2"), "net R1"),
+], ids=["no_colon", "three_nets", "no_second_net", "no_first_net", "one_net_twice", "net_in_two_pairs"])
+def test_bad_pairs_option_cannot_run(tmp_path, pairs, word):
+    gds = matched_slice().write(tmp_path / "rails.gds")
+    cannot_run(check_pair(gds, pairs=pairs), "--pairs", word)
+
+
+@pytest.mark.parametrize("options", [["--pairs", "R0:R1"], ["--cell", CELL]], ids=["pairs", "cell"])
+def test_generator_with_pair_options_cannot_run(tmp_path, options):
+    gds = matched_slice().write(tmp_path / "rails.gds")
+    generator = tmp_path / "rails.toml"
+    generator.write_text('[cell]\nname = "rails"\npairs = [["R0", "R1"]]\n')
+    cannot_run(railcheck("--gds", gds, "--generator", generator, *options), "--generator", options[0])
+
+
+@pytest.mark.parametrize("options, missing", [
+    (["--cell", CELL], "--pairs"),
+    (["--pairs", "R0:R1"], "--cell"),
+], ids=["cell_without_pairs", "pairs_without_cell"])
+def test_half_of_pair_options_cannot_run(tmp_path, options, missing):
+    gds = matched_slice().write(tmp_path / "rails.gds")
+    cannot_run(railcheck("--gds", gds, *options), missing)
 
 
 def test_wrong_kit_cannot_run(tmp_path):
