@@ -184,21 +184,17 @@ def test_settings_type(work):
     fails_at(work, work.settings, line_of(work.settings, "max_step_ns"))
 
 
-def test_missing_corners_file(work):
-    missing = work.folder / "absent_corners.toml"
-    edit(work.settings, 'corners = "tests/cases/drschar/corners_tt.toml"', f'corners = "{missing}"')
+@pytest.mark.parametrize("key, setting", [
+    ("corners", "tests/cases/drschar/corners_tt.toml"),
+    ("cell_file", "cells/{cell}/{cell}.char.toml"),
+])
+def test_missing_file(work, key, setting):
+    missing = f"{work.folder}/absent/{setting.replace('{cell}', CELL)}"
+    edit(work.settings, f'{key} = "{setting}"', f'{key} = "{missing}"')
     result = run(work)
     assert result.returncode != 0, result.stdout
     no_library(work)
-    assert str(missing) in result.stderr, result.stderr
-
-
-def test_missing_char_file(work):
-    edit(work.settings, 'cell_file = "cells/{cell}/{cell}.char.toml"', f'cell_file = "{work.folder}/absent/{{cell}}.char.toml"')
-    result = run(work)
-    assert result.returncode != 0, result.stdout
-    no_library(work)
-    assert f"{work.folder}/absent/{CELL}.char.toml" in result.stderr, result.stderr
+    assert missing in result.stderr, result.stderr
 
 
 def test_statetable_columns(work):

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -24,10 +25,9 @@ TOLERANCE = 0.02
 TIMEOUT = 600
 
 
-CORNERS = {
-    "tt": {"models": "mos_tt", "vdd": 1.2, "temp": 25, "leak": "27k"},
-    "ss": {"models": "mos_ss", "vdd": 1.08, "temp": 125, "leak": "39k"},
-}
+LIMITS = ROOT / "signoff" / "regstudy.limits.toml"
+CORNERS = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+LEAKS = {"tt": "27k", "ss": "39k"}
 
 # the bench droops Y by some 1e-4%, far from the 10% limit, so the leaky copy loads Y with a resistor to
 # ground to compare a droop near it; Y at 1 then droops by 8.82% at tt and 9.06% at ss in holds 1 and 2
@@ -70,12 +70,12 @@ def deck(kit, corner, variant):
     # the bench's title line becomes a comment below our own
     settings = CORNERS[corner]
     header = (f"th22_null_hold with measures, {corner}, {variant}\n"
-              f".lib {models} {settings['models']}\n"
+              f".lib {models} mos_{settings['process']}\n"
               f".param vdd={settings['vdd']}\n"
               f".temp {settings['temp']}\n"
               f".include {EXTRACTED}\n"
               f".include {cells}\n")
-    load = f"rleak y 0 {settings['leak']}\n" if variant == "leaky" else ""
+    load = f"rleak y 0 {LEAKS[corner]}\n" if variant == "leaky" else ""
     bench = bench.replace(".control\n", load + ".control\nset num_threads=1\n")
     bench = bench.replace(".endc\n", MEASURES + ".endc\n")
     return header + bench
@@ -95,7 +95,7 @@ def measured(text, name, log):
     return float(value), float(time)
 
 
-@pytest.fixture(scope="module", params=[(corner, variant) for corner in CORNERS for variant in VARIANTS],
+@pytest.fixture(scope="module", params=[(corner, variant) for corner in LEAKS for variant in VARIANTS],
                 ids="-".join)
 def simulation(request):
     corner, variant = request.param

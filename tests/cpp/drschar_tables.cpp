@@ -36,6 +36,16 @@ CharConfig small_grid()
     return config;
 }
 
+Job pin_job(const CellSpec& cell, const Corner& corner, const std::string& pin)
+{
+    Job job;
+    job.cell = &cell;
+    job.corner = &corner;
+    job.plan = plan_pin(cell, pin);
+    job.held = held_states(cell);
+    return job;
+}
+
 // every sample 100 ps and 50 ps, with the energy rising with the event's index
 JobResult uniform(const Job& job, const CharConfig& config)
 {
@@ -95,6 +105,33 @@ const liberty::Timing* find_timing(const liberty::Cell& cell, const std::string&
     return nullptr;
 }
 
+const liberty::Pin* find_pin(const liberty::Cell& cell, const std::string& name)
+{
+    for (const auto& pin : cell.pins)
+        if (pin.name == name)
+            return &pin;
+    return nullptr;
+}
+
+const liberty::Power* find_power(const liberty::Pin& pin, const std::string& related)
+{
+    for (const auto& power : pin.powers)
+        if (power.related_pin == related)
+            return &power;
+    return nullptr;
+}
+
+bool every_value(const std::optional<liberty::Table>& table, double expected)
+{
+    if (!table || table->values.empty())
+        return false;
+    for (const auto& row : table->values)
+        for (double value : row)
+            if (!near(value, expected, 1e-9))
+                return false;
+    return true;
+}
+
 void slowest_side_state()
 {
     check(slowest({{1e-10, 0}, {3e-10, 0}, {2e-10, 0}}) == 1, "slowest of three");
@@ -111,11 +148,7 @@ void slowest_side_state()
     CellSpec cell = read_cellspec("cells/drs_nclbit_1/drs_nclbit_1.char.toml");
     CharConfig config = small_grid();
     Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
-    Job job;
-    job.cell = &cell;
-    job.corner = &corner;
-    job.plan = plan_pin(cell, "KI");
-    job.held = held_states(cell);
+    Job job = pin_job(cell, corner, "KI");
 
     for (auto [first, second] : {std::pair{300e-12, 200e-12}, std::pair{200e-12, 300e-12}}) {
         JobResult result = synthetic(job, config, first, second);
@@ -126,12 +159,8 @@ void slowest_side_state()
         if (!timing || !timing->cell_fall)
             continue;
         check(timing->sense == "negative_unate", "KI to KO is negative unate");
-        for (const auto& row : timing->cell_fall->values)
-            for (double value : row)
-                check(near(value, 0.3, 1e-9), "the slower side state's delay, in both orders");
-        for (const auto& row : timing->fall_transition->values)
-            for (double value : row)
-                check(near(value, 0.03, 1e-9), "the transition of the same side state");
+        check(every_value(timing->cell_fall, 0.3), "the slower side state's delay, in both orders");
+        check(every_value(timing->fall_transition, 0.03), "the transition of the same side state");
     }
 
     auto arcs = timing_arcs(cell);
@@ -144,11 +173,7 @@ void measure_synthetic()
     CellSpec cell = read_cellspec("cells/drs_th22_1/drs_th22_1.char.toml");
     CharConfig config = small_grid();
     Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
-    Job job;
-    job.cell = &cell;
-    job.corner = &corner;
-    job.plan = plan_pin(cell, "A");
-    job.held = held_states(cell);
+    Job job = pin_job(cell, corner, "A");
     const double vdd = 1.2, delay = 120e-12, out_slew = 60e-12, current = 50e-6, pulse = 1e-9, load = 0.01;
     Timing times = timing(config, job, 0.2, 0);
 
@@ -222,43 +247,6 @@ void measure_synthetic()
         else
             check(message.find("Y is at") != std::string::npos, what + " does not settle: " + message);
     }
-}
-
-Job pin_job(const CellSpec& cell, const Corner& corner, const std::string& pin)
-{
-    Job job;
-    job.cell = &cell;
-    job.corner = &corner;
-    job.plan = plan_pin(cell, pin);
-    job.held = held_states(cell);
-    return job;
-}
-
-const liberty::Pin* find_pin(const liberty::Cell& cell, const std::string& name)
-{
-    for (const auto& pin : cell.pins)
-        if (pin.name == name)
-            return &pin;
-    return nullptr;
-}
-
-const liberty::Power* find_power(const liberty::Pin& pin, const std::string& related)
-{
-    for (const auto& power : pin.powers)
-        if (power.related_pin == related)
-            return &power;
-    return nullptr;
-}
-
-bool every_value(const std::optional<liberty::Table>& table, double expected)
-{
-    if (!table || table->values.empty())
-        return false;
-    for (const auto& row : table->values)
-        for (double value : row)
-            if (!near(value, expected, 1e-9))
-                return false;
-    return true;
 }
 
 // leakage, pin capacitance and the energy of edges that switch no output, against hand values
@@ -361,11 +349,7 @@ void heavier_loads()
     CharConfig config = small_grid();
     Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
     for (const auto& pin : cell.inputs) {
-        Job job;
-        job.cell = &cell;
-        job.corner = &corner;
-        job.plan = plan_pin(cell, pin);
-        job.held = held_states(cell);
+        Job job = pin_job(cell, corner, pin);
         std::size_t last = 0;
         bool quiet_first = false;
         for (std::size_t step = 0; step < job.plan.steps.size(); ++step) {
@@ -390,11 +374,7 @@ void heavier_loads()
     }
 
     // a table that reads an edge that was not simulated fails
-    Job job;
-    job.cell = &cell;
-    job.corner = &corner;
-    job.plan = plan_pin(cell, "KI");
-    job.held = held_states(cell);
+    Job job = pin_job(cell, corner, "KI");
     JobResult result = synthetic(job, config, 300e-12, 200e-12);
     for (std::size_t i = 0; i < job.plan.events.size(); ++i)
         if (!job.plan.events[i].quiet())
@@ -415,65 +395,18 @@ void log_reading()
     namespace fs = std::filesystem;
     CellSpec cell = read_cellspec("cells/drs_th22_1/drs_th22_1.char.toml");
     Corner corner{"tt", "tt", 1.2, 25, "typ", "typ"};
-    Job job;
-    job.cell = &cell;
-    job.corner = &corner;
-    job.plan = plan_pin(cell, "A");
-    job.held = held_states(cell);
+    Job job = pin_job(cell, corner, "A");
     const fs::path folder = fs::temp_directory_path() / ("drschar_tables_" + std::to_string(::getpid()));
     fs::create_directories(folder);
     auto write = [&](const std::string& name, const std::string& text) {
         std::ofstream(folder / name) << text;
         return (folder / name).string();
     };
-    auto lines = [&](std::size_t off, double volts) {
-        std::string text;
-        for (std::size_t i = 0; i < job.held.size(); ++i) {
-            bool stored = job.held[i].nodes[0];
-            text += "drschar leakage " + std::to_string(i) + " 1e-10\n";
-            text += "drschar level " + std::to_string(i) + " Y " + (stored ? "1.2" : "0") + "\n";
-            text += "drschar level " + std::to_string(i) + " Z " + (i == off ? std::to_string(volts) : stored ? "0" : "1.2") + "\n";
-        }
-        return text + "drschar done\n";
-    };
-    const std::string note = "Note: vki: dc value used for op instead of transient time=0 value.\n";
-    const std::string notes = write("notes.err", note + note);
-
-    LogReading reading = read_log(job, write("clean.log", lines(99, 0)), notes);
-    check(reading.leakage.size() == job.held.size() && reading.wrong_level.empty(), "a clean log with notes on stderr");
-
-    reading = read_log(job, write("off.log", lines(2, 0.6)), notes);
-    check(reading.wrong_level.find(": Z is at 0.600000 V in the held state") != std::string::npos, "a net off its rail: " + reading.wrong_level);
-
-    // a note inside a result line, as one stream for both would hold it
-    std::string joined = lines(99, 0);
-    joined.replace(joined.find(" Y "), 3, " Y" + note.substr(0, note.size() - 1) + "\n ");
-    auto fails = [&](const std::string& log, const std::string& errors, const std::string& what, const std::string& expected) {
-        std::string message;
-        try {
-            read_log(job, log, errors);
-        } catch (const std::exception& error) {
-            message = error.what();
-        }
-        check(message.find(expected) != std::string::npos, what + ": " + message);
-    };
-    fails(write("joined.log", joined), notes, "a split result line", "joined.log:2: can't read 'drschar level 0 YNote:");
-    fails(write("clean2.log", lines(99, 0)), write("error.err", note + "Error: unknown subckt\n"), "an error on stderr", "error.err:2: ngspice: Error");
-    fails(write("cut.log", "drschar leakage 0 1e-10\n"), write("last.err", note + "doAnalyses: TRAN: Timestep too small\n"), "a log cut short",
-          "last.err:2: doAnalyses");
-    fails(write("clean3.log", lines(99, 0)), (folder / "missing.err").string(), "no stderr file", "wrote no stderr file");
-
-    // every result present but the end marker
-    std::string unfinished = lines(99, 0);
-    unfinished.erase(unfinished.find("drschar done\n"));
-    fails(write("unfinished.log", unfinished), notes, "a log without its end marker", "stopped before the end of the deck");
-
-    // a held level may lie 10% of the supply off its rail, 0.12 V at 1.2 V
     std::size_t high = 0;
     while (high < job.held.size() && !job.held[high].nodes[0])
         ++high;
     check(high < job.held.size(), "drs_th22_1 holds a 1");
-    auto held = [&](double y, double z) {
+    auto lines = [&](double y, double z) {
         std::string text;
         for (std::size_t i = 0; i < job.held.size(); ++i) {
             bool stored = job.held[i].nodes[0];
@@ -485,13 +418,46 @@ void log_reading()
         }
         return text + "drschar done\n";
     };
-    reading = read_log(job, write("y_near.log", held(1.2 - 0.11, 0)), notes);
+    const std::string note = "Note: vki: dc value used for op instead of transient time=0 value.\n";
+    const std::string notes = write("notes.err", note + note);
+
+    LogReading reading = read_log(job, write("clean.log", lines(1.2, 0)), notes);
+    check(reading.leakage.size() == job.held.size() && reading.wrong_level.empty(), "a clean log with notes on stderr");
+
+    reading = read_log(job, write("off.log", lines(1.2, 0.6)), notes);
+    check(reading.wrong_level.find(": Z is at 0.600000 V in the held state") != std::string::npos, "a net off its rail: " + reading.wrong_level);
+
+    // a note inside a result line, as one stream for both would hold it
+    std::string joined = lines(1.2, 0);
+    joined.replace(joined.find(" Y "), 3, " Y" + note.substr(0, note.size() - 1) + "\n ");
+    auto fails = [&](const std::string& log, const std::string& errors, const std::string& what, const std::string& expected) {
+        std::string message;
+        try {
+            read_log(job, log, errors);
+        } catch (const std::exception& error) {
+            message = error.what();
+        }
+        check(message.find(expected) != std::string::npos, what + ": " + message);
+    };
+    fails(write("joined.log", joined), notes, "a split result line", "joined.log:2: can't read 'drschar level 0 YNote:");
+    fails(write("clean2.log", lines(1.2, 0)), write("error.err", note + "Error: unknown subckt\n"), "an error on stderr", "error.err:2: ngspice: Error");
+    fails(write("cut.log", "drschar leakage 0 1e-10\n"), write("last.err", note + "doAnalyses: TRAN: Timestep too small\n"), "a log cut short",
+          "last.err:2: doAnalyses");
+    fails(write("clean3.log", lines(1.2, 0)), (folder / "missing.err").string(), "no stderr file", "wrote no stderr file");
+
+    // every result present but the end marker
+    std::string unfinished = lines(1.2, 0);
+    unfinished.erase(unfinished.find("drschar done\n"));
+    fails(write("unfinished.log", unfinished), notes, "a log without its end marker", "stopped before the end of the deck");
+
+    // a held level may lie 10% of the supply off its rail, 0.12 V at 1.2 V
+    reading = read_log(job, write("y_near.log", lines(1.2 - 0.11, 0)), notes);
     check(reading.wrong_level.empty(), "Y 0.11 V under its rail is held: " + reading.wrong_level);
-    reading = read_log(job, write("y_off.log", held(1.2 - 0.13, 0)), notes);
+    reading = read_log(job, write("y_off.log", lines(1.2 - 0.13, 0)), notes);
     check(reading.wrong_level.find(": Y is at 1.07") != std::string::npos, "Y 0.13 V under its rail is off: " + reading.wrong_level);
-    reading = read_log(job, write("z_near.log", held(1.2, 0.11)), notes);
+    reading = read_log(job, write("z_near.log", lines(1.2, 0.11)), notes);
     check(reading.wrong_level.empty(), "Z 0.11 V over its rail is held: " + reading.wrong_level);
-    reading = read_log(job, write("z_off.log", held(1.2, 0.13)), notes);
+    reading = read_log(job, write("z_off.log", lines(1.2, 0.13)), notes);
     check(reading.wrong_level.find(": Z is at 0.13") != std::string::npos, "Z 0.13 V over its rail is off: " + reading.wrong_level);
     fs::remove_all(folder);
 }
