@@ -11,6 +11,9 @@ second review, which read the plan and the specification and simulated nothing.
 Row R3.1 was found while routing the NCL bit. The change to the plan that it
 needed, the crossing band, was reviewed on its own by a reviewer who had only
 the specification and the plan, and rows R3.2 to R3.5 hold that review's cases.
+Rows R4.1 to R4.5 hold the cases of a fourth review, which ran drsgen and
+railcheck.py on cells that the project does not hold and planted small changes
+in a copy of the code.
 
 A row is covered when the test or run that covers it is part of the build and
 runs in CI. An open row names the test or run to come and the key under which
@@ -321,4 +324,81 @@ its missing part stands in signoff/pending.
        0.0006 fF with the lowered NWell and by 0.011 fF in a copy with the
        NWell left at 1.75 um, both under the 0.1 fF bound, because the band
        is short.
+     - covered
+   * - R4.1
+     - high
+     - A mirrored cell of two inverters a rail (pairs D, Q and the inner
+       nodes Q0B/Q1B, no band, no spare columns) drew clean at the previous
+       review. At 954b797 it routed in 333 s and then failed in the drawing
+       stage: "a Metal1 piece of Q1B has no mirror twin". Its best placement
+       put Q0B and Q1B across the centre line, where the router matches the
+       rails by length, via and run constraints alone and draws no mirror
+       image.
+     - When the best placement lets a pair or image net that no band carries
+       cross the centre line, the placer asks once more with every such net
+       kept in its own half, and takes that placement where one exists
+       (doc/generator.rst, Placement). Cells whose best placement has no such
+       crossing are placed as before; drs_nclbit_1 and drs_th22_1 are drawn
+       byte for byte as before.
+     - tests/test_drsgen_mirror.py on tests/cases/drsgen/drs_test_bufpair_1:
+       each net's Metal1, Via1 and Metal2 are the mirror image of its twin's,
+       and railcheck.py passes it. The kit's DRC, LVS, LEF and abutment
+       checks passed on it outside CI with
+       tests/cases/drsgen/signoff_cases.toml.
+     - covered
+   * - R4.2
+     - medium
+     - A pair that must cross the centre line without a band has no mirror
+       twin in the drawing stage either.
+     - None yet: a piece of such a rail that must grow to the minimum area
+       has no twin to grow with. drs_test_cross_1 (drs_test_band_1 with its
+       band taken away) routes and then fails with "a Metal2 piece of Q0 has
+       no mirror twin".
+     - tests/test_drsgen_mirror.py runs drs_test_cross_1 as a listed miss
+       (own:miss:drsgen_crossing_pair).
+     - open
+   * - R4.3
+     - medium
+     - The cell of R4.1 routed 16 times slower than at the previous review
+       (289 solves, rlimit 127 million), and no rule added since 851ba34 was
+       named as the cause.
+     - The crossing placement was the cause. Each of the three rules added
+       since (no two touching cuts of one net, the pad area rule, growths
+       held to their mirror images) was taken out in a scratch build and
+       measured on the cell; doc/generator.rst, Routing, gives the table. At
+       the mirrored placement the cell routes in 124 solves and an rlimit of
+       24.0 million, against 37.4 million at 851ba34.
+     - README, Generator figures, from one drsgen run a core on every cell
+       and case that CI draws.
+     - covered
+   * - R4.4
+     - medium
+     - Changing ``outer < 0`` to ``outer <= 0`` in the band setup passed
+       every test, because no cell had its outermost band gate in column 0.
+     - None needed in the setup. drs_test_band_2, whose only gates are the
+       band's rails, has its band gates out to column 0 with no spare
+       columns and routes. Its NWell dip then reached the cell's sides and
+       failed the sign-off's abutment check against sg13g2_nand2_1 on rule
+       NW.d, so the dip now keeps ``[nwell] band_edge_space`` (0.31 um) from
+       both sides, and tests/template_check.py holds every dip to it.
+     - tests/test_drsgen_band.py draws drs_test_band_2 and checks its
+       crossing tracks, its dip and its edge space, and fails
+       drs_test_band_3 with "no gate of Q0 or Q1 stands beside the centre
+       line". tests/test_template.py plants dips one grid step past the edge
+       space on each side. The kit's DRC, LVS, LEF and abutment checks
+       passed on drs_test_band_2 outside CI with
+       tests/cases/drsgen/signoff_cases.toml.
+     - covered
+   * - R4.5
+     - low
+     - Where a rail's wire is widened under a pad of the same rail,
+       railcheck.py counted the part under the pad as new length: a 0.04 um
+       widening was reported as 0.125 um of Metal1 against 0.085 um of new
+       wire.
+     - Under a pad of its net, another shape counts only inside the band of
+       the wire width through the pad's centre along the shape's longer
+       side.
+     - tests/test_railcheck.py, test_widening_beside_pad_hand_calculation
+       (0.34 um by 0.04 um over 0.16 um gives 0.085 um, to 1e-9 um) on each
+       rail, and the same widening on both rails, which passes.
      - covered

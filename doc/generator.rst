@@ -135,6 +135,20 @@ whose spans cross it. The bound keeps the placer from stacking more wires
 through one stretch than the tracks between the contact straps can carry, a
 congestion that the wirelength estimate does not see.
 
+A pair or image net with terminals in both halves of a mirrored cell crosses
+the centre line, where the router can't draw it as its twin's mirror image (see
+Routing). Only a band should carry a pair across. So when the best placement
+lets a net that no band carries cross, the placer asks once more with every
+such net held in its own half. If a placement of that kind exists, it and every
+later one is taken, even at a greater width or wirelength. If none exists, the
+placer goes on with the crossing placements. Without this rule the best
+placement of drs_test_bufpair_1 (two inverters a rail) put the inner nodes Q0B
+and Q1B across the centre line. It was no wider and no longer than the mirrored
+placement, and was picked among equals. Its route needed 289 solves and an
+rlimit of 127.3 million, against 124 solves and 24.0 million now, and the
+drawing stage then found no mirror twin for a piece of Q1B. Cells whose best
+placement has no such crossing, drs_nclbit_1 among them, are placed as before.
+
 The cell width is the diffusion length plus 0.11 um on each side, rounded up
 to whole Metal2 columns of 0.48 um, with the diffusion centred. Spare columns
 widen, by one Metal2 pitch each, the gaps outside the outermost gates of the
@@ -187,7 +201,38 @@ facing edges of one layer no more than ``coupling_space`` (0.28 um) apart.
 In a mirrored cell every net's route is also the image of its twin's. Two
 rails that cross the centre line cannot be mirror images, since the images
 would overlap on one track, so a pair with terminals on both sides is matched
-by the constraints above alone, unless a band carries it.
+by the constraints above alone, unless a band carries it. The drawing stage
+can't yet grow such a rail's pieces (see Geometry).
+
+The cost of three routing rules was measured on drs_test_bufpair_1 at its
+placement, each rule taken out in turn from a scratch build (drsgen on one
+core, ``taskset -c N``). drsgen at commit 851ba34, which had none of the three,
+routed it in 179 solves and an rlimit of 37.4 million.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rules in the build
+     - solves
+     - routing rlimit (million)
+   * - all three, as drawn in CI
+     - 124
+     - 24.0
+   * - no rule against two touching cuts of one net
+     - 202
+     - 29.7
+   * - no pad area rule (pads grown in the drawing stage)
+     - 123
+     - 20.8
+   * - growths not held to their mirror images
+     - 247
+     - 23.2
+
+The pad area rule costs about 16% of the rlimit here, and the other two save
+solves rather than cost them. At the crossing placement that the placer picked
+before the rule of its own halves, the same four builds needed 289, 183, 128
+and 227 solves and 127.3, 118.4, 70.6 and 155.0 million, each route 10.95 um
+long with 8 vias against 9.78 um with 4 vias at the mirrored placement.
 
 Crossing band
 -------------
@@ -208,7 +253,12 @@ tree.
 
 Under a band the NWell's lower edge is drawn at ``[nwell] band_bottom`` of the
 template (1.31 um, 0.31 um above the n diffusion by rule NW.d), from one
-Metal1 pitch outside one entry to one pitch outside the other. Both rails then
+Metal1 pitch outside one entry to one pitch outside the other, but no nearer
+to the cell's sides than ``[nwell] band_edge_space`` (0.31 um). A kit cell
+beside the slice may have n diffusion 0.30 um from its side and up to 1.33 um
+high (sg13g2_nand2_1), and a dip out to the cell's side failed the sign-off's
+abutment check with it on rule NW.d. The dip stays symmetric, so both rails keep the same part over the
+well. Both rails then
 lie over the NWell, so each has the same capacitance to VDD-tied and to
 VSS-tied nodes. In the drawing stage a piece of a rail inside the band grows
 alike with its half-turn twin.
@@ -265,7 +315,10 @@ area of rule M1.d grows: a strap toward its own rail, a wire or a poly
 contact's pad along its track. A piece that holds a pad is large enough
 already, because of the router's pad rule. A piece of Metal2 under 0.144 um2
 grows at both ends, or else at one. A growth that would break a spacing fails the cell. In a mirrored cell a
-piece and its twin grow alike. Every port and every net of a pair gets a text
+piece and its twin grow alike. A rail that crosses the centre line without a
+band has no twin, so a piece of it under the minimum area fails the cell with
+"has no mirror twin". drs_test_cross_1, drs_test_band_1 with its band taken
+away, fails so, and stands in signoff/pending as a listed miss. Every port and every net of a pair gets a text
 label on Metal1 (8/25), so that scripts/railcheck.py can find the rails.
 
 Abstract cases
@@ -298,8 +351,17 @@ these names the file and line, exits with status 1 and leaves no output.
 tests/test_drsgen_input.py plants each of these in a copy, together with an
 exhausted rlimit, an unsat cell whose unsat core is printed, and width searches
 that end routed, unroutable and undecided. tests/test_drsgen_band.py generates
-drs_test_band_1, a small cell with one band, and checks the tracks of the
-crossing, the NWell under the band and the gate count of its one-row columns.
+drs_test_band_1, a small cell with one band, and drs_test_band_2, whose only
+gates are the band's rails, so that the band reaches out to column 0, and
+checks on each the tracks of the crossing, the NWell under the band and its
+edge space, and the gate count of its one-row columns. It also runs
+drs_test_band_3, whose band pair gates nothing, which must fail with "no gate
+of Q0 or Q1 stands beside the centre line". tests/test_drsgen_mirror.py
+generates drs_test_bufpair_1 and checks that each net's Metal1, Via1 and
+Metal2 are the mirror image of its twin's and that scripts/railcheck.py passes
+it. It runs drs_test_cross_1 as a listed miss. The kit's DRC, LVS, LEF and
+abutment checks passed on drs_test_bufpair_1 and drs_test_band_2 outside CI,
+with tests/cases/drsgen/signoff_cases.toml (its first lines say how).
 tests/test_drsgen_cells.py generates
 drs_test_aoi21, whose lone pads can stand close together on one track, and
 measures every Metal1 piece against the minimum area. The drawn result is

@@ -359,20 +359,40 @@ def centreline(cell, layer, net):
     # its spines between nodes, and a ring gives its centreline. A shape of any
     # other size, such as a minimum-area growth or a join, counts by the area it
     # adds. A pad, recognised in the orientation it is drawn, stands for its
-    # node, so only a square of the wire width at its centre is counted.
+    # node, so only a square of the wire width at its centre is counted. Under
+    # a pad of the net, another shape counts only inside the band of the wire
+    # width through the pad's centre along the shape's longer side, where a
+    # wire runs into the node; the rest of it lies on metal that the pad
+    # already draws, so a wire widened up to a pad adds no length under it.
     width = cell.size(WIRE_WIDTH[layer.name])
     half = width // 2
     pads = {(cell.size(x), cell.size(y)) for x, y in PADS[layer.name]}
-    counted = db.Region()
+    pad_boxes, others = [], []
     for shape, owner in zip(layer.shapes, layer.shape_nets):
         if owner != net:
             continue
         box = shape.bbox()
         if shape.is_box() and (box.width(), box.height()) in pads:
-            centre = box.center()
-            counted.insert(db.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half))
+            pad_boxes.append(box)
         else:
-            counted.insert(shape)
+            others.append(shape)
+    counted = db.Region()
+    for box in pad_boxes:
+        centre = box.center()
+        counted.insert(db.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half))
+    for shape in others:
+        piece = db.Region(shape)
+        box = shape.bbox()
+        for pad in pad_boxes:
+            if not pad.overlaps(box):
+                continue
+            centre = pad.center()
+            if box.width() >= box.height():
+                band = db.Box(pad.left, centre.y - half, pad.right, centre.y + half)
+            else:
+                band = db.Box(centre.x - half, pad.bottom, centre.x + half, pad.top)
+            piece -= db.Region(pad) - db.Region(band)
+        counted.insert(piece)
     counted.merge()
 
     pieces = holes = 0

@@ -44,6 +44,7 @@ class Template:
     nwell_side: int
     nwell_bottom: int
     nwell_band_bottom: int
+    nwell_band_edge_space: int
     nwell_top: int
     psd_side: int
     ntap: bool
@@ -87,6 +88,7 @@ def load_template(path):
         nwell_side=units(nwell["side_extension"]),
         nwell_bottom=units(nwell["bottom"]),
         nwell_band_bottom=units(nwell["band_bottom"]),
+        nwell_band_edge_space=units(nwell["band_edge_space"]),
         nwell_top=units(nwell["top_extension"]),
         psd_side=units(data["psd"]["side_extension"]),
         ntap=data["taps"]["ntap"],
@@ -272,9 +274,11 @@ class CellCheck:
             if box.top != template.nwell_bottom:
                 reasons.append(f"stops at y = {template.um(box.top)} um, short of the NWell bottom"
                                f" {template.um(template.nwell_bottom)} um")
-            if box.left <= 0 or box.right >= self.width:
+            inner = (template.nwell_band_edge_space, self.width - template.nwell_band_edge_space)
+            if box.left < inner[0] or box.right > inner[1]:
                 reasons.append(f"runs from x = {template.um(box.left)} to {template.um(box.right)} um,"
-                               f" not inside the cell from 0 to {template.um(self.width)} um")
+                               f" not inside the cell's sides by the edge space, from {template.um(inner[0])}"
+                               f" to {template.um(inner[1])} um")
             if reasons:
                 self.fail(NWELL_EDGES, f"NWell notch {template.box(box)} " + " and ".join(reasons))
 

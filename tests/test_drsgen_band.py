@@ -1,92 +1,20 @@
-import os
-import re
-import subprocess
-import tomllib
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = Path(os.environ.get("DRS_BUILD", ROOT / "build" / "cmake"))
-if not BUILD.is_absolute():
-    BUILD = ROOT / BUILD
-CASES = ROOT / "tests" / "cases" / "drsgen"
-TEMPLATE = ROOT / "template" / "sg13g2_slice.toml"
-CELL = "drs_test_band_1"
-# the rlimit bounds every solve, so this only catches a hang
-TIMEOUT = 600
+from drsgen_drawn import ACTIV, CASES, GATPOLY, NWELL, TEMPLATE, Drawn, generate, read_toml, run_drsgen, transistors
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-NWELL = (31, 0)
-BOUNDARY = (189, 4)
+# drs_test_band_2 has gates of Q0 and Q1 only, so its band reaches out to the gate in column 0
+CELLS = ["drs_test_band_1", "drs_test_band_2"]
 
 
-def read_toml(path):
-    with open(path, "rb") as stream:
-        return tomllib.load(stream)
-
-
-def transistors(schematic):
-    models = re.findall(r"^M\S+(?:\s+\S+){4}\s+(\S+)", schematic.read_text(), re.MULTILINE)
-    assert models, f"{schematic} holds no transistors"
-    return {"nmos": sum("nmos" in model for model in models), "pmos": sum("pmos" in model for model in models)}
-
-
-class Drawn:
-    def __init__(self, gds):
-        self.layout = db.Layout()
-        self.layout.read(str(gds))
-        tops = self.layout.top_cells()
-        assert len(tops) == 1, f"{gds} holds {len(tops)} top cells"
-        self.top = tops[0]
-        self.dbu = self.layout.dbu
-        boundary = self.region(BOUNDARY).bbox()
-        assert boundary.left == 0 and boundary.bottom == 0, f"{gds}: the cell boundary is not at the origin"
-        self.width = boundary.width()
-
-        # nets over Metal1, Via1 and Metal2, named by the Metal1 labels
-        self.nets = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        self.metal1 = self.nets.make_layer(self.layout.layer(*METAL1), "metal1")
-        via1 = self.nets.make_layer(self.layout.layer(*VIA1), "via1")
-        metal2 = self.nets.make_layer(self.layout.layer(*METAL2), "metal2")
-        labels = self.nets.make_text_layer(self.layout.layer(*METAL1_TEXT), "labels")
-        for layer in (self.metal1, via1, metal2):
-            self.nets.connect(layer)
-        self.nets.connect(self.metal1, via1)
-        self.nets.connect(via1, metal2)
-        self.nets.connect(self.metal1, labels)
-        self.nets.extract_netlist()
-
-    def region(self, layer):
-        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
-
-    def units(self, um):
-        return round(um / self.dbu)
-
-    # the net of the Metal1 under a point, as (name, cluster), or None
-    def net_at(self, x, y):
-        net = self.nets.probe_net(self.metal1, db.Point(x, y))
-        return None if net is None else (net.expanded_name(), net.cluster_id)
+@pytest.fixture(scope="module", params=CELLS)
+def cell(request):
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def band_cell(tmp_path_factory):
-    drsgen = BUILD / "drsgen"
-    assert drsgen.is_file(), f"{drsgen} is not built"
-    folder = tmp_path_factory.mktemp("band")
-    gds = folder / f"{CELL}.gds"
-    result = subprocess.run(
-        [str(drsgen), "--template", str(TEMPLATE), "--cell", str(CASES / CELL), "--gds", str(gds),
-         "--lef", str(folder / f"{CELL}.lef")],
-        capture_output=True, text=True, timeout=TIMEOUT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return Drawn(gds)
+def band_cell(cell, tmp_path_factory):
+    return Drawn(generate(cell, tmp_path_factory.mktemp("band")))
 
 
 @pytest.fixture(scope="module")
@@ -95,8 +23,8 @@ def template():
 
 
 @pytest.fixture(scope="module")
-def band():
-    bands = read_toml(CASES / CELL / f"{CELL}.toml")["band"]
+def band(cell):
+    bands = read_toml(CASES / cell / f"{cell}.toml")["band"]
     assert len(bands) == 1
     return bands[0]
 
@@ -134,6 +62,12 @@ def test_nwell_dips_under_the_band(band_cell, template):
         assert bottom(x) == band_cell.units(template["nwell"]["bottom"])
     assert nwell.bbox().bottom == band_cell.units(template["nwell"]["band_bottom"])
 
+    # the dip keeps the edge space from both sides, where a neighbour's n diffusion may stand
+    dip = nwell & db.Region(db.Box(-band_cell.width, 0, 2 * band_cell.width,
+                                   band_cell.units(template["nwell"]["bottom"])))
+    space = band_cell.units(template["nwell"]["band_edge_space"])
+    assert dip.bbox().left >= space and dip.bbox().right <= band_cell.width - space, dip.bbox()
+
     # the dip stops short of the n diffusion
     n_row = db.Region(db.Box(0, band_cell.units(template["devices"]["nmos_bottom"]), band_cell.width,
                              band_cell.units(template["devices"]["nmos_top_max"])))
@@ -141,8 +75,8 @@ def test_nwell_dips_under_the_band(band_cell, template):
 
 
 # a poly line of a column with a PMOS only must not reach the n diffusion, where it would make a gate
-def test_gates_are_the_schematic_transistors(band_cell, template):
-    count = transistors(CASES / CELL / f"{CELL}.spice")
+def test_gates_are_the_schematic_transistors(band_cell, cell, template):
+    count = transistors(CASES / cell / f"{cell}.spice")
     assert count["nmos"] < count["pmos"], "the cell needs columns with a PMOS only"
     gates = list((band_cell.region(GATPOLY) & band_cell.region(ACTIV)).merged().each())
     split = band_cell.units(template["devices"]["psd_bottom"])
@@ -150,3 +84,21 @@ def test_gates_are_the_schematic_transistors(band_cell, template):
     pmos = [gate for gate in gates if gate.bbox().bottom >= split]
     assert len(nmos) + len(pmos) == len(gates)
     assert {"nmos": len(nmos), "pmos": len(pmos)} == count
+
+
+# every gate of drs_test_band_2 is a rail of its band's pair, so the gate in column 0 is the band's outermost
+def test_band_gates_fill_every_column():
+    schematic = (CASES / "drs_test_band_2" / "drs_test_band_2.spice").read_text()
+    gates = {line.split()[2] for line in schematic.splitlines() if line.startswith("M")}
+    band = read_toml(CASES / "drs_test_band_2" / "drs_test_band_2.toml")["band"][0]
+    assert gates == set(band["pair"])
+    cell = read_toml(CASES / "drs_test_band_2" / "drs_test_band_2.toml")
+    assert cell["floorplan"]["spare_columns"] == 0
+
+
+# the band pair of drs_test_band_3 gates no transistor, so no gate beside the centre line gives the band a reach
+def test_band_without_gate_beside_centre_fails(tmp_path):
+    result = run_drsgen("drs_test_band_3", tmp_path)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "no gate of Q0 or Q1 stands beside the centre line" in result.stderr, result.stderr
+    assert not (tmp_path / "drs_test_band_3.gds").exists()

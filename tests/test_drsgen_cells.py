@@ -1,20 +1,10 @@
-import os
-import subprocess
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = Path(os.environ.get("DRS_BUILD", ROOT / "build" / "cmake"))
-if not BUILD.is_absolute():
-    BUILD = ROOT / BUILD
-CASES = ROOT / "tests" / "cases" / "drsgen"
-TEMPLATE = ROOT / "template" / "sg13g2_slice.toml"
-METAL1 = (8, 0)
-# the rlimit bounds every solve, so this only catches a hang
-TIMEOUT = 300
+from drsgen_drawn import METAL1, TEMPLATE, generate
 
 
 def metal1_min_area():
@@ -36,18 +26,6 @@ def small_pieces(path, minimum):
         raise ValueError(f"{path} has no Metal1")
     limit = round(minimum / layout.dbu**2)
     return sorted(polygon.area() * layout.dbu**2 for polygon in region.each() if polygon.area() < limit)
-
-
-def generate(cell, folder):
-    drsgen = BUILD / "drsgen"
-    assert drsgen.is_file(), f"{drsgen} is not built"
-    gds = folder / f"{cell}.gds"
-    result = subprocess.run(
-        [str(drsgen), "--template", str(TEMPLATE), "--cell", str(CASES / cell), "--gds", str(gds),
-         "--lef", str(folder / f"{cell}.lef")],
-        capture_output=True, text=True, timeout=TIMEOUT)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return gds
 
 
 # the pads of A2, A1 and B can stand on one track, where the lone pad of A1 has no room to grow

@@ -293,6 +293,34 @@ def test_odd_rectangle_is_measured(tmp_path, both):
         fails_on(result, "metal1 0.280 um apart")
 
 
+def beside_pad(side, widened):
+    # a poly contact's pad (0.16 um by 0.26 um) at the node x 1.0 um, where the
+    # track 2 wire starts; a widened rail also has a 0.04 um strip along the top
+    # of its wire from x 0.92 um to 1.42 um, whose first 0.16 um lies under the pad
+    drawn = rail(side)
+    drawn.box(METAL1, 920, 710, 1080, 970)
+    if widened:
+        drawn.box(METAL1, 920, 920, 1420, 960)
+    return drawn
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["rail0", "rail1"])
+def test_widening_beside_pad_hand_calculation(tmp_path, side):
+    # new wire only beside the pad: (1.42 - 1.08) * 0.04 / 0.16 = 0.085 um
+    first, second = beside_pad(1, side > 0), beside_pad(-1, side < 0)
+    result = check_pair(matched_slice(first, second).write(tmp_path / "rails.gds"))
+    fails_on(result, "metal1 0.085 um apart")
+    wider, plain = ("R0", "R1") if side > 0 else ("R1", "R0")
+    assert result.rails[plain]["metal1"] == pytest.approx(5.000, abs=1e-9)
+    assert result.rails[wider]["metal1"] == pytest.approx(5.085, abs=1e-9)
+
+
+def test_widening_beside_pad_on_both_rails_passes(tmp_path):
+    result = check_pair(matched_slice(beside_pad(1, True), beside_pad(-1, True)).write(tmp_path / "rails.gds"))
+    passes(result)
+    assert result.rails["R0"]["metal1"] == pytest.approx(5.085, abs=1e-9)
+
+
 def test_ring_length_hand_calculation(tmp_path):
     # R0 is a metal1 ring of four 0.16 um wires whose nodes are the corners of
     # a 1.00 um square, and R1 the same ring drawn as one wire short of it

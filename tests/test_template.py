@@ -135,15 +135,16 @@ def plant_nwell_notch(path, folder, template, where):
                       template.nwell_bottom - step)
         return nwell.interacting(db.Region(room)).is_empty()
 
-    lefts = {"left edge": 0, "beside left edge": step, "right edge": width - size,
-             "beside right edge": width - size - step}
+    space = template.nwell_band_edge_space
+    lefts = {"over left space": space - step, "at left space": space, "over right space": width - space - size + step,
+             "at right space": width - space - size}
     if where in lefts:
         left = lefts[where]
         if not clear(left):
             pytest.fail(f"{path.name}: the cell's own NWell is in the way of a notch at the {where}")
     else:
         runs = []
-        for left in range(step, width - size - step + 1, step):
+        for left in range(space, width - space - size + 1, step):
             if not clear(left):
                 continue
             if runs and runs[-1][-1] == left - step:
@@ -198,7 +199,7 @@ def test_missing_ptap_fails(emitted, template, tmp_path):
     assert len(findings) == 1 and "ptap1" in findings[0].message, report(findings)
 
 
-@pytest.mark.parametrize("where", ["free", "beside left edge", "beside right edge"])
+@pytest.mark.parametrize("where", ["free", "at left space", "at right space"])
 @pytest.mark.parametrize("emitted", emitted_cells())
 def test_nwell_notch_under_band_passes(emitted, where, template, tmp_path):
     findings = check.check_file(plant_nwell_notch(require(emitted), tmp_path, template, where), template)
@@ -208,8 +209,8 @@ def test_nwell_notch_under_band_passes(emitted, where, template, tmp_path):
 @pytest.mark.parametrize("where, words", [
     ("short", "stops at y = 1.745 um, short of the NWell bottom 1.750 um"),
     ("deep", "starts at y = 1.305 um, not at the band bottom 1.310 um"),
-    ("left edge", "runs from x = 0.000 to"),
-    ("right edge", "not inside the cell from 0 to"),
+    ("over left space", "runs from x = 0.305 to"),
+    ("over right space", "not inside the cell's sides by the edge space, from 0.310 to"),
 ])
 @pytest.mark.parametrize("emitted", emitted_cells())
 def test_nwell_notch_off_band_fails(emitted, where, words, template, tmp_path):

@@ -43,6 +43,8 @@ PlaceProblem place_problem(const Template& t, const Netlist& netlist, const Cell
     problem.images = file.images;
     problem.mirror = file.mirror;
     problem.centre = file.centre;
+    for (const auto& band : file.bands)
+        problem.banded.insert({band.pair.first, band.pair.second});
     problem.crossing_limit = file.crossing_limit;
     problem.costs = placement_costs(t);
     problem.rlimit = file.placement_rlimit ? file.placement_rlimit : t.placement_rlimit;

@@ -110,8 +110,11 @@ private:
         const Coord width = f.width, h = t.height;
         add(layers::boundary, {0, 0, width, h});
         add(layers::nwell, {-t.nwell_side, t.nwell_bottom, width + t.nwell_side, h + t.nwell_top_extension});
+        // the dip reaches a pitch past the band, but stays inside the cell's sides by the edge space; it is
+        // symmetric, so both rails of the band keep the same part over the well
         for (const Box& band : graph.band_boxes)
-            add(layers::nwell, {band.x0 - t.metal1_pitch, t.nwell_band_bottom, band.x1 + t.metal1_pitch, t.nwell_bottom});
+            add(layers::nwell, {std::max(band.x0 - t.metal1_pitch, t.nwell_band_edge_space), t.nwell_band_bottom,
+                                std::min(band.x1 + t.metal1_pitch, width - t.nwell_band_edge_space), t.nwell_bottom});
         add(layers::psd, {-t.psd_side, t.psd_bottom, width + t.psd_side, t.psd_top});
 
         const Coord half_tap = t.tap_width / 2;

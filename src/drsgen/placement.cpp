@@ -86,7 +86,20 @@ public:
                                                 : ": unsat, no placement meets the constraints"),
                         budget.spent());
         ++found;
-        const z3::model model = problem.get_model();
+        z3::model model = problem.get_model();
+
+        // where the best placement lets a twin net cross the centre line without a band, every placement from
+        // here on keeps each twin net in its own half, if one exists, even at a greater width or wirelength
+        if (!halves_tried && !halves.empty() && !model.eval(z3::mk_and(halves), true).is_true()) {
+            halves_tried = true;
+            problem.push();
+            problem.add(z3::mk_and(halves));
+            if (budget.check(problem) == z3::sat) {
+                model = problem.get_model();
+            } else {
+                problem.pop();
+            }
+        }
 
         // the next call gives the next best, neither this one nor, unmirrored, its reversal
         z3::expr_vector chosen(context), reversed(context);
@@ -129,6 +142,9 @@ private:
     // at[c][k][o]: a transistor of class c in column k, orientation o
     std::vector<std::vector<std::array<z3::expr, 2>>> at;
     int found = 0;
+    // one literal for each twin pair that no band carries: the pair does not cross the centre line
+    z3::expr_vector halves{context};
+    bool halves_tried = false;
 
     void split_rows()
     {
@@ -425,6 +441,20 @@ private:
                     weights.push_back(-1);
                 }
                 problem.add(z3::pbeq(literals, weights.data(), 0));
+            }
+        // a twin net with terminals in both halves crosses the centre line, where the router can't draw it as the
+        // mirror image of its twin; only a band carries a pair across
+        if (p.mirror)
+            for (const auto& [net, twin] : image) {
+                if (net > twin || p.banded.count(net) || !nets.count(net))
+                    continue;
+                std::vector<z3::expr> left_half[2];
+                for (int side = 0; side < 2; ++side)
+                    for (std::size_t k = 0; k < free_columns; ++k)
+                        for (int r = 0; r < 2; ++r)
+                            for (int slot = 0; slot < 3; ++slot)
+                                left_half[side].push_back(slot_net(r, k, side == 0 ? net : twin, slot));
+                halves.push_back(!(any(left_half[0]) && any(left_half[1])));
             }
         for (const auto& [net, crossing] : crossings)
             for (const auto& cross : crossing)

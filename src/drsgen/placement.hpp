@@ -38,6 +38,7 @@ struct PlaceProblem {
     std::vector<std::pair<std::string, std::string>> images;
     bool mirror = false;
     std::string centre;  // net of the contacts on the centre line of a mirrored cell, in both rows
+    std::set<std::string> banded;  // rails of the pairs that a band carries across the centre line
     int crossing_limit = 0;  // most signal nets across any cut between neighbouring positions; 0 sets none
     PlaceCosts costs;
     std::uint64_t rlimit = 0;

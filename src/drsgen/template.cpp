@@ -126,6 +126,7 @@ Template load_template(const std::string& path)
     t.nwell_side = length(nwell, path, "nwell", "side_extension");
     t.nwell_bottom = length(nwell, path, "nwell", "bottom");
     t.nwell_band_bottom = length(nwell, path, "nwell", "band_bottom");
+    t.nwell_band_edge_space = length(nwell, path, "nwell", "band_edge_space");
     t.nwell_top_extension = length(nwell, path, "nwell", "top_extension");
 
     const auto& psd = section(root, path, "psd");

@@ -22,6 +22,7 @@ struct Template {
     Coord nwell_side = 0;
     Coord nwell_bottom = 0;
     Coord nwell_band_bottom = 0;  // lower edge under a crossing band
+    Coord nwell_band_edge_space = 0;  // least distance from the dip under a band to the cell's sides
     Coord nwell_top_extension = 0;
     Coord psd_side = 0;
     bool ntap = false;

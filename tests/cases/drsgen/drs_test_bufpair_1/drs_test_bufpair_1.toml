@@ -1,0 +1,5 @@
+[cell]
+name = "drs_test_bufpair_1"
+pins = { D0 = "INPUT", D1 = "INPUT", Q0 = "OUTPUT", Q1 = "OUTPUT" }
+pairs = [["D0", "D1"], ["Q0", "Q1"], ["Q0B", "Q1B"]]
+mirror = true

@@ -1,0 +1,17 @@
+* drs_test_cross_1: the cell of drs_test_band_1 with no band, so that Q0 and Q1 cross the centre line unmirrored
+.subckt drs_test_cross_1 D0 D1 KI Q0 Q1 KO VDD VSS
+MN1_0 Q0 D0 N1_0 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MN2_0 N1_0 KI VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP1_0 Q0 D0 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MP2_0 Q0 KI VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MN1_1 Q1 D1 N1_1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MN2_1 N1_1 KI VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP1_1 Q1 D1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MP2_1 Q1 KI VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MN7_0 KO Q0 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MN7_1 KO Q1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MP7_0 X0 Q0 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MP8_0 KO Q1 X0 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MP7_1 X1 Q1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+MP8_1 KO Q0 X1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1 m=1
+.ends drs_test_cross_1

@@ -46,12 +46,21 @@ The sizes are from `signoff run signoff/regstudy.toml` (figures drs_th22_1.area_
 
 ## Generator figures
 
-Each cell was generated on one core of this machine (`taskset -c 5` and `taskset -c 6`, with the command that `make cells` runs for it). `make cells` runs the cells in parallel, one drsgen process a cell, and took 67 s on 8 cores (126 CPU-seconds), within the architecture's budget of 4 CPU-minutes for every cell.
+Each cell and each drsgen case that CI draws was generated on one core of this machine, one drsgen process a core, all at once (`taskset -c N build/cmake/drsgen --template template/sg13g2_slice.toml --cell FOLDER --gds FILE --lef FILE`, at the commit that added drs_test_bufpair_1). `make cells` runs the two cells in parallel and took 67 s on 8 cores (126 CPU-seconds) at an earlier commit, within the architecture's budget of 4 CPU-minutes for every cell. The solves are those of the route drawn.
 
-| cell | size (um) | placement rlimit | routing rlimit | wire (um) | vias | wall time on one core (s) |
-|---|---|---|---|---|---|---|
-| drs_th22_1 | 4.32 by 3.78 | 3,808,713 over 7 placements | 53,087,262 over 7 routings | 13.815 | 5 | 72.9 |
-| drs_nclbit_1 | 12.00 by 3.78 | 9,863,922 over 1 placement | 120,437,388 over 1 routing | 73.420 | 38 | 84.6 |
+| cell | size (um) | placement rlimit | routing rlimit | solves | wire (um) | vias | wall time on one core (s) |
+|---|---|---|---|---|---|---|---|
+| drs_th22_1 | 4.32 by 3.78 | 3,808,713 over 7 placements | 53,087,262 over 7 routings | 606 | 13.815 | 5 | 47.8 |
+| drs_nclbit_1 | 12.00 by 3.78 | 9,863,922 over 1 placement | 120,437,388 over 1 routing | 14 | 73.420 | 38 | 60.6 |
+| drs_test_aoi21 | 2.40 by 3.78 | 19,667 | 13,627,407 | 178 | 4.470 | 2 | 3.7 |
+| drs_test_invpair_1 | 1.92 by 3.78 | 5,404 | 2,273,715 | 17 | 4.200 | 4 | 1.4 |
+| drs_test_invpair_2 | 2.88 by 3.78 | 18,087 | 8,055,662 | 308 | 5.220 | 4 | 7.3 |
+| drs_test_bufpair_1 | 3.36 by 3.78 | 78,322 | 24,036,203 | 124 | 9.780 | 4 | 9.8 |
+| drs_test_band_1 | 4.80 by 3.78 | 172,266 | 23,306,817 | 44 | 24.120 | 20 | 19.0 |
+| drs_test_band_2 | 2.88 by 3.78 | 19,705 | 7,281,435 | 493 | 5.100 | 2 | 8.5 |
+| drs_test_cross_1 | 4.80 by 3.78 | 215,236 | 52,180,131 | 8 | 25.260 | 15 | 49.6, then fails in the drawing stage (listed miss) |
+
+drs_test_bufpair_1 routed in 179 solves and an rlimit of 37.4 million with drsgen at 851ba34, and in 289 solves and 127.3 million at 692cd18, where the placer had put its inner nodes across the centre line (doc/generator.rst, Placement and Routing). drs_test_band_3 fails at its first placement, as it must. drs_test_aoi22 is not drawn in CI.
 
 For drs_th22_1 the first six placements, at a contact offset of 0 um, were proved unroutable in about 1 s each, and the seventh routed. drsgen proved that no shorter route exists, nor one as short with fewer vias, poly contacts and pad growths. drs_nclbit_1 routes at its first placement, at a contact offset of 0.085 um, in 14 solves, and its one improvement round leaves the route not proved least.
 
