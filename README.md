@@ -104,18 +104,18 @@ tests/cases/solver holds 33 small placement and routing cases, each with at leas
 
 .ci/run installs its packages, runs `make check`, prints the time of each step and the pending list, and fails unless the sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
 
-The step times below were measured with `bash .ci/run` from a fresh clone of commit 4ffc6e0 and an empty HOME: on 8 cores with the machine otherwise idle, and under `taskset -c 0,1` while a characterisation of 14 s ran on the other cores. The packages were already installed, so the install step only checked them.
+The step times below were measured with `bash .ci/run` from a fresh clone of commit be14704 and an empty HOME, with the machine otherwise idle: on 8 cores, and under `taskset -c 0,1`. The packages were already installed, so the install step only checked them.
 
 | step | 8 cores (s) | 2 cores (s) |
 |---|---|---|
 | install | 4 | 3 |
-| make setup | 3 | 4 |
-| make tools | 38 | 121 |
-| make cells | 77 | 78 |
-| make extract | 1 | 3 |
-| make lib | 149 | 344 |
-| make unit | 162 | 197 |
-| make signoff | 323 | 619 |
-| total | 757 | 1369 |
+| make setup | 4 | 3 |
+| make tools | 39 | 91 |
+| make cells | 100 | 80 |
+| make extract | 3 | 3 |
+| make lib | 157 | 304 |
+| make unit | 244 | 274 |
+| make signoff | 331 | 665 |
+| total | 882 | 1423 |
 
-On 2 cores the faults item took 543 s of the sign-off's 619 s. From a clone of c2d4ebf the same run took 1036 s, with lib at 231 s and the sign-off at 508 s. Neither step changed between the two commits, so their difference comes from the machine. The unit step also carries the tests added since, among them three more ngspice runs of the hold cross-check. Each of the two feedback-cut faults builds the tools and drs_th22_1 again in its own copy, and the swap fault builds the tools and drs_nclbit_1, which keeps its route because its patch exchanges the two names back as drsgen reads them. `make cells` runs its two cells at once, so on 2 cores it takes about as long as drs_nclbit_1 alone.
+On 2 cores the faults item took 607 s of the sign-off's 665 s, and on 8 cores 304 s of 331 s. Each of the two feedback-cut faults builds the tools and drs_th22_1 again in its own copy, and the swap fault builds the tools and drs_nclbit_1, which keeps its route because its patch exchanges the two names back as drsgen reads them. `make cells` runs its two cells at once, so on 2 cores it takes about as long as drs_nclbit_1 alone. pytest runs one test at a time, so the unit step gains little from more cores. The drsgen cases of the generator table above take 99 s of one core between them, of which drs_test_cross_1 takes 50 s.
