@@ -353,7 +353,8 @@ its missing part stands in signoff/pending.
      - None yet: a piece of such a rail that must grow to the minimum area
        has no twin to grow with. drs_test_cross_1 (drs_test_band_1 with its
        band taken away) routes and then fails with "a Metal2 piece of Q0 has
-       no mirror twin".
+       no mirror twin": the route of Q0 has a Via1 whose Metal2 pad of
+       0.058 um2 joins no other Metal2, and Q1 has no such pad.
      - tests/test_drsgen_mirror.py runs drs_test_cross_1 as a listed miss
        (own:miss:drsgen_crossing_pair).
      - open

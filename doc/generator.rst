@@ -318,7 +318,9 @@ grows at both ends, or else at one. A growth that would break a spacing fails th
 piece and its twin grow alike. A rail that crosses the centre line without a
 band has no twin, so a piece of it under the minimum area fails the cell with
 "has no mirror twin". drs_test_cross_1, drs_test_band_1 with its band taken
-away, fails so, and stands in signoff/pending as a listed miss. Every port and every net of a pair gets a text
+away, fails so: the route of Q0 has a Via1 whose Metal2 pad joins no other
+Metal2 and is under the Metal2 minimum area, and Q1 has no such pad. It stands
+in signoff/pending as a listed miss. Every port and every net of a pair gets a text
 label on Metal1 (8/25), so that scripts/railcheck.py can find the rails.
 
 Abstract cases

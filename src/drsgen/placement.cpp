@@ -446,7 +446,7 @@ private:
         // mirror image of its twin; only a band carries a pair across
         if (p.mirror)
             for (const auto& [net, twin] : image) {
-                if (net > twin || p.banded.count(net) || !nets.count(net))
+                if (net > twin || p.banded.count(net))
                     continue;
                 std::vector<z3::expr> left_half[2];
                 for (int side = 0; side < 2; ++side)
