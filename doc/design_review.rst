@@ -383,7 +383,8 @@ its missing part stands in signoff/pending.
        NW.d, so the dip now keeps ``[nwell] band_edge_space`` (0.31 um) from
        both sides, and tests/template_check.py holds every dip to it.
      - tests/test_drsgen_band.py draws drs_test_band_2 and checks its
-       crossing tracks, its dip and its edge space, and fails
+       crossing tracks, its dip and, with tests/template_check.py, its edge
+       space, and fails
        drs_test_band_3 with "no gate of Q0 or Q1 stands beside the centre
        line". tests/test_template.py plants dips one grid step past the edge
        space on each side. The kit's DRC, LVS, LEF and abutment checks

@@ -355,8 +355,9 @@ exhausted rlimit, an unsat cell whose unsat core is printed, and width searches
 that end routed, unroutable and undecided. tests/test_drsgen_band.py generates
 drs_test_band_1, a small cell with one band, and drs_test_band_2, whose only
 gates are the band's rails, so that the band reaches out to column 0, and
-checks on each the tracks of the crossing, the NWell under the band and its
-edge space, and the gate count of its one-row columns. It also runs
+checks on each the tracks of the crossing, the NWell under the band, the gate
+count of its one-row columns and every rule of tests/template_check.py, the
+dip's edge space among them. It also runs
 drs_test_band_3, whose band pair gates nothing, which must fail with "no gate
 of Q0 or Q1 stands beside the centre line". tests/test_drsgen_mirror.py
 generates drs_test_bufpair_1 and checks that each net's Metal1, Via1 and

@@ -55,6 +55,7 @@ def generate(cell, folder):
 
 class Drawn:
     def __init__(self, gds):
+        self.path = gds
         self.layout = db.Layout()
         self.layout.read(str(gds))
         tops = self.layout.top_cells()

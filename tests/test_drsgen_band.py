@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+import template_check as check
 from drsgen_drawn import ACTIV, CASES, GATPOLY, NWELL, TEMPLATE, Drawn, generate, read_toml, run_drsgen, transistors
 
 # drs_test_band_2 has gates of Q0 and Q1 only, so its band reaches out to the gate in column 0
@@ -62,16 +63,16 @@ def test_nwell_dips_under_the_band(band_cell, template):
         assert bottom(x) == band_cell.units(template["nwell"]["bottom"])
     assert nwell.bbox().bottom == band_cell.units(template["nwell"]["band_bottom"])
 
-    # the dip keeps the edge space from both sides, where a neighbour's n diffusion may stand
-    dip = nwell & db.Region(db.Box(-band_cell.width, 0, 2 * band_cell.width,
-                                   band_cell.units(template["nwell"]["bottom"])))
-    space = band_cell.units(template["nwell"]["band_edge_space"])
-    assert dip.bbox().left >= space and dip.bbox().right <= band_cell.width - space, dip.bbox()
-
     # the dip stops short of the n diffusion
     n_row = db.Region(db.Box(0, band_cell.units(template["devices"]["nmos_bottom"]), band_cell.width,
                              band_cell.units(template["devices"]["nmos_top_max"])))
     assert (nwell & band_cell.region(ACTIV) & n_row).is_empty()
+
+
+# the template's own check, which also holds the dip under the band to the edge space from both sides
+def test_band_cell_keeps_the_template(band_cell):
+    findings = check.check_file(band_cell.path, check.load_template(TEMPLATE))
+    assert not findings, "\n".join(map(str, findings))
 
 
 # a poly line of a column with a PMOS only must not reach the n diffusion, where it would make a gate
@@ -90,10 +91,9 @@ def test_gates_are_the_schematic_transistors(band_cell, cell, template):
 def test_band_gates_fill_every_column():
     schematic = (CASES / "drs_test_band_2" / "drs_test_band_2.spice").read_text()
     gates = {line.split()[2] for line in schematic.splitlines() if line.startswith("M")}
-    band = read_toml(CASES / "drs_test_band_2" / "drs_test_band_2.toml")["band"][0]
-    assert gates == set(band["pair"])
-    cell = read_toml(CASES / "drs_test_band_2" / "drs_test_band_2.toml")
-    assert cell["floorplan"]["spare_columns"] == 0
+    generator = read_toml(CASES / "drs_test_band_2" / "drs_test_band_2.toml")
+    assert gates == set(generator["band"][0]["pair"])
+    assert generator["floorplan"]["spare_columns"] == 0
 
 
 # the band pair of drs_test_band_3 gates no transistor, so no gate beside the centre line gives the band a reach
