@@ -13,7 +13,8 @@ needed, the crossing band, was reviewed on its own by a reviewer who had only
 the specification and the plan, and rows R3.2 to R3.5 hold that review's cases.
 Rows R4.1 to R4.5 hold the cases of a fourth review, which ran drsgen and
 railcheck.py on cells that the project does not hold and planted small changes
-in a copy of the code.
+in a copy of the code. Rows R5.1 and R5.5 are the two rows of a fifth review of
+the plan that concern drsgen's placer and its figures in CI.
 
 A row is covered when the test or run that covers it is part of the build and
 runs in CI. An open row names the test or run to come and the key under which
@@ -403,4 +404,39 @@ its missing part stands in signoff/pending.
      - tests/test_railcheck.py, test_widening_beside_pad_hand_calculation
        (0.34 um by 0.04 um over 0.16 um gives 0.085 um, to 1e-9 um) on each
        rail, and the same widening on both rails, which passes.
+     - covered
+   * - R5.1
+     - high
+     - A column that holds one device (the outer columns of the NCL bit's
+       NOR2) has no (n net, p net) vertex in the joint diffusion graph, so a
+       width bound from that graph finds no pairing or charges both its
+       sides as broken gaps (0.89 um each against a true 0.38 um), about
+       1 um above a placement that exists. The placer would then call a
+       wider width least, or find nothing.
+     - A one-device column is an edge whose empty side may stand on any
+       vertex at the open cost. The graph holds only pairings of one gate
+       net, since drsgen has no poly cut yet (doc/generator.rst, Width
+       bound).
+     - tests/test_width_bound.py runs ``drsgen --case`` on every placement
+       case of tests/cases/solver and holds the bound to the least width
+       that tests/solver_search.py finds: equal on every case whose rows
+       leave a column empty and on place_open_nor2 (the NOR2 block), at or
+       below it on every other case, including one where a one-device column
+       stands beside a contacted source.
+     - covered
+   * - R5.5
+     - medium
+     - Keeping the best wirelength when the rlimit runs out would let CI
+       pass a search that ended on its limit, against the specification's
+       rule that a timed-out solve is a failure.
+     - The searches for the least width, wirelength, route length and via
+       count run outside CI (``drsgen --figures``) and print the figures
+       they reached and whether each is proved least. The generator file
+       states them in ``[figures]``, and CI makes one decided solve of each
+       stage at them. An unsat or exhausted solve fails the build.
+     - Every cell and drsgen case is generated in CI at its stated figures,
+       with the rlimit of each stage printed. tests/test_drsgen_figures.py
+       states each figure of drs_test_invpair_2 one step below the least and
+       needs a failure that names it, and runs the figure search on the
+       cell, which must print the figures its generator file states.
      - covered

@@ -80,9 +80,14 @@ Generator file
    * - ``[solver]``
      - optional overrides of the template's ``placement_rlimit``,
        ``routing_rlimit``, ``placement_tries``, ``improve_rounds`` and
-       ``contact_offsets``
+       ``contact_offsets``; the last three steer the figure search only
+   * - ``[figures]``
+     - the figures at which CI places and routes the cell (see Stated
+       figures)
 
-Any other key is an error.
+Any other key is an error. The placement rlimit bounds each step of the
+placer on its own: the width bound, the checks for a width and the checks for a
+shorter wirelength.
 
 Placement
 ---------
@@ -121,11 +126,17 @@ no contact where both terminals meet. A signal contact can keep an extra
 offset from the gates beside it (see Routing). The larger of the two rows'
 gaps sets the column pitch.
 
-z3 minimises the diffusion length first and then the estimated wirelength,
-which is the sum over signal nets of the span between their first and last
-appearance, counted in half columns. Both objectives are sums of booleans (a
+The placer's figures are the diffusion length (width) and the estimated
+wirelength, which is the sum over signal nets of the span between their first
+and last appearance, counted in half columns. Both are sums of booleans (a
 ladder of cost levels for each gap, and one boolean for each net and cut), so
-the whole problem stays in z3's SAT core. The two rails of a pair must have
+the whole problem stays in z3's SAT core, and a limit on either is one
+pseudo-Boolean constraint. The placer uses plain z3 checks and no optimiser.
+Searching for the least, it checks each width that the gaps' cost levels can
+sum to, from the width bound (below) upward, until one holds a placement, and
+then asks for a shorter wirelength at that width until z3 proves that none
+exists. The next placement is the best one left. In CI it makes one check at
+the figures that the generator file states (see Stated figures). The two rails of a pair must have
 equal spans. In a mirrored cell only the left half is free; the right half is
 its image, and a class that is its own image must be placed an even number of
 times. A transistor whose image is itself cannot be placed and is reported as
@@ -137,17 +148,46 @@ congestion that the wirelength estimate does not see.
 
 A pair or image net with terminals in both halves of a mirrored cell crosses
 the centre line, where the router can't draw it as its twin's mirror image (see
-Routing). Only a band should carry a pair across. So when the best placement
-lets a net that no band carries cross, the placer asks once more with every
-such net held in its own half. If a placement of that kind exists, it and every
-later one is taken, even at a greater width or wirelength. If none exists, the
-placer goes on with the crossing placements. Without this rule the best
+Routing). Only a band should carry a pair across. So the placer first asks
+whether a placement exists with every such net that no band carries held in
+its own half. If one does, every placement it gives keeps that rule, even at a
+greater width or wirelength. If none does, the placer goes on without it.
+Without this rule the best
 placement of drs_test_bufpair_1 (two inverters a rail) put the inner nodes Q0B
 and Q1B across the centre line. It was no wider and no longer than the mirrored
 placement, and was picked among equals. Its route needed 289 solves and an
 rlimit of 127.3 million, against 124 solves and 24.0 million now, and the
-drawing stage then found no mirror twin for a piece of Q1B. Cells whose best
-placement has no such crossing, drs_nclbit_1 among them, are placed as before.
+drawing stage then found no mirror twin for a piece of Q1B.
+
+Width bound
+-----------
+
+Every column is an edge of the joint diffusion graph, from the vertex (left n
+net, left p net) to the vertex (right n net, right p net), for each pairing of
+an NMOS and a PMOS with the same gate and each twist of their diffusions. A
+run of columns with no diffusion break is a trail in that graph. Half the count
+of odd vertices therefore bounds the runs from below, and every run after the
+first costs a broken gap (0.89 um), while a joint inside a run costs at least
+the contacted or the open gap (0.38 um). A joint costs the uncontacted gap only
+on a vertex whose two nets are series nodes, or a series node and an empty
+side, and such a vertex serves one joint at most. A column that holds one
+device is an edge whose empty side may stand on any vertex, because its
+neighbour pays the open cost there and not a break. In a mirrored cell the
+graph holds one half, chosen class by class with the classes' images, and the
+two halves' runs join at the centre only on a vertex that is its own image.
+z3's Optimize finds the least cost over the pairings, twists and empty sides,
+a problem far smaller than the placement.
+
+The bound leaves out the contact offset, the pairs' equal spans, the centre net
+and the crossing limit, each of which can only widen a placement, and it does
+not count the graph's connected parts, so it never exceeds the least width.
+tests/test_width_bound.py holds it to the least width that
+tests/solver_search.py finds. It is equal on every placement case of
+tests/cases/solver whose rows leave a column empty and on the NCL bit's NOR2
+block (place_open_nor2), and at or below it on the rest. It falls below only on
+place_nand3_nor2 and place_span_stretch, whose pairs' equal spans cost width.
+On drs_nclbit_1 it is 9.33 um against a least width of 10.52 um at the contact
+offset of 0.085 um, which the bound leaves out.
 
 The cell width is the diffusion length plus 0.11 um on each side, rounded up
 to whole Metal2 columns of 0.48 um, with the diffusion centred. Spare columns
@@ -274,14 +314,66 @@ is the one z3 returns and is not minimised. The second solve runs in what is
 left of the routing rlimit, and where that runs out the core is reported as
 undecided.
 
-The first solve finds any route that meets all constraints. A cell for which
-none exists is tried again with the next placement (``placement_tries``, best
-first) and then with the next contact offset (``contact_offsets``); when every
-try is unsat drsgen fails. After the first route, up to ``improve_rounds``
-rounds each ask for a shorter one, and then for one with fewer vias, poly
-contacts and growths. A round that proves none exists ends the search, and the
-route is reported as the least. A round that spends its ``round_rlimit`` without an
-answer also ends it, and the route is then reported as not proved least.
+Stated figures
+--------------
+
+Every generator file states the figures of its cell in a ``[figures]`` table,
+and CI makes one decided solve of each stage at them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - key
+     - unit
+     - meaning
+   * - contact_offset
+     - um
+     - offset of the signal contacts; the first of ``contact_offsets`` when
+       left out
+   * - width
+     - um
+     - diffusion length of the placement; needed by every other key
+   * - wirelength
+     - half columns
+     - placement wirelength
+   * - placement
+     - count
+     - which placement at these figures, in the order that the placer gives
+       them; 1 when left out
+   * - route_length
+     - um
+     - Metal1 and Metal2 of every net
+   * - vias
+     - count
+     - Via1 cuts
+
+The placer checks for a placement at or below the width and the wirelength,
+and takes the given one in its order, blocking each before it. The router then
+checks once for a matched route at or below the route length and the via
+count. A check that cuts a loop or a loose piece of wire is repeated, and the
+route line counts these checks. An unsat check or an exhausted rlimit fails
+the cell. The figures are assumptions of the check, so z3's unsat core shows
+whether a figure is the cause, and a figure below the least is named, for
+example ``unsat at the stated width of 2.335 um, which is below the least``.
+Where the core holds both route figures, each is tried alone first.
+
+The figures come from a search outside CI::
+
+   drsgen --template template/sg13g2_slice.toml --cell cells/NAME --figures
+
+At each contact offset it finds the least width and wirelength and says
+whether each is proved least. It then takes the figure pairs in order from the
+least, and at each the placements in the order that CI's stated check gives
+them, skipping any placement (or its reversal) routed before. It routes each,
+first any matched route and then up to ``improve_rounds`` rounds that each ask
+for a shorter route and then for fewer vias, poly contacts and growths. It
+stops at the first placement that routes and draws, says whether the route was
+proved least, and prints the ``[figures]`` table for the generator file.
+``placement_tries`` bounds the placements routed at each offset. Because the
+search reaches each placement through the same check as CI, with the z3
+release that scripts/requirements.txt pins, CI draws the placement that the
+search routed.
 
 Width search
 ------------
@@ -328,7 +420,8 @@ Abstract cases
 
 ``drsgen --case FILE`` solves an abstract placement or routing case of
 tests/cases/solver with the same engines and prints one line, for example
-``case pair_detour route length=2880 vias=0 rlimit=127111``. The case format
+``case pair_detour route length=2880 vias=0 rlimit=127111``. A place case
+also prints ``bound=``, the width bound in nm. The case format
 and the rules of its optimum are given at the top of tests/solver_search.py,
 an exhaustive search that shares no code with drsgen.
 
@@ -348,8 +441,13 @@ lacks, a net in two pairs and a transistor cut by the mirror axis. It refuses a
 band whose tracks are not neighbours or not signal tracks, whose side tracks
 are not its outer neighbours, whose side net is a rail or has a mirror twin,
 whose pair is not one of the cell's pairs, or that stands in a cell that is not
-mirrored, and an odd or negative spare-column count in a mirrored cell. Each of
-these names the file and line, exits with status 1 and leaves no output.
+mirrored, an odd or negative spare-column count in a mirrored cell, and a
+figure that is negative, not a number or given without a width. Each of
+these names the file and line, exits with status 1 and leaves no output. A
+generator file with no ``[figures]`` fails with its file named.
+tests/test_drsgen_figures.py plants each bad figure, states each figure of
+drs_test_invpair_2 one step below the least and needs the failure to name it,
+and runs the figure search, which must print the figures that the file states.
 tests/test_drsgen_input.py plants each of these in a copy, together with an
 exhausted rlimit, an unsat cell whose unsat core is printed, and width searches
 that end routed, unroutable and undecided. tests/test_drsgen_band.py generates

@@ -108,8 +108,8 @@ error.
 ============================  ==========  ==========  =======
 Figure                        tt          ss          Limit
 ============================  ==========  ==========  =======
-droop_pct (%)                 0.000036    0.000091    10
-hold_current_na (nA)          0.67        1.51        500
+droop_pct (%)                 0.000038    0.000079    10
+hold_current_na (nA)          0.69        1.52        500
 ============================  ==========  ==========  =======
 
 The figures are from ``signoff sim signoff/regstudy.toml th22_null_hold``. With

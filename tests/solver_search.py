@@ -34,9 +34,11 @@ format leaves a point open, these readings are taken:
 """
 
 import argparse
+import functools
 import heapq
 import itertools
 import math
+import operator
 import sys
 import tomllib
 from pathlib import Path
@@ -592,6 +594,137 @@ def open_cost(costs):
     return costs["end"] + max(0, -(-space // 10) * 5)
 
 
+# the slot before the first column, which costs no gap
+START = ("start",)
+# the trail end that stands for the diffusion already placed
+PLACED = ("placed",)
+MATCHED = "matched"
+
+
+def device_classes(devices, long):
+    # devices of one row with the same gate and diffusion nets are interchangeable
+    found = {}
+    for device in devices:
+        found.setdefault((device[1], tuple(sorted(device[2:]))), []).append(device)
+    return [{"long": long, "gate": gate, "ends": ends, "members": members,
+             "turns": sorted({ends, ends[::-1]})}
+            for (gate, ends), members in sorted(found.items())]
+
+
+def least_trails(edges):
+    parent, degree = {}, {}
+
+    def root(node):
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
+
+    for first, second in edges:
+        degree[first] = degree.get(first, 0) + 1
+        degree[second] = degree.get(second, 0) + 1
+        parent[root(first)] = root(second)
+    odd = {}
+    for node, count in degree.items():
+        top = root(node)
+        odd[top] = odd.get(top, 0) + count % 2
+    return sum(max(1, count // 2) for count in odd.values())
+
+
+@functools.lru_cache(maxsize=None)
+def row_floor(devices, least_pieces, empties, before, cheap, prices):
+    """Least gap cost of the rest of one row.
+
+    The devices, with the last placed one when before is "device", fall into at
+    least least_pieces runs of shared diffusion, which a break or a run of
+    empty slots ends. At most cheap of the shared gaps sit on a series node.
+    """
+    cut, contacted, uncontacted, opened = prices
+    if devices == 0:
+        return 0
+    lead = opened if before == "empty" else 0
+    heads = (0, 1) if empties and before == "start" else (0,)
+    tails = (0, 1) if empties else (0,)
+    best = math.inf
+    for pieces in range(least_pieces, devices + 1):
+        shares = devices - pieces
+        shared = min(shares, cheap) * min(contacted, uncontacted) + max(0, shares - cheap) * contacted
+        for runs in range(min(pieces - 1, empties) + 1):
+            for head in heads:
+                for tail in tails:
+                    spent = runs + head + tail
+                    if spent > empties or (empties and before != "empty" and spent == 0):
+                        continue
+                    best = min(best, lead + (head + tail + 2 * runs) * opened + (pieces - 1 - runs) * cut + shared)
+    return best
+
+
+def advance_pair(entry, spots, ending, next_position, last_position):
+    """One pair's state after a column, or None when the spans can no longer match.
+
+    spots holds the lowest and highest position of each net in the column, or
+    None, and ending tells whether the net ends there. An entry keeps what the
+    rest of the row needs, which is the first position of a net whose twin has
+    not started, the span of a finished net, the difference of two first
+    positions or the position where the net still open must end.
+    """
+    kind = entry[0] if entry else None
+    if kind == "target":
+        _, side, target = entry
+        if spots[side] is None:
+            result = entry
+        elif spots[side][1] > target:
+            return None
+        elif ending[side]:
+            return MATCHED if spots[side][1] == target else None
+        else:
+            result = entry
+    elif kind == "gap":
+        lasts = [spots[side][1] if ending[side] else None for side in (0, 1)]
+        if None not in lasts:
+            return MATCHED if lasts[0] - lasts[1] == entry[1] else None
+        if lasts[0] is not None:
+            result = ("target", 1, lasts[0] - entry[1])
+        elif lasts[1] is not None:
+            result = ("target", 0, lasts[1] + entry[1])
+        else:
+            result = entry
+    else:
+        first, span = [None, None], [None, None]
+        if kind == "open":
+            first[entry[1]] = entry[2]
+        elif kind == "closed":
+            span[entry[1]] = entry[2]
+        for side in (0, 1):
+            if spots[side] is not None:
+                if first[side] is None:
+                    first[side] = spots[side][0]
+                if ending[side]:
+                    span[side] = spots[side][1] - first[side]
+        states = ["done" if span[side] is not None else "new" if first[side] is None else "open"
+                  for side in (0, 1)]
+        if states == ["done", "done"]:
+            return MATCHED if span[0] == span[1] else None
+        if "done" in states:
+            side = states.index("done")
+            if states[1 - side] == "open":
+                result = ("target", 1 - side, first[1 - side] + span[side])
+            else:
+                result = ("closed", side, span[side])
+        elif states == ["open", "open"]:
+            result = ("gap", first[0] - first[1])
+        elif "open" in states:
+            side = states.index("open")
+            result = ("open", side, first[side])
+        else:
+            result = ()
+    kind = result[0] if result else None
+    if kind == "closed" and result[2] > last_position - next_position:
+        return None
+    if kind == "target" and not next_position <= result[2] <= last_position:
+        return None
+    return result
+
+
 def solve_place(case, matched=True):
     costs = case["costs"]
     supplies, ports = case["supplies"], case["ports"]
@@ -612,109 +745,332 @@ def solve_place(case, matched=True):
               if count == 2 and net not in gates and net not in ports and net not in supplies}
 
     def gap_cost(before, after):
-        if before is None and after is None:
+        if before is START or (before is None and after is None):
             return 0
         if before is None or after is None:
             return opened
-        if before[1] != after[0]:
+        if before != after:
             return costs["break"]
-        return costs["uncontacted"] if after[0] in series else costs["contacted"]
+        return costs["uncontacted"] if after in series else costs["contacted"]
 
-    def orientations(devices):
-        held = [device for device in devices if device is not None]
-        result = []
-        for flips in itertools.product((0, 1), repeat=len(held)):
-            turned = iter((device[2], device[3]) if flip == 0 else (device[3], device[2])
-                          for device, flip in zip(held, flips))
-            result.append(tuple(None if device is None else next(turned) for device in devices))
-        return result
+    def image(net):
+        return twin.get(net, net)
 
-    def mirrored(row):
-        for column in range(columns):
-            other = row[columns - 1 - column]
-            if row[column] is None or other is None:
-                if row[column] is not other:
-                    return False
+    # twins are one node of the diffusion graph under the mirror
+    def node(net):
+        return min(net, image(net)) if mirror else net
+
+    classes = device_classes(rows[longer], True) + device_classes(rows[shorter], False)
+    longs = [index for index, item in enumerate(classes) if item["long"]]
+    shorts = [index for index, item in enumerate(classes) if not item["long"]]
+    nets = sorted({net for item in classes for net in (item["gate"], *item["ends"])} - supplies)
+    bit = {net: 1 << index for index, net in enumerate(nets)}
+    for item in classes:
+        item["mask"] = bit.get(item["gate"], 0) | bit.get(item["ends"][0], 0) | bit.get(item["ends"][1], 0)
+
+    # classes that draw on one quota, a class and its image under the mirror
+    empties = columns - len(rows[shorter])
+    span = columns
+    groups = []
+    if mirror:
+        span, empties = columns // 2, empties // 2
+        index_of = {(item["long"], item["gate"], item["ends"]): index for index, item in enumerate(classes)}
+        for index, item in enumerate(classes):
+            if "image" in item:
                 continue
-            left, right = row[column]
-            if other != (twin.get(right, right), twin.get(left, left)):
-                return False
-        return True
+            other = index_of.get((item["long"], image(item["gate"]), tuple(sorted(map(image, item["ends"])))))
+            if other is None or len(classes[other]["members"]) != len(item["members"]):
+                return None
+            if other == index and len(item["members"]) % 2:
+                return None
+            groups.append((tuple(sorted({index, other})), len(item["members"]) // (2 if other == index else 1)))
+            item["image"], classes[other]["image"] = other, index
+    else:
+        groups = [((index,), len(item["members"])) for index, item in enumerate(classes)]
+    group_of = {index: number for number, (members, _) in enumerate(groups) for index in members}
+    numbers = {long: [number for number, (members, _) in enumerate(groups) if classes[members[0]]["long"] == long]
+               for long in (True, False)}
+    edge = [tuple(node(net) for net in classes[members[0]]["ends"]) for members, _ in groups]
 
-    best = None
-    shorter_by_gate = {}
-    for device in rows[shorter]:
-        shorter_by_gate.setdefault(device[1], []).append(device)
-
-    for longer_order in itertools.permutations(rows[longer]):
-        gate_row = [device[1] for device in longer_order]
-        if mirror and any(gate_row[columns - 1 - column] != twin.get(gate_row[column], gate_row[column])
-                          for column in range(columns)):
-            continue
-        longer_rows = [row for row in orientations(longer_order) if not mirror or mirrored(row)]
-        for shorter_order in shorter_orders(gate_row, shorter_by_gate):
-            shorter_rows = [row for row in orientations(shorter_order) if not mirror or mirrored(row)]
-            for longer_row in longer_rows:
-                for shorter_row in shorter_rows:
-                    width = 2 * costs["end"] + columns * costs["gate"]
-                    for column in range(1, columns):
-                        width += max(gap_cost(longer_row[column - 1], longer_row[column]),
-                                     gap_cost(shorter_row[column - 1], shorter_row[column]))
-                    if best is not None and width > best[0]:
-                        continue
-                    spans = place_spans(gate_row, (longer_row, shorter_row), supplies)
-                    if any(spans[first] != spans[second] for first, second in case["pairs"] if twin):
-                        continue
-                    result = (width, sum(spans.values()))
-                    if best is None or result < best[:2]:
-                        best = result + ({longer: (longer_order, longer_row), shorter: (shorter_order, shorter_row)},)
-    if best is None:
+    # the columns left must hold the shorter row's devices of each gate
+    fits = []
+    for key in {node(classes[index]["gate"]) for index in shorts}:
+        fits.append(tuple([number for number in numbers[long] if node(classes[groups[number][0][0]]["gate"]) == key]
+                          for long in (True, False)))
+    if any(sum(groups[number][1] for number in short) > sum(groups[number][1] for number in long)
+           for long, short in fits):
         return None
+
+    # each series node can save one contact in its own row, and a twin pair of them only one under the mirror
+    cheap_nets = {True: set(), False: set()}
+    for net in series:
+        holders = {item["long"] for item in classes if net in item["ends"]}
+        if len(holders) == 1:
+            cheap_nets[holders.pop()].add(bit[net] | (bit[image(net)] if mirror else 0))
+
+    # terminals of each net in each group, for the wirelength floor
+    touches = [[] for _ in groups]
+    for number, (members, _) in enumerate(groups):
+        item = classes[members[0]]
+        for position, net in enumerate(nets):
+            if net == item["gate"] and item["long"]:
+                touches[number].append((position, 0))
+            if net in (item["gate"], *item["ends"]):
+                touches[number].append((position, 1 if item["long"] else 2))
+
+    profiles = {}
+
+    def profile(used):
+        found = profiles.get(used)
+        if found is not None:
+            return found
+        remaining = [quota - sum(used[index] for index in members) for members, quota in groups]
+        placed = later = mirrored = 0
+        diffusion = {True: 0, False: 0}
+        for index, count in enumerate(used):
+            if count:
+                item = classes[index]
+                placed |= item["mask"]
+                diffusion[item["long"]] |= bit.get(item["ends"][0], 0) | bit.get(item["ends"][1], 0)
+                if mirror:
+                    mirrored |= classes[item["image"]]["mask"]
+        tally = [[0, 0, 0] for _ in nets]
+        for number, count in enumerate(remaining):
+            if count:
+                later |= classes[groups[number][0][0]]["mask"] | classes[groups[number][0][-1]]["mask"]
+                if not mirror:
+                    for position, kind in touches[number]:
+                        tally[position][kind] += count
+        feasible = all(sum(remaining[number] for number in short) <= sum(remaining[number] for number in long)
+                       for long, short in fits)
+        done = sum(used[index] for index in longs)
+        # the least wirelength still to come for each net
+        reach = []
+        if mirror:
+            later |= mirrored
+            spread = 2 * (placed & mirrored).bit_count() * (2 * span - 2 * done)
+        else:
+            for position, (gate, long, short) in enumerate(tally):
+                if not (placed >> position) & 1:
+                    reach.append(max(0, 2 * gate - 2, 2 * long - 4, 2 * short - 4))
+                elif (later >> position) & 1:
+                    reach.append(max(0, 2 * gate - 1, 2 * long - 2, 2 * short - 2))
+                else:
+                    reach.append(0)
+            spread = sum(reach)
+        counts = {long: tuple(remaining[number] for number in numbers[long]) for long in (True, False)}
+        found = profiles[used] = (remaining, counts, placed, later, diffusion, feasible, spread, reach)
+        return found
+
+    prices = (costs["break"], costs["contacted"], costs["uncontacted"], opened)
+    rows_floors = {}
+
+    # the centre gap shares only a net that is its own image
+    centre = costs["break"]
+    for index in longs:
+        for net in classes[index]["ends"]:
+            if image(net) == net:
+                centre = min(centre, costs["uncontacted"] if net in series else costs["contacted"])
+
+    def cheap_shares(long, laid, last):
+        mark = 0 if last is START or last is None else bit.get(last, 0)
+        return sum(1 for nets_of_twins in cheap_nets[long] if nets_of_twins & (~laid | mark))
+
+    def row_bound(long, counts, last, spare, cheap):
+        key = (long, counts, last, spare, cheap)
+        found = rows_floors.get(key)
+        if found is None:
+            edges = [edge[number] for number, count in zip(numbers[long], counts) for _ in range(count)]
+            if last is START or last is None:
+                found = row_floor(len(edges), least_trails(edges) if edges else 0, spare,
+                                  "start" if last is START else "empty", cheap, prices)
+            else:
+                found = row_floor(len(edges) + 1, least_trails(edges + [(PLACED, node(last))]), spare, "device",
+                                  cheap, prices)
+            rows_floors[key] = found
+        return found
+
+    # a gap stays below the contacted cost only where both rows do
+    joint = costs["break"] >= costs["contacted"] and opened >= costs["contacted"]
+
+    floors = {}
+
+    def floor(used, empties_used, last_long, last_short, done):
+        key = (used, empties_used, last_long, last_short)
+        if key in floors:
+            return floors[key]
+        _, counts, _, _, diffusion, _, _, _ = profile(used)
+        spare = empties - empties_used
+        cheap = cheap_shares(True, diffusion[True], last_long)
+        lower_cheap = cheap_shares(False, diffusion[False], last_short)
+        if joint:
+            quiet = spare if last_short is None else max(0, spare - 1)
+            cheap, lower_cheap = min(cheap, lower_cheap + quiet), min(lower_cheap, cheap)
+        found = (span - done) * costs["gate"] + max(row_bound(True, counts[True], last_long, 0, cheap),
+                                                    row_bound(False, counts[False], last_short, spare, lower_cheap))
+        if mirror:
+            found = 2 * found + (centre if done < span else 0)
+        floors[key] = found
+        return found
+
+    pairs = [] if mirror else list(case["pairs"] if twin else [])
+    pair_masks = [bit[first] | bit[second] for first, second in pairs]
+    pair_mask = functools.reduce(operator.or_, pair_masks, 0)
+    scale = 2 if mirror else 1
+
+    def advance(status, spots, touched, later, column):
+        result = []
+        for entry, nets_of_pair, pair_bits in zip(status, pairs, pair_masks):
+            if entry != MATCHED and (touched & pair_bits or entry and entry[0] in ("closed", "target")):
+                here = tuple(spots.get(net) for net in nets_of_pair)
+                ending = tuple(spot is not None and not bit[net] & later for spot, net in zip(here, nets_of_pair))
+                entry = advance_pair(entry, here, ending, 2 * column + 2, 2 * columns)
+                if entry is None:
+                    return None
+            result.append(entry)
+        return tuple(result)
+
+    # equal spans raise the least wirelength of a pair above that of its nets apart
+    pair_positions = [(nets.index(first), nets.index(second)) for first, second in pairs]
+
+    def pair_spread(status, reach, boundary):
+        extra = 0
+        for entry, (first, second) in zip(status, pair_positions):
+            if entry == MATCHED:
+                continue
+            low = (reach[first], reach[second])
+            kind = entry[0] if entry else None
+            if kind is None:
+                total = 2 * max(low)
+            elif kind == "open":
+                side, behind = entry[1], boundary - entry[2]
+                total = 2 * max(low[side], low[1 - side] - behind) + behind
+            elif kind == "gap":
+                total = 2 * max(low[1], low[0] - entry[1]) + entry[1]
+            elif kind == "closed":
+                total = max(low[1 - entry[1]], entry[2])
+            else:
+                total = max(low[entry[1]], entry[2] - boundary)
+            extra += total - low[0] - low[1]
+        return extra
+
+    def gap(last_long, left_long, last_short, left_short):
+        found = max(gap_cost(last_long, left_long), gap_cost(last_short, left_short))
+        if mirror and last_long is not START:
+            # the image gap shares the twin nets, which need not be alike in being a port
+            found += max(gap_cost(image(left_long), image(last_long)),
+                         gap_cost(None if left_short is None else image(left_short),
+                                  None if last_short is None else image(last_short)))
+        return found
+
+    # a row and its reverse have the same figures, so one class must start in the left half
+    anchor = None if mirror else min(longs, key=lambda index: len(classes[index]["members"]))
+    halfway = (columns - 1) // 2 + 1
+
+    partners = {index: [(other, turn) for other in shorts if classes[other]["gate"] == classes[index]["gate"]
+                        for turn in classes[other]["turns"]] for index in longs}
+    # best first, by width and then wirelength
+    start = (tuple(0 for _ in classes), 0, START, START, tuple(() for _ in pairs))
+    best = {start: (2 * costs["end"], 0)}
+    parent = {start: None}
+    queue = [(best[start][0] + floor(start[0], 0, START, START, 0), profile(start[0])[6], 0, 0, best[start], start)]
+    counter = itertools.count(1)
+    while queue:
+        _, _, depth, _, figures, state = heapq.heappop(queue)
+        if best[state] != figures:
+            continue
+        width, length = figures
+        used, empties_used, last_long, last_short, status = state
+        column = -depth
+        if column == span:
+            break
+        remaining, _, earlier, _, _, _, _, _ = profile(used)
+        watched = any(entry and entry != MATCHED and entry[0] in ("closed", "target") for entry in status)
+        for index in longs:
+            if not remaining[group_of[index]]:
+                continue
+            item = classes[index]
+            gate_net = item["gate"]
+            gate = bit.get(gate_net, 0)
+            options = [(None, None)] if empties_used < empties else []
+            options += [option for option in partners[index] if remaining[group_of[option[0]]]]
+            for other, lower in options:
+                grown = list(used)
+                grown[index] += 1
+                if other is not None:
+                    grown[other] += 1
+                grown = tuple(grown)
+                if column + 1 == halfway and anchor is not None and not grown[anchor]:
+                    continue
+                _, _, _, later, _, feasible, spread, reach = profile(grown)
+                if not feasible:
+                    continue
+                lower_left, lower_right = lower if lower else (None, None)
+                for left_net, right_net in item["turns"]:
+                    step = scale * costs["gate"] + gap(last_long, left_net, last_short, lower_left)
+                    arriving = bit.get(left_net, 0) | bit.get(lower_left, 0)
+                    leaving = bit.get(right_net, 0) | bit.get(lower_right, 0)
+                    # nets open across the two half columns
+                    count = (((earlier | arriving) & (gate | leaving | later)).bit_count()
+                             + ((earlier | arriving | gate) & (leaving | later)).bit_count())
+                    new_status = status
+                    touched = (arriving | gate | leaving) & pair_mask
+                    if touched or watched:
+                        spots = {}
+                        for net, position in ((left_net, 2 * column), (lower_left, 2 * column),
+                                              (gate_net, 2 * column + 1),
+                                              (right_net, 2 * column + 2), (lower_right, 2 * column + 2)):
+                            if net is not None and bit.get(net, 0) & pair_mask:
+                                low, high = spots.get(net, (position, position))
+                                spots[net] = (min(low, position), max(high, position))
+                        new_status = advance(status, spots, touched, later, column)
+                        if new_status is None:
+                            continue
+                    grown_width = width + step
+                    if mirror and column + 1 == span:
+                        grown_width += max(gap_cost(right_net, image(right_net)),
+                                           gap_cost(lower_right, None if lower_right is None else image(lower_right)))
+                    child = (grown, empties_used + (other is None), right_net, lower_right, new_status)
+                    figures = (grown_width, length + scale * count)
+                    if child in best and best[child] <= figures:
+                        continue
+                    best[child] = figures
+                    parent[child] = (state, index, (left_net, right_net), other, lower)
+                    estimate = figures[0] + floor(grown, child[1], right_net, lower_right, column + 1)
+                    guess = figures[1] + spread
+                    if pairs:
+                        guess += pair_spread(new_status, reach, 2 * column + 2)
+                    heapq.heappush(queue, (estimate, guess, -(column + 1), next(counter), figures, child))
+    else:
+        return None
+
+    # rebuild the rows from the chosen columns
+    moves = []
+    while parent[state] is not None:
+        state, *move = parent[state]
+        moves.append(move)
+    moves.reverse()
+    slots = {True: [], False: []}
+    for index, turn, other, lower in moves:
+        slots[True].append((index, turn))
+        slots[False].append((other, lower))
+    if mirror:
+        for long in (True, False):
+            slots[long] += [(None, None) if index is None else
+                            (classes[index]["image"], (image(turn[1]), image(turn[0])))
+                            for index, turn in reversed(slots[long])]
+    free = {index: list(item["members"]) for index, item in enumerate(classes)}
     layout = {}
-    for label in ("n", "p"):
-        devices, row = best[2][label]
-        layout[label] = ["-" if device is None else f"{device[0]} {slot[0]}|{device[1]}|{slot[1]}"
-                         for device, slot in zip(devices, row)]
-    return {"width": best[0], "wirelength": best[1]}, layout
-
-
-def shorter_orders(gate_row, by_gate):
-    # every placement of the shorter row's devices under columns of their own gate, at most one a column
-    columns_of = {}
-    for column, gate in enumerate(gate_row):
-        columns_of.setdefault(gate, []).append(column)
-    if any(len(devices) > len(columns_of.get(gate, [])) for gate, devices in by_gate.items()):
-        return
-    gates = sorted(by_gate)
-    choices = [[(chosen, order)
-                for chosen in itertools.combinations(columns_of[gate], len(by_gate[gate]))
-                for order in itertools.permutations(by_gate[gate])]
-               for gate in gates]
-    for choice in itertools.product(*choices):
-        row = [None] * len(gate_row)
-        for chosen, order in choice:
-            for column, device in zip(chosen, order):
-                row[column] = device
-        yield row
-
-
-def place_spans(gate_row, rows, supplies):
-    positions = {}
-
-    def seen(net, position):
-        if net in supplies:
-            return
-        low, high = positions.get(net, (position, position))
-        positions[net] = (min(low, position), max(high, position))
-
-    for column, gate in enumerate(gate_row):
-        seen(gate, 2 * column + 1)
-    for row in rows:
-        for column, slot in enumerate(row):
-            if slot is not None:
-                seen(slot[0], 2 * column)
-                seen(slot[1], 2 * column + 2)
-    return {net: high - low for net, (low, high) in positions.items()}
+    for long, label in ((True, longer), (False, shorter)):
+        parts = []
+        for index, turn in slots[long]:
+            if index is None:
+                parts.append("-")
+            else:
+                device = free[index].pop(0)
+                parts.append(f"{device[0]} {turn[0]}|{device[1]}|{turn[1]}")
+        layout[label] = parts
+    return {"width": width, "wirelength": length}, {label: layout[label] for label in ("n", "p")}
 
 
 # entry points

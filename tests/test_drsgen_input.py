@@ -87,6 +87,10 @@ def edit(path, old, new):
 
 
 def solver_table(work, text):
+    cellfile = work.cellfile.read_text()
+    if "\n[solver]\n" in cellfile:
+        work.cellfile.write_text(cellfile.replace("\n[solver]\n", f"\n[solver]\n{text}\n", 1))
+        return
     with open(work.cellfile, "a") as handle:
         handle.write(f"\n[solver]\n{text}\n")
 
@@ -333,8 +337,8 @@ def core_families(stderr):
 
 
 def test_unroutable_cell(work):
-    # the first placement at no contact offset has no matched route, and nothing else may be tried
-    solver_table(work, "contact_offsets = [0.0]\nplacement_tries = 1")
+    # the first placement at the stated figures has no matched route, and nothing else may be tried
+    edit(work.cellfile, "placement = 8", "placement = 1")
     stderr = fails_in(work, "routing")
     assert "unsat" in stderr
     core_families(stderr)
@@ -345,17 +349,6 @@ def test_unsat_core_names_families(single_finger):
     families = core_families(fails_in(single_finger, "routing"))
     # the closing words of the message belong after the list, not on its last family
     assert not any("for every placement" in family for family in families), families
-
-
-def test_every_placement_of_a_mirrored_cell_is_tried(small):
-    # at this offset the seventh placement is reached only because the six before it are unsat
-    no_route_margin(small)
-    solver_table(small, "contact_offsets = [0.085]")
-    result = run(small)
-    assert result.returncode != 0
-    assert "placement 7 at contact offset 0.085 um" in result.stdout, result.stdout
-    assert f"drsgen: {small.cell}: stage routing: unsat" in result.stderr, result.stderr
-    no_output(small)
 
 
 def test_unmatched_route_case(tmp_path):

@@ -1,3 +1,4 @@
+import functools
 import itertools
 import os
 import random
@@ -18,7 +19,8 @@ if not BUILD.is_absolute():
 AIM = 90.0
 # the resource limit bounds the solve, this only catches a hang
 CASE_TIMEOUT = 300
-RESULT = re.compile(r"case (\S+) (route|place) (length|width)=(\d+) (vias|wirelength)=(\d+) rlimit=(\d+)")
+# a place case also gives the width bound
+RESULT = re.compile(r"case (\S+) (route|place) (length|width)=(\d+) (vias|wirelength)=(\d+) rlimit=(\d+)(?: bound=(\d+))?")
 FIGURES = {"route": ("length", "vias"), "place": ("width", "wirelength")}
 
 
@@ -512,6 +514,8 @@ def pending_problems(misses, listed):
     return problems
 
 
+# test_width_bound.py reads the same runs, so each case is solved once
+@functools.cache
 def run_drsgen(path):
     try:
         result = subprocess.run([str(BUILD / "drsgen"), "--case", str(path)],
@@ -537,7 +541,8 @@ def judge(case, code, out, err):
     lines = out.strip().splitlines()
     match = RESULT.fullmatch(lines[0].strip()) if len(lines) == 1 else None
     if (not match or match.group(1) != case["name"] or match.group(2) != case["kind"]
-            or (match.group(3), match.group(5)) != FIGURES[case["kind"]]):
+            or (match.group(3), match.group(5)) != FIGURES[case["kind"]]
+            or (match.group(8) is None) != (case["kind"] == "route")):
         return "wrong", f"unreadable: {out.strip()[:160]!r}", "-"
     got = {match.group(3): int(match.group(4)), match.group(5): int(match.group(6))}
     shown = " ".join(f"{key}={value}" for key, value in got.items())
@@ -566,10 +571,24 @@ UNSAT_CASE = {"name": "demo_unsat", "kind": "route", "expect": {"unsat": True}}
     (0, "case demo place width=2880 wirelength=0 rlimit=1\n", "", "wrong"),
     (0, "case other route length=2880 vias=0 rlimit=1\n", "", "wrong"),
     (0, "case demo route length=2880 vias=0 rlimit=1\ncase demo route length=2880 vias=0 rlimit=1\n", "", "wrong"),
+    (0, "case demo route length=2880 vias=0 rlimit=1 bound=2880\n", "", "wrong"),
     (0, "", "", "wrong"),
 ])
 def test_judge_regular(code, out, err, verdict):
     assert judge(ROUTE_CASE, code, out, err)[0] == verdict
+
+
+PLACE_CASE = {"name": "demo", "kind": "place", "expect": {"width": 2225, "wirelength": 10}}
+
+
+@pytest.mark.parametrize("out, verdict", [
+    ("case demo place width=2225 wirelength=10 rlimit=1 bound=2225\n", "hit"),
+    ("case demo place width=2340 wirelength=10 rlimit=1 bound=2225\n", "miss"),
+    ("case demo place width=2225 wirelength=10 rlimit=1\n", "wrong"),
+    ("case demo place width=2225 wirelength=10 rlimit=1 bound=\n", "wrong"),
+])
+def test_judge_place(out, verdict):
+    assert judge(PLACE_CASE, 0, out, "")[0] == verdict
 
 
 @pytest.mark.parametrize("code, out, err, verdict", [

@@ -268,7 +268,8 @@ std::string place_case(const Reader& read, const toml::table& root, const toml::
 
     const Placement result = place(problem);
     return "case " + name + " place width=" + std::to_string(result.width) +
-           " wirelength=" + std::to_string(result.wirelength) + " rlimit=" + std::to_string(result.rlimit_spent);
+           " wirelength=" + std::to_string(result.wirelength) + " rlimit=" + std::to_string(result.rlimit_spent) +
+           " bound=" + std::to_string(result.bound);
 }
 
 }  // namespace

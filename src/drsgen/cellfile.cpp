@@ -3,10 +3,72 @@
 #include "toml_reader.hpp"
 #include "units.hpp"
 
+#include <cmath>
 #include <cstdlib>
 #include <limits>
 
 namespace drs {
+
+namespace {
+
+Figures load_figures(const TomlReader& read, const toml::node& node)
+{
+    if (!node.is_table())
+        throw Error(read.at(node) + ": [figures] must be a table");
+    const auto& table = *node.as_table();
+    read.only(table, {"contact_offset", "width", "wirelength", "placement", "route_length", "vias"});
+    Figures figures;
+    figures.given = true;
+    figures.line = static_cast<int>(table.source().begin.line);
+
+    auto length = [&](const char* key, bool positive) -> std::int64_t {
+        const toml::node* value = table.get(key);
+        if (!value)
+            return -1;
+        if (value->is_boolean() || !value->is_number())
+            throw Error(read.at(*value) + ": [figures] " + key + " must be a length in um");
+        const double microns = *value->value<double>();
+        if (!std::isfinite(microns) || microns < 0 || (positive && microns == 0))
+            throw Error(read.at(*value) + ": [figures] " + key + " must be a " + (positive ? "positive" : "non-negative") +
+                        " length in um");
+        const double nm = microns * 1000.0;
+        if (nm > 1e9 || std::fabs(nm - std::round(nm)) > 1e-6)
+            throw Error(read.at(*value) + ": [figures] " + key + " must be a whole number of nm");
+        return static_cast<std::int64_t>(std::llround(nm));
+    };
+    auto count = [&](const char* key) -> int {
+        const toml::node* value = table.get(key);
+        if (!value)
+            return -1;
+        auto number = value->value_exact<std::int64_t>();
+        if (!number || *number < 0 || *number > 1000000)
+            throw Error(read.at(*value) + ": [figures] " + key + " must be a whole number from 0 to 1000000");
+        return static_cast<int>(*number);
+    };
+    figures.contact_offset = length("contact_offset", false);
+    figures.width = length("width", true);
+    figures.wirelength = count("wirelength");
+    if (table.get("placement")) {
+        figures.placement = count("placement");
+        if (figures.placement < 1)
+            throw Error(read.at(*table.get("placement")) + ": [figures] placement counts from 1");
+    }
+    figures.route_length = length("route_length", false);
+    figures.vias = count("vias");
+
+    // a placement and a route that meet these hold at one width
+    if (figures.width < 0)
+        for (const char* key : {"wirelength", "placement", "route_length", "vias"})
+            if (const toml::node* value = table.get(key))
+                throw Error(read.at(*value) + ": [figures] states a " + (std::string(key) == "route_length" ? "route length"
+                                                                                                          : std::string(key)) +
+                            " without a width");
+    if (figures.width < 0)
+        throw Error(read.at(node) + ": [figures] needs a width");
+    return figures;
+}
+
+}  // namespace
 
 CellFile load_cell_file(const std::string& path)
 {
@@ -60,7 +122,8 @@ CellFile load_cell_file(const std::string& path)
         file.mirror_line = static_cast<int>(mirror->source().begin.line);
     }
     for (const auto& [key, value] : root)
-        if (key.str() != "cell" && key.str() != "solver" && key.str() != "floorplan" && key.str() != "band")
+        if (key.str() != "cell" && key.str() != "solver" && key.str() != "floorplan" && key.str() != "band" &&
+            key.str() != "figures")
             throw Error(read.at(value) + ": unknown table '" + std::string(key.str()) + "'");
     for (const auto& [key, value] : cell)
         if (key.str() != "name" && key.str() != "pins" && key.str() != "pairs" && key.str() != "images" &&
@@ -200,6 +263,8 @@ CellFile load_cell_file(const std::string& path)
                 (name == "placement_rlimit" ? file.placement_rlimit : file.routing_rlimit) = static_cast<std::uint64_t>(*number);
         }
     }
+    if (const toml::node* node = root.get("figures"))
+        file.figures = load_figures(read, *node);
     return file;
 }
 

@@ -18,6 +18,18 @@ struct Band {
     int line = 0, side_line = 0, tracks_line = 0, side_tracks_line = 0, entry_line = 0;
 };
 
+// the figures that the search outside CI reached, at which CI makes one solve of each stage
+struct Figures {
+    bool given = false;
+    std::int64_t contact_offset = -1;  // nm; -1 takes the first of the solver's offsets
+    std::int64_t width = 0;            // diffusion length, nm
+    int wirelength = -1;               // half columns
+    int placement = 1;                 // which of the placements that meet width and wirelength, in the solver's order
+    std::int64_t route_length = -1;    // Metal1 and Metal2, nm
+    int vias = -1;                     // Via1 cuts
+    int line = 0;
+};
+
 struct CellFile {
     std::string path;
     std::string name;
@@ -32,13 +44,14 @@ struct CellFile {
     std::string centre;  // net of the n and p contacts on the centre line
     int centre_line = 0;
     int spare_columns = 0;
-    int crossing_limit = 0;  // most signal nets that the placer lets cross any cut; 0 sets none  // Metal2 columns with no transistor, at the band's ends or the cell's
+    int crossing_limit = 0;  // most signal nets that the placer lets cross any cut; 0 sets none
     std::vector<Band> bands;
     std::uint64_t placement_rlimit = 0;  // 0 takes the template's
     std::uint64_t routing_rlimit = 0;
     std::vector<std::int64_t> contact_offsets;  // nm; empty takes the template's
     int placement_tries = 0;
     int improve_rounds = 0;
+    Figures figures;
 };
 
 CellFile load_cell_file(const std::string& path);

@@ -11,6 +11,7 @@
 #include <iomanip>
 #include <iostream>
 #include <optional>
+#include <set>
 #include <sstream>
 
 namespace drs {
@@ -49,6 +50,14 @@ PlaceProblem place_problem(const Template& t, const Netlist& netlist, const Cell
     problem.costs = placement_costs(t);
     problem.rlimit = file.placement_rlimit ? file.placement_rlimit : t.placement_rlimit;
     return problem;
+}
+
+// the stated contact offset, or the first that the solver would try
+Coord stated_offset(const Template& t, const CellFile& file)
+{
+    if (file.figures.contact_offset >= 0)
+        return file.figures.contact_offset;
+    return file.contact_offsets.empty() ? t.contact_offsets.front() : file.contact_offsets.front();
 }
 
 // one placement at one width and band entry, routed
@@ -117,65 +126,153 @@ void check_cell(const Template& t, const Netlist& netlist, const CellFile& file)
 CellViews generate(const Template& t, const Netlist& netlist, const CellFile& file)
 {
     check_cell(t, netlist, file);
+    const Figures& figures = file.figures;
+    if (!figures.given)
+        throw Error(file.path + ": no [figures]; drsgen --figures finds them outside CI");
+    PlaceProblem problem = place_problem(t, netlist, file);
+    problem.costs.offset = stated_offset(t, file);
+    problem.width_limit = figures.width;
+    problem.wirelength_limit = figures.wirelength;
+    const std::uint64_t routing_rlimit = file.routing_rlimit ? file.routing_rlimit : t.routing_rlimit;
+
+    // one route of the placement that the stated figures pick, each a decided solve
+    auto start = std::chrono::steady_clock::now();
+    const auto begin = start;
+    Placer placer(problem);
+    Placement placement;
+    for (int pick = 1; pick <= figures.placement; ++pick)
+        placement = placer.next();
+    std::cout << placement_line(file.name, figures.placement, problem.costs.offset, placement, seconds_since(start))
+              << std::endl;
+
+    start = std::chrono::steady_clock::now();
+    Attempt attempt = lay_out(t, netlist, file, problem, placement, file.spare_columns, -1, routing_rlimit);
+    attempt.graph.problem.stated = true;
+    attempt.graph.problem.length_limit = figures.route_length;
+    attempt.graph.problem.via_limit = figures.vias;
+    try {
+        attempt.routes = route(attempt.graph.problem);
+    } catch (const Unsat& error) {
+        std::cout << "drsgen: " << file.name << ": routing: unsat, rlimit " << error.spent << ", "
+                  << fixed(seconds_since(start), 1) << " s" << std::endl;
+        throw Unsat(std::string(error.what()) + "; " + unsat_core(attempt.graph.problem));
+    }
+    const RouteResult& routes = attempt.routes;
+    std::cout << "drsgen: " << file.name << ": routing: width " << attempt.floorplan.metal2_columns << " columns ("
+              << um(attempt.floorplan.width, 2) << " um), wire " << um(routes.length) << " um, " << routes.vias
+              << " vias, one solve in " << routes.solves << (routes.solves == 1 ? " check" : " checks with loops cut")
+              << ", rlimit " << routes.rlimit_spent << ", " << fixed(seconds_since(start), 1) << " s" << std::endl;
+    std::cout << "drsgen: " << file.name << ": " << um(attempt.floorplan.width, 2) << " x " << um(t.height, 2)
+              << " um at the stated figures; rlimit " << placement.rlimit_spent << " placing and " << routes.rlimit_spent
+              << " routing; " << fixed(seconds_since(begin), 1) << " s" << std::endl;
+    return draw_cell(t, netlist, file, attempt.floorplan, attempt.graph, routes);
+}
+
+bool search_figures(const Template& t, const Netlist& netlist, const CellFile& file)
+{
+    check_cell(t, netlist, file);
     PlaceProblem problem = place_problem(t, netlist, file);
     const std::uint64_t routing_rlimit = file.routing_rlimit ? file.routing_rlimit : t.routing_rlimit;
     const std::vector<Coord> offsets = file.contact_offsets.empty() ? t.contact_offsets : file.contact_offsets;
     const int tries = file.placement_tries ? file.placement_tries : t.placement_tries;
+    const std::string where = "drsgen: " + file.name + ": figures: ";
+    auto proof = [](bool least) { return least ? "proved least" : "not proved least"; };
 
-    // the next placement, and then a wider contact offset, is tried only when the last is proved unroutable
-    std::string refused;
-    std::optional<Attempt> last;
-    std::uint64_t placing = 0, routing = 0;
-    int placements = 0, routings = 0;
+    // figures in the order of the least search; at each, the placements in the order that CI's stated solve gives
+    // them, so that the figures found make CI draw the same cell
     const auto begin = std::chrono::steady_clock::now();
     for (const Coord offset : offsets) {
         problem.costs.offset = offset;
-        Placer placer(problem);
-        std::uint64_t placed = 0;
-        for (int number = 1; number <= tries; ++number) {
+        Placer least(problem);
+        std::set<std::vector<std::pair<int, bool>>> refused;
+        int routed = 0;
+        Coord width = -1;
+        int wirelength = -1;
+        while (routed < tries) {
             auto start = std::chrono::steady_clock::now();
-            Placement placement;
+            Placement best;
             try {
-                placement = placer.next();
+                best = least.next();
             } catch (const Unsat& error) {
-                if (number == 1)
-                    throw;
-                placed = error.spent;
+                std::cout << where << "offset " << um(offset) << " um: " << error.what() << std::endl;
+                break;
+            } catch (const Undecided& error) {
+                std::cout << where << "offset " << um(offset) << " um: undecided (" << error.what() << ")" << std::endl;
                 break;
             }
-            placed = placement.rlimit_spent;
-            ++placements;
-            std::cout << placement_line(file.name, number, offset, placement, seconds_since(start)) << std::endl;
+            if (best.width == width && best.wirelength == wirelength)
+                continue;
+            const bool first = width < 0;
+            width = best.width;
+            wirelength = best.wirelength;
+            std::cout << where << "offset " << um(offset) << " um: width " << um(width) << " um"
+                      << (first ? std::string(", ") + proof(best.width_least) + " (bound " + um(best.bound) + " um)" : "")
+                      << ", wirelength " << wirelength << (first ? std::string(", ") + proof(best.wirelength_least) : "")
+                      << ", rlimit " << best.rlimit_spent << ", " << fixed(seconds_since(start), 1) << " s" << std::endl;
 
-            start = std::chrono::steady_clock::now();
-            ++routings;
-            Attempt attempt = lay_out(t, netlist, file, problem, placement, file.spare_columns, -1, routing_rlimit);
-            try {
-                attempt.routes = route(attempt.graph.problem);
+            PlaceProblem stated = problem;
+            stated.width_limit = width;
+            stated.wirelength_limit = wirelength;
+            Placer picks(stated);
+            for (int pick = 1; routed < tries; ++pick) {
+                Placement placement;
+                try {
+                    placement = picks.next();
+                } catch (const Unsat&) {
+                    break;
+                }
+                // a placement and its reversal route alike
+                std::vector<std::pair<int, bool>> key, reversed;
+                for (int r = 0; r < 2; ++r) {
+                    const auto& slots = placement.rows[r];
+                    for (std::size_t k = 0; k < slots.size(); ++k) {
+                        key.emplace_back(slots[k].device, slots[k].flipped);
+                        const Slot& image = slots[slots.size() - 1 - k];
+                        reversed.emplace_back(image.device, image.device >= 0 && !image.flipped);
+                    }
+                }
+                if (refused.count(key) || refused.count(reversed))
+                    continue;
+                refused.insert(key);
+                ++routed;
+                const std::string label = where + "width " + um(width) + " um, wirelength " + std::to_string(wirelength) +
+                                          ", placement " + std::to_string(pick);
+
+                start = std::chrono::steady_clock::now();
+                Attempt attempt = lay_out(t, netlist, file, problem, placement, file.spare_columns, -1, routing_rlimit);
+                try {
+                    attempt.routes = route(attempt.graph.problem);
+                } catch (const Unsat& error) {
+                    std::cout << label << ": routing unsat, rlimit " << error.spent << ", " << fixed(seconds_since(start), 1)
+                              << " s" << std::endl;
+                    continue;
+                } catch (const Undecided& error) {
+                    std::cout << label << ": routing undecided, rlimit " << error.spent << ", "
+                              << fixed(seconds_since(start), 1) << " s" << std::endl;
+                    return false;
+                }
                 const RouteResult& routes = attempt.routes;
-                routing += routes.rlimit_spent;
-                placing += placed;
-                std::cout << "drsgen: " << file.name << ": routing: width " << attempt.floorplan.metal2_columns
-                          << " columns (" << um(attempt.floorplan.width, 2) << " um), wire " << um(routes.length) << " um"
-                          << (routes.optimal ? " (least)" : " (not proved least)") << ", " << routes.vias << " vias, "
-                          << routes.solves << " solves, rlimit " << routes.rlimit_spent << ", "
-                          << fixed(seconds_since(start), 1) << " s" << std::endl;
-                std::cout << "drsgen: " << file.name << ": " << um(attempt.floorplan.width, 2) << " x " << um(t.height, 2)
-                          << " um; rlimit " << placing << " in " << placements << " placements and " << routing << " in "
-                          << routings << " routings; " << fixed(seconds_since(begin), 1) << " s" << std::endl;
-                return draw_cell(t, netlist, file, attempt.floorplan, attempt.graph, routes);
-            } catch (const Unsat& error) {
-                routing += error.spent;
-                std::cout << "drsgen: " << file.name << ": routing: unsat, rlimit " << error.spent << ", "
-                          << fixed(seconds_since(start), 1) << " s" << std::endl;
-                refused = error.what();
-                last = std::move(attempt);
+                try {
+                    draw_cell(t, netlist, file, attempt.floorplan, attempt.graph, routes);
+                } catch (const Error& error) {
+                    std::cout << label << ": routed, wire " << um(routes.length) << " um, " << routes.vias
+                              << " vias, but not drawn (" << error.what() << ")" << std::endl;
+                    continue;
+                }
+                std::cout << label << ": routed and drawn, wire " << um(routes.length) << " um, " << routes.vias
+                          << " vias, route " << proof(routes.optimal) << ", " << routes.solves << " solves, rlimit "
+                          << routes.rlimit_spent << ", " << fixed(seconds_since(start), 1) << " s; "
+                          << fixed(seconds_since(begin), 1) << " s in all" << std::endl;
+                std::cout << "[figures]\ncontact_offset = " << um(offset) << "\nwidth = " << um(width)
+                          << "\nwirelength = " << wirelength
+                          << (pick > 1 ? "\nplacement = " + std::to_string(pick) : std::string()) << "\nroute_length = "
+                          << um(routes.length) << "\nvias = " << routes.vias << std::endl;
+                return true;
             }
         }
-        placing += placed;
     }
-    throw Unsat(refused + " at any placement and contact offset tried; the last try's " +
-                (last ? unsat_core(last->graph.problem) : std::string("unsat core was not sought")));
+    std::cout << where << "no placement tried routes" << std::endl;
+    return false;
 }
 
 bool search_width(const Template& t, const Netlist& netlist, const CellFile& file, const SearchLimits& limits)

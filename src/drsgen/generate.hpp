@@ -10,8 +10,12 @@ namespace drs {
 // the generator file against the schematic and the template, each fault named by file and line
 void check_cell(const Template& t, const Netlist& netlist, const CellFile& file);
 
-// the cell at the width and band entry that its generator file sets
+// the cell at the width, band entry and figures that its generator file sets, by one solve of each stage
 CellViews generate(const Template& t, const Netlist& netlist, const CellFile& file);
+
+// searches for the least placement and route figures as far as the rlimits allow, and prints them with their
+// proofs; true once a placement routes
+bool search_figures(const Template& t, const Netlist& netlist, const CellFile& file);
 
 struct SearchLimits {
     int spare_columns = 0;  // widest try

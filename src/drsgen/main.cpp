@@ -15,6 +15,7 @@ namespace {
 int usage()
 {
     std::cerr << "usage: drsgen --template FILE --cell FOLDER --gds FILE --lef FILE\n"
+                 "       drsgen --template FILE --cell FOLDER --figures\n"
                  "       drsgen --template FILE --cell FOLDER --search SPARE [--entries N] [--placements N]\n"
                  "       drsgen --case FILE\n";
     return 2;
@@ -34,9 +35,14 @@ int main(int argc, char** argv)
 {
     std::string template_path, cell_folder, gds_path, lef_path, case_path;
     int search = -1;
+    bool figures = false;
     drs::SearchLimits limits;
     for (int i = 1; i < argc; ++i) {
         const std::string option = argv[i];
+        if (option == "--figures" && !figures) {
+            figures = true;
+            continue;
+        }
         if (i + 1 >= argc)
             return usage();
         const std::string value = argv[++i];
@@ -61,7 +67,8 @@ int main(int argc, char** argv)
     }
     std::cout << std::unitbuf;
     if (!case_path.empty()) {
-        if (!template_path.empty() || !cell_folder.empty() || !gds_path.empty() || !lef_path.empty() || search >= 0)
+        if (!template_path.empty() || !cell_folder.empty() || !gds_path.empty() || !lef_path.empty() || search >= 0 ||
+            figures)
             return usage();
         try {
             std::cout << drs::solve_case(case_path) << "\n";
@@ -74,6 +81,19 @@ int main(int argc, char** argv)
     while (cell_folder.size() > 1 && cell_folder.back() == '/')
         cell_folder.pop_back();
     const std::string name = cell_folder.substr(cell_folder.find_last_of('/') + 1);
+    if (figures) {
+        if (template_path.empty() || cell_folder.empty() || !gds_path.empty() || !lef_path.empty() || search >= 0)
+            return usage();
+        try {
+            const drs::Template tmpl = drs::load_template(template_path);
+            const drs::Netlist netlist = drs::load_netlist(cell_folder + "/" + name + ".spice", name);
+            const drs::CellFile file = drs::load_cell_file(cell_folder + "/" + name + ".toml");
+            return drs::search_figures(tmpl, netlist, file) ? 0 : 1;
+        } catch (const drs::Error& error) {
+            std::cerr << "drsgen: " << error.what() << "\n";
+            return 1;
+        }
+    }
     if (search >= 0) {
         if (template_path.empty() || cell_folder.empty() || !gds_path.empty() || !lef_path.empty())
             return usage();

@@ -1,10 +1,11 @@
 #include "placement.hpp"
 
+#include "place_encoding.hpp"
 #include "solver.hpp"
+#include "width_bound.hpp"
 
 #include <algorithm>
-#include <array>
-#include <tuple>
+#include <optional>
 
 namespace drs {
 
@@ -53,548 +54,167 @@ std::set<std::string> series_nodes(const std::vector<PlaceDevice>& devices, cons
     return series;
 }
 
-namespace {
-
-std::string image_of(const std::map<std::string, std::string>& image, const std::string& net)
-{
-    auto found = image.find(net);
-    return found == image.end() ? net : found->second;
-}
-
-}  // namespace
-
 class Placer::Search {
 public:
-    explicit Search(const PlaceProblem& problem) : p(problem), budget(problem.where, "placement", problem.rlimit)
+    explicit Search(const PlaceProblem& problem)
+        : p(problem), budget(problem.where, "placement", problem.rlimit),
+          wirelength_budget(problem.where, "placement wirelength", problem.rlimit), encoding(problem)
     {
-        split_rows();
-        std::vector<std::pair<std::string, std::string>> twins = p.pairs;
-        twins.insert(twins.end(), p.images.begin(), p.images.end());
-        image = mirror_map(p.where, twins);
-        for (const auto& [net, twin] : image)
-            if (!nets.count(net))
-                throw Error(p.where + ": stage placement: a pair or image names net " + net + ", which no transistor has");
-        group_classes();
-        series = series_nodes(p.devices, p.ports, p.supplies);
-        build();
     }
 
     Placement next()
     {
+        z3::model model = p.width_limit > 0 ? stated() : least();
+        ++found;
+        encoding.block(model);
+
+        Placement result = encoding.read(model);
+        result.rlimit_spent = budget.spent() + wirelength_budget.spent() + bound_spent;
+        result.bound = bound;
+        result.width_least = p.width_limit == 0;
+        result.wirelength_least = wirelength_least;
+        last_width = result.width;
+        last_wirelength = result.wirelength;
+        return result;
+    }
+
+private:
+    const PlaceProblem& p;
+    Budget budget;
+    Budget wirelength_budget;
+    PlaceEncoding encoding;
+    z3::context& context = encoding.context;
+    z3::solver& problem = encoding.problem;
+    int found = 0;
+    bool started = false;
+    Coord bound = 0;
+    std::uint64_t bound_spent = 0;
+    std::vector<Coord> widths;  // every width the ladders can sum to, from the bound up
+    Coord last_width = 0;
+    int last_wirelength = 0;
+    bool wirelength_least = false;
+
+    std::string um(Coord value) const
+    {
+        std::string text = std::to_string(value / 1000) + ".";
+        const std::string fraction = std::to_string(1000 + value % 1000);
+        return text + fraction.substr(1);
+    }
+
+    // twin nets stay in their halves from here on where a placement at the figures allows it; true when the last
+    // check found one
+    bool keep_halves(const z3::expr_vector& figures)
+    {
+        if (encoding.halves.empty())
+            return false;
+        const z3::expr keep = context.bool_const("halves");
+        problem.add(z3::implies(keep, z3::mk_and(encoding.halves)));
+        // an expr_vector copy shares its contents, so the list is built again
+        z3::expr_vector kept(context);
+        for (const auto& figure : figures)
+            kept.push_back(figure);
+        kept.push_back(keep);
+        if (budget.check(problem, kept) != z3::sat)
+            return false;
+        problem.add(keep);
+        return true;
+    }
+
+    // one solve at the stated figures, keeping twin nets in their halves where that is possible
+    z3::model stated()
+    {
+        z3::expr_vector figures(context);
+        const z3::expr width = encoding.width_at_most(p.width_limit);
+        figures.push_back(width);
+        const bool capped = p.wirelength_limit >= 0;
+        const z3::expr wirelength = encoding.wirelength_at_most(capped ? p.wirelength_limit : 0);
+        if (capped)
+            figures.push_back(wirelength);
+        if (!started) {
+            started = true;
+            if (keep_halves(figures))
+                return problem.get_model();
+        }
+        if (budget.check(problem, figures) == z3::sat)
+            return problem.get_model();
+
+        bool by_width = false, by_wirelength = false;
+        for (const auto& literal : problem.unsat_core()) {
+            by_width = by_width || z3::eq(literal, width);
+            by_wirelength = by_wirelength || (capped && z3::eq(literal, wirelength));
+        }
+        const std::string figure = by_width && by_wirelength ? "width of " + um(p.width_limit) + " um and wirelength of " +
+                                                                   std::to_string(p.wirelength_limit) + " together"
+                                   : by_width ? "width of " + um(p.width_limit) + " um"
+                                   : by_wirelength ? "wirelength of " + std::to_string(p.wirelength_limit)
+                                                   : "";
+        if (found > 0)
+            throw Unsat(budget.place() + ": unsat, no placement is left at the stated figures", budget.spent());
+        if (figure.empty())
+            throw Unsat(budget.place() + ": unsat, no placement meets the constraints", budget.spent());
+        throw Unsat(budget.place() + ": unsat at the stated " + figure + ", which is below the least", budget.spent());
+    }
+
+    // the least width from the graph's bound up, and then the least wirelength at that width, each by plain
+    // solves below the best so far; a placement after the first is no better than the one before it
+    z3::model least()
+    {
+        if (!started) {
+            started = true;
+            keep_halves(z3::expr_vector(context));
+        }
         if (budget.check(problem) != z3::sat)
             throw Unsat(budget.place() + (found ? ": unsat, no placement is left to try"
                                                 : ": unsat, no placement meets the constraints"),
                         budget.spent());
-        ++found;
-        z3::model model = problem.get_model();
-
-        // where the best placement lets a twin net cross the centre line without a band, every placement from
-        // here on keeps each twin net in its own half, if one exists, even at a greater width or wirelength
-        if (!halves_tried && !halves.empty() && !model.eval(z3::mk_and(halves), true).is_true()) {
-            halves_tried = true;
-            problem.push();
-            problem.add(z3::mk_and(halves));
-            if (budget.check(problem) == z3::sat) {
-                model = problem.get_model();
-            } else {
-                problem.pop();
-            }
+        if (found == 0) {
+            const WidthBound graph = width_bound(p);
+            bound = graph.width;
+            bound_spent = graph.rlimit_spent;
+            for (Coord width : encoding.reachable_widths())
+                if (width >= bound)
+                    widths.push_back(width);
+            last_width = bound;
         }
 
-        // the next call gives the next best, neither this one nor, unmirrored, its reversal
-        z3::expr_vector chosen(context), reversed(context);
-        for (std::size_t c = 0; c < classes.size(); ++c)
-            for (std::size_t k = 0; k < free_columns; ++k)
-                for (int o = 0; o < 2; ++o)
-                    if (model.eval(at[c][k][o], true).is_true()) {
-                        chosen.push_back(at[c][k][o]);
-                        if (!p.mirror)
-                            reversed.push_back(at[c][columns - 1 - k][1 - o]);
-                    }
-        problem.add(!z3::mk_and(chosen));
-        if (!p.mirror)
-            problem.add(!z3::mk_and(reversed));
-        return read(model);
-    }
-
-private:
-    // transistors of one row with one gate and one pair of diffusion nets, which can stand in for each other
-    struct Class {
-        bool pmos = false;
-        std::string gate, first, second;  // first is on the left in orientation 0
-        std::vector<int> members;
-        int image = -1;
-    };
-
-    const PlaceProblem& p;
-    Budget budget;
-    z3::context context;
-    z3::optimize problem{context};
-    std::vector<int> row_devices[2];
-    std::set<std::string> nets;
-    std::map<std::string, std::string> image;
-    std::set<std::string> series;
-    std::size_t columns = 0;
-    std::size_t free_columns = 0;  // columns the solver chooses; a mirrored cell's right half follows the left
-    std::vector<Class> classes;
-    std::vector<int> row_classes[2];
-    int gap_class[2] = {-1, -1};
-    // at[c][k][o]: a transistor of class c in column k, orientation o
-    std::vector<std::vector<std::array<z3::expr, 2>>> at;
-    int found = 0;
-    // one literal for each twin pair that no band carries: the pair does not cross the centre line
-    z3::expr_vector halves{context};
-    bool halves_tried = false;
-
-    void split_rows()
-    {
-        for (std::size_t d = 0; d < p.devices.size(); ++d) {
-            const auto& device = p.devices[d];
-            row_devices[device.pmos ? 1 : 0].push_back(static_cast<int>(d));
-            nets.insert(device.gate);
-            nets.insert(device.drain);
-            nets.insert(device.source);
-        }
-        columns = std::max(row_devices[0].size(), row_devices[1].size());
-        if (columns == 0)
-            throw Error(p.where + ": stage placement: no transistors");
-
-        // the shorter row leaves columns empty, and each of its gates shares a poly line with the longer row
-        std::multiset<std::string> gates[2];
-        for (int r = 0; r < 2; ++r)
-            for (int d : row_devices[r])
-                gates[r].insert(p.devices[d].gate);
-        const int shorter = row_devices[0].size() <= row_devices[1].size() ? 0 : 1;
-        if (!std::includes(gates[1 - shorter].begin(), gates[1 - shorter].end(), gates[shorter].begin(),
-                           gates[shorter].end()))
-            throw Error(p.where + ": stage placement: the n and p rows have different gate nets, so no column "
-                                  "order shares every poly line");
-    }
-
-    int class_index(bool pmos, const std::string& gate, std::string a, std::string b) const
-    {
-        if (b < a)
-            std::swap(a, b);
-        for (std::size_t c = 0; c < classes.size(); ++c)
-            if (classes[c].pmos == pmos && classes[c].gate == gate && classes[c].first == a && classes[c].second == b)
-                return static_cast<int>(c);
-        return -1;
-    }
-
-    // a class of no transistor, one member for each column that the row leaves empty
-    bool is_gap(int c) const { return classes[c].members.front() < 0; }
-
-    std::string describe(int c) const
-    {
-        if (is_gap(c))
-            return std::string(classes[c].pmos ? "the p" : "the n") + " row's empty columns";
-        return p.devices[classes[c].members.front()].name;
-    }
-
-    z3::expr empty(int r, std::size_t k)
-    {
-        if (gap_class[r] < 0)
-            return context.bool_val(false);
-        return at[gap_class[r]][k < free_columns ? k : columns - 1 - k][0];
-    }
-
-    void group_classes()
-    {
-        for (std::size_t d = 0; d < p.devices.size(); ++d) {
-            const auto& device = p.devices[d];
-            int c = class_index(device.pmos, device.gate, device.drain, device.source);
-            if (c < 0) {
-                classes.push_back({device.pmos, device.gate, std::min(device.drain, device.source),
-                                   std::max(device.drain, device.source), {}, -1});
-                c = static_cast<int>(classes.size()) - 1;
-                row_classes[device.pmos ? 1 : 0].push_back(c);
-            }
-            classes[c].members.push_back(static_cast<int>(d));
-        }
-        for (int r = 0; r < 2; ++r)
-            if (row_devices[r].size() < columns) {
-                classes.push_back({r == 1, "", "", "", std::vector<int>(columns - row_devices[r].size(), -1), -1});
-                gap_class[r] = static_cast<int>(classes.size()) - 1;
-                row_classes[r].push_back(gap_class[r]);
-            }
-        free_columns = columns;
-        if (!p.mirror)
-            return;
-
-        if (columns % 2 != 0)
-            throw Error(p.where + ": stage placement: mirror axis cuts a transistor, because the rows hold an odd "
-                                  "number of columns (" + std::to_string(columns) + ")");
-        free_columns = columns / 2;
-        for (std::size_t index = 0; index < classes.size(); ++index) {
-            Class& c = classes[index];
-            const int i = static_cast<int>(index);
-            c.image = is_gap(i) ? i
-                                : class_index(c.pmos, image_of(image, c.gate), image_of(image, c.first), image_of(image, c.second));
-            if (c.image < 0 || classes[c.image].members.size() != c.members.size())
-                throw Unsat(p.where + ": stage placement: unsat, " + describe(i) + " has no mirror image among the transistors");
-            if (c.image == i && c.members.size() % 2 != 0)
-                throw Error(p.where + ": stage placement: mirror axis cuts " + describe(i) +
-                            (is_gap(i) ? ", which are an odd number" : ", which is its own mirror image"));
-        }
-    }
-
-    z3::expr any(const std::vector<z3::expr>& terms) { return any_of(context, terms); }
-
-    // the net on one side of a column: left, right or the gate; a mirrored right half is the image of the left
-    z3::expr left(int r, std::size_t k, const std::string& net) { return slot_net(r, k, net, 0); }
-    z3::expr right(int r, std::size_t k, const std::string& net) { return slot_net(r, k, net, 1); }
-    z3::expr gate(int r, std::size_t k, const std::string& net) { return slot_net(r, k, net, 2); }
-
-    z3::expr slot_net(int r, std::size_t k, const std::string& net, int side)
-    {
-        if (k >= free_columns)
-            return slot_net(r, columns - 1 - k, image_of(image, net), side == 2 ? 2 : 1 - side);
-        std::vector<z3::expr> terms;
-        for (int c : row_classes[r])
-            for (int o = 0; o < 2; ++o) {
-                const Class& cls = classes[c];
-                const std::string& candidate = side == 2 ? cls.gate
-                                               : (side == 0) == (o == 0) ? cls.first
-                                                                          : cls.second;
-                if (candidate == net)
-                    terms.push_back(at[c][k][o]);
-            }
-        return any(terms);
-    }
-
-    z3::expr_vector vector_of(const std::vector<z3::expr>& literals)
-    {
-        z3::expr_vector vector(context);
-        for (const auto& literal : literals)
-            vector.push_back(literal);
-        return vector;
-    }
-
-    void build()
-    {
-        at.resize(classes.size());
-        for (std::size_t c = 0; c < classes.size(); ++c)
-            for (std::size_t k = 0; k < free_columns; ++k) {
-                const std::string stem = "class" + std::to_string(c) + "@" + std::to_string(k);
-                at[c].push_back({context.bool_const((stem + "a").c_str()), context.bool_const((stem + "b").c_str())});
-            }
-
-        // one transistor a column, and each class placed as often as it has members
-        for (int r = 0; r < 2; ++r) {
-            for (std::size_t k = 0; k < free_columns; ++k) {
-                std::vector<z3::expr> choices;
-                for (int c : row_classes[r])
-                    for (int o = 0; o < 2; ++o)
-                        choices.push_back(at[c][k][o]);
-                problem.add(z3::atleast(vector_of(choices), 1));
-                problem.add(z3::atmost(vector_of(choices), 1));
-            }
-            for (int c : row_classes[r]) {
-                z3::expr_vector literals(context);
-                std::vector<int> weights;
-                std::vector<int> sharing{c};
-                if (p.mirror)
-                    sharing.push_back(classes[c].image);
-                for (int member : sharing)
-                    for (std::size_t k = 0; k < free_columns; ++k)
-                        for (int o = 0; o < 2; ++o) {
-                            literals.push_back(at[member][k][o]);
-                            weights.push_back(1);
-                        }
-                // a mirrored class and its image share the left half, and the right half holds their images; a
-                // class that is its own image is counted twice, so half of it is on the left
-                problem.add(z3::pbeq(literals, weights.data(), static_cast<int>(classes[c].members.size())));
-            }
-        }
-
-        // a mirrored cell and its reversal are the same layout with the pairs exchanged, so one is kept
-        if (p.mirror)
-            for (std::size_t c = 0; c < classes.size(); ++c)
-                if (classes[c].image != static_cast<int>(c)) {
-                    z3::expr_vector literals(context);
-                    std::vector<int> weights;
-                    for (std::size_t k = 0; k < free_columns; ++k)
-                        for (int o = 0; o < 2; ++o) {
-                            literals.push_back(at[c][k][o]);
-                            weights.push_back(1);
-                            literals.push_back(at[classes[c].image][k][o]);
-                            weights.push_back(-1);
-                        }
-                    problem.add(z3::pbge(literals, weights.data(), 0));
-                    break;
-                }
-
-        if (!p.centre.empty()) {
-            if (!p.mirror || !nets.count(p.centre))
-                throw Error(p.where + ": stage placement: the centre net " + p.centre +
-                            " needs a mirrored cell whose transistors have it");
-            for (int r = 0; r < 2; ++r)
-                problem.add(right(r, free_columns - 1, p.centre));
-        }
-
-        // an empty column has no orientation
-        for (int r = 0; r < 2; ++r)
-            if (gap_class[r] >= 0)
-                for (std::size_t k = 0; k < free_columns; ++k)
-                    problem.add(!at[gap_class[r]][k][1]);
-
-        // one poly line for both rows, where a column holds two transistors
-        for (std::size_t k = 0; k < free_columns; ++k) {
-            const z3::expr both = !empty(0, k) && !empty(1, k);
-            problem.add(!empty(0, k) || !empty(1, k));
-            for (const auto& net : nets)
-                problem.add(z3::implies(both, gate(0, k, net) == gate(1, k, net)));
-        }
-
-        // width: each gap and each end pays its least cost, and a boolean for every dearer level it reaches
-        for (std::size_t k = 1; k < columns; ++k) {
-            std::vector<std::pair<z3::expr, Coord>> cases;
-            for (int r = 0; r < 2; ++r) {
-                std::vector<z3::expr> shared, shared_series, shared_signal, before_signal, after_signal;
-                for (const auto& net : nets) {
-                    z3::expr meet = right(r, k - 1, net) && left(r, k, net);
-                    shared.push_back(meet);
-                    if (series.count(net))
-                        shared_series.push_back(meet);
-                    if (!p.supplies.count(net)) {
-                        shared_signal.push_back(meet);
-                        before_signal.push_back(right(r, k - 1, net));
-                        after_signal.push_back(left(r, k, net));
-                    }
-                }
-                const z3::expr is_shared = any(shared), is_series = any(shared_series), is_signal = any(shared_signal);
-                const z3::expr before = any(before_signal), after = any(after_signal);
-                const Coord o = p.costs.offset;
-                const z3::expr held = !empty(r, k - 1) && !empty(r, k);
-                cases.emplace_back(held && is_shared && is_series, p.costs.uncontacted);
-                cases.emplace_back(held && is_shared && !is_series && !is_signal, p.costs.contacted);
-                cases.emplace_back(held && is_shared && !is_series && is_signal, p.costs.contacted + 2 * o);
-                cases.emplace_back(held && !is_shared && !before && !after, p.costs.broken);
-                cases.emplace_back(held && !is_shared && (before != after), p.costs.broken + o);
-                cases.emplace_back(held && !is_shared && before && after, p.costs.broken + 2 * o);
-
-                // beside an empty column the row's diffusion ends, and the nearest gates it holds are spaced
-                if (gap_class[r] >= 0) {
-                    const z3::expr left_open = empty(r, k - 1) && !empty(r, k);
-                    const z3::expr right_open = !empty(r, k - 1) && empty(r, k);
-                    cases.emplace_back(left_open && !after, p.costs.open);
-                    cases.emplace_back(left_open && after, p.costs.open + o);
-                    cases.emplace_back(right_open && !before, p.costs.open);
-                    cases.emplace_back(right_open && before, p.costs.open + o);
-                }
-            }
-            levels(cases, "gap" + std::to_string(k));
-        }
-        for (int side = 0; side < 2; ++side) {
-            std::vector<z3::expr> outer;
-            for (int r = 0; r < 2; ++r)
-                for (const auto& net : nets)
-                    if (!p.supplies.count(net))
-                        outer.push_back(side == 0 ? left(r, 0, net) : right(r, columns - 1, net));
-            levels({{!any(outer), p.costs.end}, {any(outer), p.costs.end + p.costs.offset}}, "end" + std::to_string(side));
-        }
-
-        // spans, in half columns: a net crosses the cut after position c when it appears on both sides of it
-        const int positions = static_cast<int>(2 * columns + 1);
-        std::map<std::string, std::vector<z3::expr>> crossings;
-        for (const auto& net : nets) {
-            if (p.supplies.count(net))
+        std::optional<z3::model> model;
+        Coord width = 0;
+        for (Coord candidate : widths) {
+            if (candidate < last_width)
                 continue;
-            std::vector<std::vector<z3::expr>> present(positions);
-            for (std::size_t k = 0; k < columns; ++k) {
-                present[2 * k + 1].push_back(gate(0, k, net));
-                present[2 * k + 1].push_back(gate(1, k, net));
-                for (int r = 0; r < 2; ++r) {
-                    present[2 * k].push_back(left(r, k, net));
-                    present[2 * k + 2].push_back(right(r, k, net));
-                }
-            }
-            std::vector<z3::expr> before, after;
-            for (int c = 0; c < positions; ++c) {
-                z3::expr here = context.bool_const((net + "@before" + std::to_string(c)).c_str());
-                problem.add(here == (c > 0 ? before.back() || any(present[c]) : any(present[c])));
-                before.push_back(here);
-            }
-            for (int c = positions - 1; c >= 0; --c) {
-                z3::expr here = context.bool_const((net + "@after" + std::to_string(c)).c_str());
-                problem.add(here == (c < positions - 1 ? after.back() || any(present[c]) : any(present[c])));
-                after.push_back(here);
-            }
-            std::reverse(after.begin(), after.end());
-            auto& crossing = crossings[net];
-            for (int c = 0; c + 1 < positions; ++c) {
-                z3::expr cross = context.bool_const((net + "@cross" + std::to_string(c)).c_str());
-                problem.add(cross == (before[c] && after[c + 1]));
-                crossing.push_back(cross);
+            z3::expr_vector figures(context);
+            figures.push_back(encoding.width_at_most(candidate));
+            if (budget.check(problem, figures) == z3::sat) {
+                model = problem.get_model();
+                width = candidate;
+                break;
             }
         }
-        for (const auto& [first, second] : p.pairs)
-            if (crossings.count(first) && crossings.count(second)) {
-                z3::expr_vector literals(context);
-                std::vector<int> weights;
-                for (const auto& cross : crossings.at(first)) {
-                    literals.push_back(cross);
-                    weights.push_back(1);
-                }
-                for (const auto& cross : crossings.at(second)) {
-                    literals.push_back(cross);
-                    weights.push_back(-1);
-                }
-                problem.add(z3::pbeq(literals, weights.data(), 0));
-            }
-        // a twin net with terminals in both halves crosses the centre line, where the router can't draw it as the
-        // mirror image of its twin; only a band carries a pair across
-        if (p.mirror)
-            for (const auto& [net, twin] : image) {
-                if (net > twin || p.banded.count(net))
-                    continue;
-                std::vector<z3::expr> left_half[2];
-                for (int side = 0; side < 2; ++side)
-                    for (std::size_t k = 0; k < free_columns; ++k)
-                        for (int r = 0; r < 2; ++r)
-                            for (int slot = 0; slot < 3; ++slot)
-                                left_half[side].push_back(slot_net(r, k, side == 0 ? net : twin, slot));
-                halves.push_back(!(any(left_half[0]) && any(left_half[1])));
-            }
-        for (const auto& [net, crossing] : crossings)
-            for (const auto& cross : crossing)
-                soft(!cross, 1, "wirelength");
+        if (!model)
+            throw Unsat(budget.place() + ": unsat, no width that the gaps can sum to holds a placement", budget.spent());
 
-        // no cut is crossed by more signal nets than the tracks that can carry them past a contact
-        if (p.crossing_limit > 0)
-            for (int c = 0; c + 1 < positions; ++c) {
-                z3::expr_vector literals(context);
-                for (const auto& [net, crossing] : crossings)
-                    literals.push_back(crossing[c]);
-                problem.add(z3::atmost(literals, static_cast<unsigned>(p.crossing_limit)));
+        const int floor = found > 0 && width == last_width ? last_wirelength : 0;
+        int wirelength = encoding.spans(*model);
+        wirelength_least = true;
+        while (wirelength > floor) {
+            z3::expr_vector figures(context);
+            figures.push_back(encoding.width_at_most(width));
+            figures.push_back(encoding.wirelength_at_most(wirelength - 1));
+            try {
+                if (wirelength_budget.check(problem, figures) != z3::sat)
+                    break;
+            } catch (const Undecided&) {
+                wirelength_least = false;
+                break;
             }
+            model = problem.get_model();
+            wirelength = encoding.spans(*model);
+        }
+        return *model;
     }
 
-    // a cost that is the largest of the cases that hold, as a ladder of booleans with one soft constraint a rung
-    void levels(const std::vector<std::pair<z3::expr, Coord>>& cases, const std::string& name)
-    {
-        std::vector<Coord> values;
-        for (const auto& [condition, cost] : cases)
-            values.push_back(cost);
-        std::sort(values.begin(), values.end());
-        values.erase(std::unique(values.begin(), values.end()), values.end());
-        std::vector<z3::expr> rungs;
-        for (std::size_t j = 1; j < values.size(); ++j) {
-            rungs.push_back(context.bool_const((name + "@" + std::to_string(values[j])).c_str()));
-            if (j > 1)
-                problem.add(z3::implies(rungs[j - 1], rungs[j - 2]));
-            soft(!rungs.back(), static_cast<unsigned>(values[j] - values[j - 1]), "width");
-        }
-        for (const auto& [condition, cost] : cases) {
-            const std::size_t j = std::lower_bound(values.begin(), values.end(), cost) - values.begin();
-            if (j > 0)
-                problem.add(z3::implies(condition, rungs[j - 1]));
-        }
-    }
-
-    // soft constraints of one group form one objective; groups are minimised in the order they are first used
-    void soft(const z3::expr& literal, unsigned weight, const char* group)
-    {
-        Z3_optimize_assert_soft(context, problem, literal, std::to_string(weight).c_str(),
-                                Z3_mk_string_symbol(context, group));
-        context.check_error();
-    }
-
-    Placement read(const z3::model& model)
-    {
-        Placement result;
-        for (int r = 0; r < 2; ++r) {
-            result.rows[r].resize(columns);
-            std::map<int, std::size_t> used;
-            auto take = [&](int c, std::size_t k, const std::string& left_net, const std::string& right_net) {
-                const Class& cls = classes[c];
-                const int device = cls.members.at(used[c]++);
-                result.rows[r][k] = {device, device >= 0 && p.devices[device].drain != left_net, left_net, right_net};
-            };
-            for (int c : row_classes[r])
-                for (std::size_t k = 0; k < free_columns; ++k)
-                    for (int o = 0; o < 2; ++o)
-                        if (model.eval(at[c][k][o], true).is_true()) {
-                            const Class& cls = classes[c];
-                            const std::string& l = o == 0 ? cls.first : cls.second;
-                            const std::string& rt = o == 0 ? cls.second : cls.first;
-                            take(c, k, l, rt);
-                            if (p.mirror)
-                                take(cls.image, columns - 1 - k, image_of(image, rt), image_of(image, l));
-                        }
-        }
-        finish(result, p, series);
-        result.rlimit_spent = budget.spent();
-        return result;
-    }
-
-    static void finish(Placement& result, const PlaceProblem& p, const std::set<std::string>& series)
-    {
-        const std::size_t columns = result.rows[0].size();
-        for (int r = 0; r < 2; ++r) {
-            result.regions[r].assign(columns + 1, Region::end);
-            for (std::size_t k = 1; k < columns; ++k) {
-                const auto& before = result.rows[r][k - 1];
-                const auto& after = result.rows[r][k];
-                if (result.empty(r, k - 1) || result.empty(r, k))
-                    result.regions[r][k] = Region::open;
-                else if (before.right != after.left)
-                    result.regions[r][k] = Region::broken;
-                else
-                    result.regions[r][k] = series.count(after.left) ? Region::uncontacted : Region::contacted;
-            }
-        }
-        auto extra = [&](const std::string& net) {
-            return net.empty() || p.supplies.count(net) ? Coord(0) : p.costs.offset;
-        };
-        auto cost = [&](int r, std::size_t k) {
-            const Slot& before = result.rows[r][k - 1];
-            const Slot& after = result.rows[r][k];
-            switch (result.regions[r][k]) {
-            case Region::contacted:
-                return p.costs.contacted + 2 * extra(after.left);
-            case Region::uncontacted:
-                return p.costs.uncontacted;
-            case Region::open:
-                if (result.empty(r, k - 1) && result.empty(r, k))
-                    return Coord(0);
-                return p.costs.open + (result.empty(r, k - 1) ? extra(after.left) : extra(before.right));
-            default:
-                return p.costs.broken + extra(before.right) + extra(after.left);
-            }
-        };
-        result.gaps.clear();
-        result.ends[0] = p.costs.end + std::max(extra(result.rows[0][0].left), extra(result.rows[1][0].left));
-        result.ends[1] = p.costs.end + std::max(extra(result.rows[0][columns - 1].right), extra(result.rows[1][columns - 1].right));
-        result.width = result.ends[0] + result.ends[1] + static_cast<Coord>(columns) * p.costs.gate;
-        for (std::size_t k = 1; k < columns; ++k) {
-            const Coord gap = std::max(cost(0, k), cost(1, k));
-            result.gaps.push_back(gap);
-            result.width += gap;
-        }
-
-        std::map<std::string, std::pair<int, int>> extent;
-        auto mark = [&](const std::string& net, int position) {
-            if (net.empty() || p.supplies.count(net))
-                return;
-            auto found = extent.find(net);
-            if (found == extent.end())
-                extent[net] = {position, position};
-            else
-                found->second = {std::min(found->second.first, position), std::max(found->second.second, position)};
-        };
-        for (std::size_t k = 0; k < columns; ++k) {
-            mark(column_gate(p, result, k), static_cast<int>(2 * k + 1));
-            for (int r = 0; r < 2; ++r) {
-                mark(result.rows[r][k].left, static_cast<int>(2 * k));
-                mark(result.rows[r][k].right, static_cast<int>(2 * k + 2));
-            }
-        }
-        result.wirelength = 0;
-        for (const auto& [net, range] : extent)
-            result.wirelength += range.second - range.first;
-    }
 };
+
 
 Placer::Placer(const PlaceProblem& problem) : search(std::make_unique<Search>(problem)) {}
 

@@ -41,7 +41,10 @@ struct PlaceProblem {
     std::set<std::string> banded;  // rails of the pairs that a band carries across the centre line
     int crossing_limit = 0;  // most signal nets across any cut between neighbouring positions; 0 sets none
     PlaceCosts costs;
-    std::uint64_t rlimit = 0;
+    std::uint64_t rlimit = 0;  // of each search step: the width bound, the width and the wirelength
+    // stated figures: the placer makes one solve at them instead of searching for the least
+    Coord width_limit = 0;      // 0 searches
+    int wirelength_limit = -1;  // -1 sets none
 };
 
 // open: beside a column that the row leaves empty
@@ -61,6 +64,9 @@ struct Placement {
     Coord width = 0;                 // diffusion length
     int wirelength = 0;              // summed spans, in half columns
     std::uint64_t rlimit_spent = 0;
+    Coord bound = 0;                 // the joint diffusion graph's lower bound on the width; 0 at stated figures
+    bool width_least = false;        // proved least, by the bound or by unsat solves below it
+    bool wirelength_least = false;   // proved least at this width
 
     std::size_t columns() const { return rows[0].size(); }
     bool empty(int row, std::size_t column) const { return rows[row][column].device < 0; }
@@ -81,7 +87,8 @@ std::map<std::string, std::string> mirror_map(const std::string& where,
 std::set<std::string> series_nodes(const std::vector<PlaceDevice>& devices, const std::set<std::string>& ports,
                                    const std::set<std::string>& supplies);
 
-// gives the best placement first and then the next best, each one once
+// searching, gives the best placement first and then the next best, each one once; at stated figures, gives
+// the placements that meet them
 class Placer {
 public:
     explicit Placer(const PlaceProblem& problem);

@@ -25,7 +25,12 @@ public:
         RouteResult result;
         // any matched route first
         if (!solve(result))
-            throw Unsat(budget.place() + ": unsat, no matched route exists", budget.spent());
+            throw Unsat(budget.place() + refusal(), budget.spent());
+        if (p.stated) {
+            finish(result);
+            result.rlimit_spent = budget.spent();
+            return result;
+        }
 
         // then shorter ones, and then ones with fewer vias, until none is better or the rounds run out
         int rounds = 0;
@@ -59,6 +64,31 @@ public:
         return result;
     }
 
+    // the stated figures in the unsat core, each alone where one is enough
+    std::string refusal()
+    {
+        std::vector<std::size_t> named;
+        for (const auto& literal : problem.unsat_core())
+            for (std::size_t i = 0; i < figures.size(); ++i)
+                if (z3::eq(literal, figures[i].first))
+                    named.push_back(i);
+        std::sort(named.begin(), named.end());
+        if (named.empty())
+            return ": unsat, no matched route exists";
+        if (named.size() > 1)
+            for (std::size_t i : named) {
+                z3::expr_vector alone(context);
+                alone.push_back(figures[i].first);
+                if (budget.check(problem, alone) == z3::unsat)
+                    return ": unsat at the stated " + figures[i].second + ", which is below the least at this placement";
+            }
+        std::string text;
+        for (std::size_t i : named)
+            text += (text.empty() ? "" : " and ") + figures[i].second;
+        return ": unsat at the stated " + text + (named.size() > 1 ? ", which together are" : ", which is") +
+               " below the least at this placement";
+    }
+
     // the families in z3's unsat core, or a note that the problem routes once tracked
     std::string families()
     {
@@ -68,12 +98,16 @@ public:
         if (solve(result))
             return "the tracked solve found a route, so no core is given";
         std::vector<std::string> named;
-        for (const auto& literal : problem.unsat_core())
+        for (const auto& literal : problem.unsat_core()) {
             for (const auto& [family, tracker] : family_literal)
                 if (z3::eq(literal, tracker))
                     named.push_back(family);
+            for (const auto& [figure, name] : figures)
+                if (z3::eq(literal, figure))
+                    named.push_back("the stated " + name);
+        }
         std::sort(named.begin(), named.end());
-        std::string text = "unsat core (" + std::to_string(named.size()) + " of " + std::to_string(family_order.size()) +
+        std::string text = "unsat core (" + std::to_string(named.size()) + " of " + std::to_string(family_order.size() + figures.size()) +
                            " constraint families):";
         for (const auto& family : named)
             text += "\n  " + family;
@@ -92,7 +126,8 @@ private:
     struct Term {
         int net, edge, weight;
     };
-    std::vector<Term> length_costs, via_costs;
+    std::vector<Term> length_costs, via_costs, via_count;
+    std::vector<std::pair<z3::expr, std::string>> figures;
     std::vector<std::map<int, z3::expr>> edge_use, node_use;
     std::vector<std::vector<int>> incident;
     bool mirrored = false;
@@ -224,7 +259,10 @@ private:
     {
         for (;;) {
             ++result.solves;
-            const z3::check_result answer = tracked ? budget.check(problem, assumptions()) : budget.check(problem);
+            z3::expr_vector literals = tracked ? assumptions() : z3::expr_vector(context);
+            for (const auto& figure : figures)
+                literals.push_back(figure.first);
+            const z3::check_result answer = literals.empty() ? budget.check(problem) : budget.check(problem, literals);
             if (answer == z3::unsat)
                 return false;
             read(problem.get_model(), result);
@@ -366,7 +404,40 @@ private:
                     length_costs.push_back({n, e, static_cast<int>(edge.length)});
                 else if (edge.kind == EdgeKind::via || edge.kind == EdgeKind::pad || growths.count(e))
                     via_costs.push_back({n, e, 1});
+                if (edge.kind == EdgeKind::via)
+                    via_count.push_back({n, e, 1});
             }
+
+        // stated figures are assumptions, so that an unsat core can name them
+        if (p.stated) {
+            if (p.length_limit >= 0)
+                figures.emplace_back(at_most(length_costs, p.length_limit, "length<=" + std::to_string(p.length_limit)),
+                                     "route length of " + microns(p.length_limit) + " um");
+            if (p.via_limit >= 0)
+                figures.emplace_back(at_most(via_count, p.via_limit, "vias<=" + std::to_string(p.via_limit)),
+                                     "via count of " + std::to_string(p.via_limit));
+        }
+    }
+
+    z3::expr at_most(const std::vector<Term>& terms, Coord most, const std::string& name)
+    {
+        z3::expr literal = variable(name);
+        if (terms.empty())
+            return literal;
+        z3::expr_vector literals(context);
+        std::vector<int> weights;
+        for (const auto& term : terms) {
+            literals.push_back(edge_use[term.net].at(term.edge));
+            weights.push_back(term.weight);
+        }
+        problem.add(z3::implies(literal, z3::pble(literals, weights.data(), static_cast<int>(most))));
+        return literal;
+    }
+
+    static std::string microns(Coord value)
+    {
+        const std::string fraction = std::to_string(1000 + value % 1000);
+        return std::to_string(value / 1000) + "." + fraction.substr(1);
     }
 
     // one unit of flow from the first terminal to each other terminal, on used edges only

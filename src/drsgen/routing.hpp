@@ -72,6 +72,10 @@ struct RouteProblem {
     std::uint64_t rlimit = 0;
     // rounds that look for a shorter route or one with fewer vias; 0 searches until the best is proved
     int improve_rounds = 0;
+    // one solve at stated figures in place of the search; -1 caps neither the length nor the Via1 count
+    bool stated = false;
+    Coord length_limit = -1;
+    int via_limit = -1;
 };
 
 struct RouteResult {

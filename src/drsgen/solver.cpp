@@ -23,14 +23,19 @@ std::uint64_t resource_count(const z3::stats& statistics)
     return 0;
 }
 
+z3::expr_vector vector_of(z3::context& context, const std::vector<z3::expr>& terms)
+{
+    z3::expr_vector vector(context);
+    for (const auto& term : terms)
+        vector.push_back(term);
+    return vector;
+}
+
 z3::expr any_of(z3::context& context, const std::vector<z3::expr>& terms)
 {
     if (terms.empty())
         return context.bool_val(false);
-    z3::expr_vector vector(context);
-    for (const auto& term : terms)
-        vector.push_back(term);
-    return z3::mk_or(vector);
+    return z3::mk_or(vector_of(context, terms));
 }
 
 namespace {

@@ -50,4 +50,6 @@ std::uint64_t resource_count(const z3::stats& statistics);
 // the disjunction of the terms, false when there are none
 z3::expr any_of(z3::context& context, const std::vector<z3::expr>& terms);
 
+z3::expr_vector vector_of(z3::context& context, const std::vector<z3::expr>& terms);
+
 }  // namespace drs

@@ -17,3 +17,11 @@ entry = 1
 
 [solver]
 improve_rounds = 1
+
+# from the figure search, drsgen --figures
+[figures]
+contact_offset = 0.000
+width = 4.380
+wirelength = 28
+route_length = 24.120
+vias = 20

@@ -15,3 +15,11 @@ tracks = [4, 5]
 side = "KO"
 side_tracks = [3, 6]
 entry = 0
+
+# from the figure search, drsgen --figures
+[figures]
+contact_offset = 0.000
+width = 2.340
+wirelength = 8
+route_length = 5.100
+vias = 2

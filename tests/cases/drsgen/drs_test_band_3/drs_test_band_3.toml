@@ -14,3 +14,9 @@ tracks = [4, 5]
 side = "KI"
 side_tracks = [3, 6]
 entry = 0
+
+# from the figure search, drsgen --figures, which stops at the band as the drawn run must
+[figures]
+contact_offset = 0.000
+width = 2.340
+wirelength = 6

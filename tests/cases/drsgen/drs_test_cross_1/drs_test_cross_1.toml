@@ -11,3 +11,10 @@ centre = "KO"
 
 [solver]
 improve_rounds = 1
+
+# from the figure search, drsgen --figures; the routes that it found at the first two placements were not
+# drawn, so no route figures are stated
+[figures]
+contact_offset = 0.000
+width = 4.380
+wirelength = 28

@@ -46,30 +46,48 @@ The sizes are from `signoff run signoff/regstudy.toml` (figures drs_th22_1.area_
 
 ## Generator figures
 
-Each cell and each drsgen case that CI draws was generated on one core of this machine, one drsgen process a core, all at once (`taskset -c N build/cmake/drsgen --template template/sg13g2_slice.toml --cell FOLDER --gds FILE --lef FILE`, at the commit that added drs_test_bufpair_1). `make cells` runs the two cells in parallel and took 67 s on 8 cores (126 CPU-seconds) at an earlier commit, within the architecture's budget of 4 CPU-minutes for every cell. The solves are those of the route drawn.
+Every generator file states its cell's figures in a `[figures]` table: the contact offset, the width and wirelength of the placement, and the route length and Via1 count (doc/generator.rst, Stated figures). `make cells` draws each cell by one decided solve of each stage at those figures, and fails on an unsat or exhausted solve. The figures come from the figure search, a run of drsgen outside CI, which prints them with the proof of each:
 
-| cell | size (um) | placement rlimit | routing rlimit | solves | wire (um) | vias | wall time on one core (s) |
-|---|---|---|---|---|---|---|---|
-| drs_th22_1 | 4.32 by 3.78 | 3,808,713 over 7 placements | 53,087,262 over 7 routings | 606 | 13.815 | 5 | 47.8 |
-| drs_nclbit_1 | 12.00 by 3.78 | 9,863,922 over 1 placement | 120,437,388 over 1 routing | 14 | 73.420 | 38 | 60.6 |
-| drs_test_aoi21 | 2.40 by 3.78 | 19,667 | 13,627,407 | 178 | 4.470 | 2 | 3.7 |
-| drs_test_invpair_1 | 1.92 by 3.78 | 5,404 | 2,273,715 | 17 | 4.200 | 4 | 1.4 |
-| drs_test_invpair_2 | 2.88 by 3.78 | 18,087 | 8,055,662 | 308 | 5.220 | 4 | 7.3 |
-| drs_test_bufpair_1 | 3.36 by 3.78 | 78,322 | 24,036,203 | 124 | 9.780 | 4 | 9.8 |
-| drs_test_band_1 | 4.80 by 3.78 | 172,266 | 23,306,817 | 44 | 24.120 | 20 | 19.0 |
-| drs_test_band_2 | 2.88 by 3.78 | 19,705 | 7,281,435 | 493 | 5.100 | 2 | 8.5 |
-| drs_test_cross_1 | 4.80 by 3.78 | 215,236 | 52,180,131 | 8 | 25.260 | 15 | 49.6, then fails in the drawing stage (listed miss) |
+    build/cmake/drsgen --template template/sg13g2_slice.toml --cell FOLDER --figures
 
-drs_test_bufpair_1 routed in 179 solves and an rlimit of 37.4 million with drsgen at 851ba34, and in 289 solves and 127.3 million at 692cd18, where the placer had put its inner nodes across the centre line (doc/generator.rst, Placement and Routing). drs_test_band_3 fails at its first placement, as it must. drs_test_aoi22 is not drawn in CI.
+| cell | width (um) and wirelength | route (um) and vias | proved least by the figure search |
+|---|---|---|---|
+| drs_th22_1 | 3.795 and 28, the 8th placement at these figures, offset 0 um | 13.815 and 5 | route; the least width at offset 0 um is 3.285 um (equal to the bound), where every placement tried was proved unroutable, so the width is that of the first placement that routes |
+| drs_nclbit_1 | 10.520 and 88, offset 0.085 um | 73.420 and 38 | width (bound 9.330 um) and wirelength; the route had one improvement round |
+| drs_test_aoi21 | 1.830 and 6 | 4.470 and 2 | all four |
+| drs_test_aoi22 | 2.340 and 10 | 5.910 and 2 | all four |
+| drs_test_invpair_1 | 1.320 and 0 | 4.200 and 4 | all four |
+| drs_test_invpair_2 | 2.340 and 4 | 5.220 and 4 | all four |
+| drs_test_bufpair_1 | 2.850 and 6 | 9.780 and 4 | all four; the width is 0.51 um above the bound, because the twin nets stay in their halves |
+| drs_test_band_1 | 4.380 and 28 | 24.120 and 20 | width and wirelength; the route had one improvement round |
+| drs_test_band_2 | 2.340 and 8 | 5.100 and 2 | all four |
+| drs_test_band_3 | 2.340 and 6 | none | width and wirelength; the cell fails at the band, as it must |
+| drs_test_cross_1 | 4.380 and 28 | none | width and wirelength; the routes at its first two placements were not drawn (listed miss) |
 
-For drs_th22_1 the first six placements, at a contact offset of 0 um, were proved unroutable in about 1 s each, and the seventh routed. drsgen proved that no shorter route exists, nor one as short with fewer vias, poly contacts and pad growths. drs_nclbit_1 routes at its first placement, at a contact offset of 0.085 um, in 14 solves, and its one improvement round leaves the route not proved least.
+Each row is from `drsgen --figures` on that cell at the commit that brought the stated figures. The least width at the first offset tried equals the graph bound on every cell and case but drs_test_bufpair_1 and drs_nclbit_1. The search took 60 s for drs_th22_1, which routed 14 placements and proved the first 13 unroutable (`placement_tries = 16` in its generator file), and 79 s for drs_nclbit_1.
 
-The spare columns and the band entry of drs_nclbit_1 were set by the width search, a separate run outside CI:
+In CI each cell and case was then drawn on one core, one drsgen process a core and all at once (`taskset -c N build/cmake/drsgen --template template/sg13g2_slice.toml --cell FOLDER --gds FILE --lef FILE`). The rlimits are those of the two stages in CI, and the checks count the router's solve again after each loop it cuts. The route drawn may be shorter than the stated figure, which is a bound.
+
+| cell | size (um) | placement rlimit | routing rlimit | routing checks | wire (um) | vias | wall time on one core (s) | before (s) |
+|---|---|---|---|---|---|---|---|---|
+| drs_th22_1 | 4.32 by 3.78 | 634,901 | 7,355,392 | 1 | 13.815 | 5 | 3.1 | 47.8 |
+| drs_nclbit_1 | 12.00 by 3.78 | 4,385,746 | 126,747,131 | 14 | 68.940 | 38 | 123.7 | 60.6 |
+| drs_test_aoi21 | 2.40 by 3.78 | 37,645 | 2,562,628 | 1 | 4.470 | 2 | 1.0 | 3.7 |
+| drs_test_invpair_1 | 1.92 by 3.78 | 10,936 | 1,694,459 | 1 | 4.200 | 4 | 1.3 | 1.4 |
+| drs_test_invpair_2 | 2.88 by 3.78 | 52,560 | 2,766,222 | 3 | 5.220 | 4 | 1.7 | 7.3 |
+| drs_test_bufpair_1 | 3.36 by 3.78 | 78,386 | 4,032,887 | 1 | 9.780 | 4 | 2.5 | 9.8 |
+| drs_test_band_1 | 4.80 by 3.78 | 356,458 | 34,745,347 | 47 | 23.370 | 14 | 85.5 | 19.0 |
+| drs_test_band_2 | 2.88 by 3.78 | 58,911 | 1,650,586 | 2 | 5.100 | 2 | 1.4 | 8.5 |
+| drs_test_cross_1 | 4.80 by 3.78 | 372,829 | 52,105,851 | 6 | 25.500 | 15 | 80.5, then fails in the drawing stage (listed miss) | 49.6 |
+
+The before column is the same measurement at the commit that added drs_test_bufpair_1, when CI searched for the least route of each cell. drs_th22_1 then routed seven placements and proved its route least in 606 solves. drs_nclbit_1 and drs_test_band_1 now take longer, because one solve under the stated route length and via count needs more checks than a first route and one improvement round did. `make cells` took 131 s on 8 cores and 128 s under `taskset -c 0,1` (`make cells JOBS=8` and `taskset -c 0,1 make cells JOBS=2` after removing build/gds), against 100 s and 80 s in the CI run of be14704, with the machine lightly loaded. drs_nclbit_1 sets both. drs_test_band_3 fails at its stated placement, as it must. drs_test_aoi22 is not drawn in CI.
+
+The spare columns and the band entry of drs_nclbit_1 were set by the width search, a separate run outside CI, with the placer of an earlier commit:
 
     build/cmake/drsgen --template template/sg13g2_slice.toml --cell cells/drs_nclbit_1 \
         --search 2 --entries 3 --placements 1
 
-It proved placement 1 unroutable without spare columns at the band entries 0, 1 and 2 (about 75 s each, rlimits 65.6 to 94.5 million), and called that width undecided, because it tried one placement only. With 2 spare columns it routed the bit at entry 0 in 78 s, and `make cells` draws that route.
+It proved placement 1 unroutable without spare columns at the band entries 0, 1 and 2 (about 75 s each, rlimits 65.6 to 94.5 million), and called that width undecided, because it tried one placement only. With 2 spare columns it routed the bit at entry 0 in 78 s.
 
 ## Characterisation
 
@@ -77,7 +95,7 @@ drschar characterises each cell on the netlist that `signoff extract` writes, wi
 
 ## TH22 hold bench
 
-benches/th22_null_hold.sp holds the extracted drs_th22_1 in each of its four hold cases for 1 us, and drsmeasure reads its raw file (doc/study.rst). `signoff sim signoff/regstudy.toml th22_null_hold` gave a largest droop of 0.000036% at tt and 0.000091% at ss (limit 10%) and a largest hold current of 0.67 nA at tt and 1.51 nA at ss (limit 500 nA). With the planted feedback cut, the sign-off's faults item measured a droop of 100% at both corners.
+benches/th22_null_hold.sp holds the extracted drs_th22_1 in each of its four hold cases for 1 us, and drsmeasure reads its raw file (doc/study.rst). `signoff sim signoff/regstudy.toml th22_null_hold` gave a largest droop of 0.000038% at tt and 0.000079% at ss (limit 10%) and a largest hold current of 0.69 nA at tt and 1.52 nA at ss (limit 500 nA). With the planted feedback cut, the sign-off's faults item measured a droop of 100% at both corners.
 
 ## Comparison with the kit's C-element
 
@@ -87,18 +105,18 @@ Input slew 80 ps (20% to 80%), output load 5 fF, delays from 50% to 50%.
 
 | circuit | corner | area (um2) | rise A→Y (ps) | fall A→Y (ps) | energy per cycle of Y (fJ) |
 |---|---|---|---|---|---|
-| drs_th22_1 | tt | 16.33 | 141.8 | 159.4 | 17.42 |
-| drs_th22_1 | ss | 16.33 | 213.8 | 240.1 | 14.22 |
+| drs_th22_1 | tt | 16.33 | 144.5 | 155.8 | 17.46 |
+| drs_th22_1 | ss | 16.33 | 218.4 | 234.2 | 14.24 |
 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | tt | 23.59 | 113.2 | 182.1 | 28.73 |
 | 2 sg13g2_nand2_1 + sg13g2_o21ai_1 | ss | 23.59 | 166.0 | 268.9 | 22.79 |
 
-The energy is the sum of the rise_power and fall_power tables of every output that switches in one cycle of Y. For the kit circuit that is the inner sg13g2_nand2_1, the sg13g2_o21ai_1 and the output sg13g2_nand2_1, plus the charge of its two inner nets and of the o21ai's B1 pin on Y. drs_th22_1 is 31% smaller and 12% faster to fall, 25% slower to rise, and takes 39% less energy a cycle at tt.
+The energy is the sum of the rise_power and fall_power tables of every output that switches in one cycle of Y. For the kit circuit that is the inner sg13g2_nand2_1, the sg13g2_o21ai_1 and the output sg13g2_nand2_1, plus the charge of its two inner nets and of the o21ai's B1 pin on Y. drs_th22_1 is 31% smaller and 14% faster to fall, 28% slower to rise, and takes 39% less energy a cycle at tt.
 
-tests/test_kitcmp.py measures the tt rise delay of both circuits in one direct ngspice run (benches/kitcmp/celement_delay.sp) and fails when a figure composed from the Liberty that `make lib` has just written in build/lib differs from it by more than 5%. The direct run gave 141.8 ps for drs_th22_1 and 114.7 ps for the kit circuit, against 141.8 ps and 113.2 ps from the tables. The composed kit fall (182.1 ps) was 6.3% under a direct ngspice run of the same circuit (194.4 ps) in a one-off run that is not part of the tests.
+tests/test_kitcmp.py measures the tt rise delay of both circuits in one direct ngspice run (benches/kitcmp/celement_delay.sp) and fails when a figure composed from the Liberty that `make lib` has just written in build/lib differs from it by more than 5%. The direct run gave 144.5 ps for drs_th22_1 and 114.7 ps for the kit circuit, against 144.5 ps and 113.2 ps from the tables. The composed kit fall (182.1 ps) was 6.3% under a direct ngspice run of the same circuit (194.4 ps) in a one-off run that is not part of the tests.
 
 ## Solver cases
 
-tests/cases/solver holds 33 small placement and routing cases, each with at least one pair and its matched-length optimum, found by tests/solver_search.py, an exhaustive search that shares no code with drsgen. Three of them place a row that leaves columns empty, and six are unsat by construction and must make drsgen fail. `python3 -m pytest -rP tests/test_solver_cases.py` printed a hit rate of 100% (33 of 33), so no case stands in signoff/pending as a miss.
+tests/cases/solver holds 36 placement and routing cases, each with at least one pair and its matched-length optimum, found by tests/solver_search.py, an exhaustive search that shares no code with drsgen. Five of them place a row that leaves columns empty, and six are unsat by construction and must make drsgen fail. place_th22_rails (24 transistors, the two TH22 rails of the NCL bit) and place_mirror_nclbit (30 transistors, the whole bit mirrored about KO) are the large placement cases. The search settles them by branch and bound in about 2 s and 4 s of one core, and drsgen places them in 16 s and 35 s. `python3 -m pytest -rP tests/test_solver_cases.py` printed a hit rate of 100% (36 of 36), so no case stands in signoff/pending as a miss. tests/test_width_bound.py holds drsgen's width bound to the least width of each placement case. It is equal on all five cases with empty columns and on place_open_nor2, and at or below it on the rest.
 
 ## CI
 
