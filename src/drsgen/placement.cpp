@@ -2,6 +2,7 @@
 
 #include "place_encoding.hpp"
 #include "solver.hpp"
+#include "units.hpp"
 #include "width_bound.hpp"
 
 #include <algorithm>
@@ -94,13 +95,6 @@ private:
     int last_wirelength = 0;
     bool wirelength_least = false;
 
-    std::string um(Coord value) const
-    {
-        std::string text = std::to_string(value / 1000) + ".";
-        const std::string fraction = std::to_string(1000 + value % 1000);
-        return text + fraction.substr(1);
-    }
-
     // twin nets stay in their halves from here on where a placement at the figures allows it; true when the last
     // check found one
     bool keep_halves(const z3::expr_vector& figures)
@@ -143,9 +137,9 @@ private:
             by_width = by_width || z3::eq(literal, width);
             by_wirelength = by_wirelength || (capped && z3::eq(literal, wirelength));
         }
-        const std::string figure = by_width && by_wirelength ? "width of " + um(p.width_limit) + " um and wirelength of " +
+        const std::string figure = by_width && by_wirelength ? "width of " + to_microns(p.width_limit) + " um and wirelength of " +
                                                                    std::to_string(p.wirelength_limit) + " together"
-                                   : by_width ? "width of " + um(p.width_limit) + " um"
+                                   : by_width ? "width of " + to_microns(p.width_limit) + " um"
                                    : by_wirelength ? "wirelength of " + std::to_string(p.wirelength_limit)
                                                    : "";
         if (found > 0)
@@ -212,7 +206,6 @@ private:
         }
         return *model;
     }
-
 };
 
 

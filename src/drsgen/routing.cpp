@@ -1,6 +1,7 @@
 #include "routing.hpp"
 
 #include "solver.hpp"
+#include "units.hpp"
 
 #include <algorithm>
 #include <functional>
@@ -107,7 +108,8 @@ public:
                     named.push_back("the stated " + name);
         }
         std::sort(named.begin(), named.end());
-        std::string text = "unsat core (" + std::to_string(named.size()) + " of " + std::to_string(family_order.size() + figures.size()) +
+        const std::size_t total = family_order.size() + figures.size();
+        std::string text = "unsat core (" + std::to_string(named.size()) + " of " + std::to_string(total) +
                            " constraint families):";
         for (const auto& family : named)
             text += "\n  " + family;
@@ -284,17 +286,23 @@ private:
         return total;
     }
 
-    void bound(const std::vector<Term>& terms, Coord most)
+    z3::expr at_most(const std::vector<Term>& terms, Coord most)
     {
         if (terms.empty())
-            return;
+            return context.bool_val(most >= 0);
         z3::expr_vector literals(context);
         std::vector<int> weights;
         for (const auto& term : terms) {
             literals.push_back(edge_use[term.net].at(term.edge));
             weights.push_back(term.weight);
         }
-        problem.add(z3::pble(literals, weights.data(), static_cast<int>(most)));
+        return z3::pble(literals, weights.data(), static_cast<int>(most));
+    }
+
+    void bound(const std::vector<Term>& terms, Coord most)
+    {
+        if (!terms.empty())
+            problem.add(at_most(terms, most));
     }
 
     z3::expr variable(const std::string& name) { return context.bool_const(name.c_str()); }
@@ -409,35 +417,15 @@ private:
             }
 
         // stated figures are assumptions, so that an unsat core can name them
-        if (p.stated) {
-            if (p.length_limit >= 0)
-                figures.emplace_back(at_most(length_costs, p.length_limit, "length<=" + std::to_string(p.length_limit)),
-                                     "route length of " + microns(p.length_limit) + " um");
-            if (p.via_limit >= 0)
-                figures.emplace_back(at_most(via_count, p.via_limit, "vias<=" + std::to_string(p.via_limit)),
-                                     "via count of " + std::to_string(p.via_limit));
-        }
-    }
-
-    z3::expr at_most(const std::vector<Term>& terms, Coord most, const std::string& name)
-    {
-        z3::expr literal = variable(name);
-        if (terms.empty())
-            return literal;
-        z3::expr_vector literals(context);
-        std::vector<int> weights;
-        for (const auto& term : terms) {
-            literals.push_back(edge_use[term.net].at(term.edge));
-            weights.push_back(term.weight);
-        }
-        problem.add(z3::implies(literal, z3::pble(literals, weights.data(), static_cast<int>(most))));
-        return literal;
-    }
-
-    static std::string microns(Coord value)
-    {
-        const std::string fraction = std::to_string(1000 + value % 1000);
-        return std::to_string(value / 1000) + "." + fraction.substr(1);
+        auto state = [&](const std::vector<Term>& terms, Coord most, const std::string& name) {
+            z3::expr literal = variable("stated " + name);
+            problem.add(z3::implies(literal, at_most(terms, most)));
+            figures.emplace_back(literal, name);
+        };
+        if (p.stated && p.length_limit >= 0)
+            state(length_costs, p.length_limit, "route length of " + to_microns(p.length_limit) + " um");
+        if (p.stated && p.via_limit >= 0)
+            state(via_count, p.via_limit, "via count of " + std::to_string(p.via_limit));
     }
 
     // one unit of flow from the first terminal to each other terminal, on used edges only

@@ -17,4 +17,11 @@ inline Coord to_dbu(double microns, const std::string& what)
     return rounded;
 }
 
+// database units as um with three decimals, for messages
+inline std::string to_microns(Coord nm)
+{
+    const std::string fraction = std::to_string(1000 + nm % 1000);
+    return std::to_string(nm / 1000) + "." + fraction.substr(1);
+}
+
 }  // namespace drs
