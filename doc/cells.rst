@@ -114,10 +114,11 @@ Layout
 
 drsgen places and routes the gate from its schematic and a generator file that
 gives only the pin directions (doc/generator.rst). The cell is 4.32 um by
-3.78 um, nine Metal2 columns, with 13.815 um of wire and five vias, proved the
-least by drsgen. The placements at a contact offset of 0 um with a narrower
-diffusion were proved unroutable, and the seventh placement, whose diffusion
-is broken once, routed. The figures and the run are in the README.
+3.78 um, nine Metal2 columns, with 13.815 um of wire and five vias, which the
+figure search proved least at that placement. At a contact offset of 0 um the
+placements with the least diffusion (3.285 um) were proved unroutable, and the
+eighth placement that the stated check gives at a diffusion of 3.795 um, broken
+once, routed. The figures and the run are in the README.
 
 Simulation model
 ~~~~~~~~~~~~~~~~
@@ -369,7 +370,9 @@ band at each entry from 0 to 2, and the unsat cores named the connections of
 D0, KI, Q0, Z0, N2 and P2 next to the band, not the pair constraints. The width
 search that set these keys, and the size and solver figures of the cell, are
 in the README (section Generator figures). scripts/railcheck.py finds the five
-pairs matched, with Q0 and Q1 at 2.021 fF and 2.020 fF.
+pairs matched, with Q0 and Q1 at 2.267 fF and 2.265 fF
+(``python3 scripts/railcheck.py --gds build/gds/drs_nclbit_1.gds --generator
+cells/drs_nclbit_1/drs_nclbit_1.toml`` on the cell that ``make cells`` draws).
 
 Simulation model
 ~~~~~~~~~~~~~~~~
