@@ -114,9 +114,11 @@ def test_figure_search_routes_each_placement_once(stated):
     assert result.stdout.rstrip().endswith("no placement tried routes"), result.stdout
 
 
-def test_figure_search_usage(stated):
+@pytest.mark.parametrize("options", [["--gds", "out.gds"], ["--search", "0"], ["--figures"]],
+                         ids=["with_gds", "with_width_search", "twice"])
+def test_figure_search_usage(stated, options):
     result = subprocess.run(
         [str(drsgen()), "--template", str(stated.template), "--cell", str(stated.folder / stated.cell), "--figures",
-         "--gds", "out.gds"],
+         *options],
         capture_output=True, text=True, timeout=TIMEOUT)
     assert result.returncode == 2 and "usage:" in result.stderr, result.stderr

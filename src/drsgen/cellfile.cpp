@@ -19,7 +19,6 @@ Figures load_figures(const TomlReader& read, const toml::node& node)
     read.only(table, {"contact_offset", "width", "wirelength", "placement", "route_length", "vias"});
     Figures figures;
     figures.given = true;
-    figures.line = static_cast<int>(table.source().begin.line);
 
     auto length = [&](const char* key, bool positive) -> std::int64_t {
         const toml::node* value = table.get(key);

@@ -27,7 +27,6 @@ struct Figures {
     int placement = 1;                 // which of the placements that meet width and wirelength, in the solver's order
     std::int64_t route_length = -1;    // Metal1 and Metal2, nm
     int vias = -1;                     // Via1 cuts
-    int line = 0;
 };
 
 struct CellFile {

@@ -81,28 +81,19 @@ int main(int argc, char** argv)
     while (cell_folder.size() > 1 && cell_folder.back() == '/')
         cell_folder.pop_back();
     const std::string name = cell_folder.substr(cell_folder.find_last_of('/') + 1);
-    if (figures) {
-        if (template_path.empty() || cell_folder.empty() || !gds_path.empty() || !lef_path.empty() || search >= 0)
-            return usage();
-        try {
-            const drs::Template tmpl = drs::load_template(template_path);
-            const drs::Netlist netlist = drs::load_netlist(cell_folder + "/" + name + ".spice", name);
-            const drs::CellFile file = drs::load_cell_file(cell_folder + "/" + name + ".toml");
-            return drs::search_figures(tmpl, netlist, file) ? 0 : 1;
-        } catch (const drs::Error& error) {
-            std::cerr << "drsgen: " << error.what() << "\n";
-            return 1;
-        }
-    }
-    if (search >= 0) {
-        if (template_path.empty() || cell_folder.empty() || !gds_path.empty() || !lef_path.empty())
+    // the searches outside CI print what they find and write no files
+    if (figures || search >= 0) {
+        if (template_path.empty() || cell_folder.empty() || !gds_path.empty() || !lef_path.empty() ||
+            (figures && search >= 0))
             return usage();
         limits.spare_columns = search;
         try {
             const drs::Template tmpl = drs::load_template(template_path);
             const drs::Netlist netlist = drs::load_netlist(cell_folder + "/" + name + ".spice", name);
             const drs::CellFile file = drs::load_cell_file(cell_folder + "/" + name + ".toml");
-            return drs::search_width(tmpl, netlist, file, limits) ? 0 : 1;
+            const bool routed = figures ? drs::search_figures(tmpl, netlist, file)
+                                        : drs::search_width(tmpl, netlist, file, limits);
+            return routed ? 0 : 1;
         } catch (const drs::Error& error) {
             std::cerr << "drsgen: " << error.what() << "\n";
             return 1;

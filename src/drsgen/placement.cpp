@@ -121,7 +121,7 @@ private:
         const z3::expr width = encoding.width_at_most(p.width_limit);
         figures.push_back(width);
         const bool capped = p.wirelength_limit >= 0;
-        const z3::expr wirelength = encoding.wirelength_at_most(capped ? p.wirelength_limit : 0);
+        const z3::expr wirelength = capped ? encoding.wirelength_at_most(p.wirelength_limit) : context.bool_val(true);
         if (capped)
             figures.push_back(wirelength);
         if (!started) {
