@@ -148,6 +148,43 @@ positive unate when each output edge follows the input edge in direction,
 negative unate when it opposes it, and non-unate otherwise. The timing arcs
 carry no ``when``, because each table already holds the slowest side state.
 
+Loads on the other outputs
+--------------------------
+
+drschar puts the same load on every output of a cell at each grid point, and a
+Liberty table is indexed by its own output's load alone. Every arc must
+therefore hold whatever the cell's other outputs drive.
+benches/nclbit_ko_loads.sp tests this on the KO arcs of drs_nclbit_1. Five
+copies of the extracted bit share ideal inputs with 80 ps ramps (20% to 80%),
+and each copy has one load on Q0 and Q1 and another on KO.
+
+=======  ===============  ========
+Copy     Q0, Q1 (fF)      KO (fF)
+=======  ===============  ========
+light    0.5              40
+heavy    40               0.5
+fanout   20               5
+wire     2                20
+even     5                5
+=======  ===============  ========
+
+The stimulus runs a DATA and NULL cycle on each rail in which D switches KO and
+one in which KI does, so every copy gives eight KO edges, from D0, D1 and KI in
+both directions. benches/nclbit_ko_loads.events lists the KO vector and load of
+each copy and a 4 ns window around each of the eight input edges.
+
+``drsmeasure arcs`` reads the raw file, the Liberty of the corner and the
+events file. In each window the input must cross its threshold once and every
+output once after it, in the sense of the arc's ``timing_sense``. The delay and
+the output transition are measured with the Liberty's own thresholds and slew
+derate, and the table value is interpolated bilinearly at the measured input
+slew and the listed load, the largest over the arc's timing groups. A point
+outside a table's index is an error, as are a missing vector, threshold or
+arc, a glitch and a ``nom_voltage`` that differs from the corner's supply by
+more than 1 mV. The figure ``arc_error_ratio`` is the worst error over the
+larger of 5% and 2 ps, and the row nclbit_ko_loads of signoff/regstudy.toml
+allows at most 1 at tt and at ss.
+
 Liberty form
 ------------
 

@@ -1,6 +1,8 @@
+#include "drsmeasure/arcs.hpp"
 #include "drsmeasure/hold.hpp"
 #include "gds/layout.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
@@ -8,7 +10,9 @@
 
 namespace {
 
-const char* usage = "usage: drsmeasure hold --raw FILE --holds N [--output NET] [--source NAME]\n";
+const char* usage =
+    "usage: drsmeasure hold --raw FILE --holds N [--output NET] [--source NAME]\n"
+    "       drsmeasure arcs --raw FILE --liberty FILE --cell NAME --events FILE --vdd VOLTS\n";
 
 int hold(int argc, char** argv)
 {
@@ -46,6 +50,56 @@ int hold(int argc, char** argv)
     return 0;
 }
 
+int arcs(int argc, char** argv)
+{
+    std::string raw, liberty, cell, events;
+    double vdd = 0;
+    for (int i = 2; i < argc; ++i) {
+        std::string arg = argv[i];
+        if (i + 1 >= argc)
+            throw drs::Error(arg + " needs a value\n" + usage);
+        std::string value = argv[++i];
+        if (arg == "--raw")
+            raw = value;
+        else if (arg == "--liberty")
+            liberty = value;
+        else if (arg == "--cell")
+            cell = value;
+        else if (arg == "--events")
+            events = value;
+        else if (arg == "--vdd") {
+            char* end = nullptr;
+            vdd = std::strtod(value.c_str(), &end);
+            if (value.empty() || *end != '\0' || !std::isfinite(vdd) || vdd <= 0)
+                throw drs::Error("--vdd must be a supply in volts above zero");
+        } else
+            throw drs::Error("unknown argument '" + arg + "'\n" + usage);
+    }
+    if (raw.empty() || liberty.empty() || cell.empty() || events.empty() || vdd == 0)
+        throw drs::Error(std::string("missing arguments\n") + usage);
+
+    const drs::ArcEvents lines = drs::read_arc_events(events);
+    const drs::Liberty library = drs::read_liberty(liberty);
+    const drs::ArcFigures figures = drs::measure_arcs(drs::read_raw(raw), library, cell, lines, vdd);
+    for (const auto& comparison : figures.comparisons) {
+        const auto& output = *comparison.output;
+        const auto& event = *comparison.event;
+        const char* output_edge = comparison.output_rise ? "rise" : "fall";
+        const std::string note =
+            comparison.when_groups > 1 ? " (largest of " + std::to_string(comparison.when_groups) + " when groups)" : "";
+        std::printf("# %s %s %s from %s %s, %g to %g ns, slew %.4f ns, load %.4f pF: "
+                    "delay %.4f ns against cell_%s %.4f ns%s, ratio %.4g; "
+                    "transition %.4f ns against %s_transition %.4f ns%s, ratio %.4g\n",
+                    output.pin.c_str(), output.vector.c_str(), output_edge, event.pin.c_str(),
+                    comparison.input_rise ? "rise" : "fall", event.start, event.end, comparison.slew, output.load,
+                    comparison.delay, output_edge, comparison.delay_library, note.c_str(), comparison.delay_ratio,
+                    comparison.transition, output_edge, comparison.transition_library, note.c_str(),
+                    comparison.transition_ratio);
+    }
+    std::printf("arc_error_ratio = %.6g\n", figures.arc_error_ratio);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -53,6 +107,8 @@ int main(int argc, char** argv)
     try {
         if (argc > 1 && std::string(argv[1]) == "hold")
             return hold(argc, argv);
+        if (argc > 1 && std::string(argv[1]) == "arcs")
+            return arcs(argc, argv);
         std::cerr << usage;
         return 2;
     } catch (const std::exception& error) {
