@@ -142,12 +142,17 @@ completion signal is KO = NOR(Q0, Q1). With KI at rfd (1) the bit takes DATA0 or
 DATA1 from D0 and D1 and lowers KO. With KI at rfn (0) it returns to NULL once D
 is NULL and raises KO again. While D and KI disagree, each rail holds its state.
 
-The cell has 30 transistors. Each rail is the 12-transistor TH22 of drs_th22_1
-with A on the data input, B on KI and Y on the rail output. The internal nodes
-of rail 0 are Z0, N1_0, N2_0, P1_0 and P2_0, and those of rail 1 carry the
-suffix 1. KO is a balanced NOR2 of six transistors. The cell has no reset.
-After power-up the rails hold whatever state they woke in, both high included,
-until D is NULL and KI is 0 at the same time.
+The cell has 34 transistors. Each rail is the TH22 of drs_th22_1 with A on the
+data input and B on KI, and its node Z drives two inverters. One gives the
+inner rail Y, which closes the TH22's feedback and gates the NOR2 of KO, and
+the other gives the output Q. The loads on Q0 and Q1 therefore do not enter the
+delay of KO or the feedback of the TH22. A NOR2 gated by Q0 and Q1 themselves
+would carry the loads of the rails in every KO arc, which no Liberty table,
+indexed by its own output's load alone, can hold. The internal nodes of rail 0
+are Z0, Y0, N1_0, N2_0, P1_0 and P2_0, and those of rail 1 carry the suffix 1.
+KO is a balanced NOR2 of six transistors. The cell has no reset. After
+power-up the rails hold whatever state they woke in, both high included, until
+D is NULL and KI is 0 at the same time.
 
 The netlist maps onto itself when D0 and D1, Q0 and Q1, X0 and X1 and the
 internal nodes of the two rails are exchanged, with KI, KO, VDD and VSS kept.
@@ -175,34 +180,38 @@ Device  Type  W (um)  L (um)  Role
 ======  ====  ======  ======  ==================================================
 MN1_0   NMOS  0.50    0.13    D0 in the pull-down D0·KI of Z0, on the Z0 side
 MN2_0   NMOS  0.50    0.13    KI in the pull-down D0·KI of Z0, on the VSS side
-MN3_0   NMOS  0.50    0.13    feedback Q0 in the pull-down Q0·(D0+KI)
-MN4_0   NMOS  0.50    0.13    D0 in the pull-down Q0·(D0+KI)
-MN5_0   NMOS  0.50    0.13    KI in the pull-down Q0·(D0+KI)
-MP1_0   PMOS  0.90    0.13    D0 in the pull-up !D0·!KI of Z0, on the Z0 side
-MP2_0   PMOS  0.90    0.13    KI in the pull-up !D0·!KI of Z0, on the VDD side
-MP3_0   PMOS  0.90    0.13    feedback Q0 in the pull-up !Q0·(!D0+!KI)
-MP4_0   PMOS  0.90    0.13    D0 in the pull-up !Q0·(!D0+!KI)
-MP5_0   PMOS  0.90    0.13    KI in the pull-up !Q0·(!D0+!KI)
+MN3_0   NMOS  0.50    0.13    feedback Y0 in the pull-down Y0·(D0+KI)
+MN4_0   NMOS  0.50    0.13    D0 in the pull-down Y0·(D0+KI)
+MN5_0   NMOS  0.50    0.13    KI in the pull-down Y0·(D0+KI)
+MP1_0   PMOS  0.96    0.13    D0 in the pull-up !D0·!KI of Z0, on the Z0 side
+MP2_0   PMOS  0.96    0.13    KI in the pull-up !D0·!KI of Z0, on the VDD side
+MP3_0   PMOS  0.96    0.13    feedback Y0 in the pull-up !Y0·(!D0+!KI)
+MP4_0   PMOS  0.96    0.13    D0 in the pull-up !Y0·(!D0+!KI)
+MP5_0   PMOS  0.96    0.13    KI in the pull-up !Y0·(!D0+!KI)
 MN6_0   NMOS  0.50    0.13    rail 0 output inverter, pull-down of Q0
-MP6_0   PMOS  0.90    0.13    rail 0 output inverter, pull-up of Q0
+MP6_0   PMOS  0.96    0.13    rail 0 output inverter, pull-up of Q0
+MN9_0   NMOS  0.50    0.13    rail 0 inner inverter, pull-down of Y0
+MP9_0   PMOS  0.96    0.13    rail 0 inner inverter, pull-up of Y0
 MN1_1   NMOS  0.50    0.13    D1 in the pull-down D1·KI of Z1, on the Z1 side
 MN2_1   NMOS  0.50    0.13    KI in the pull-down D1·KI of Z1, on the VSS side
-MN3_1   NMOS  0.50    0.13    feedback Q1 in the pull-down Q1·(D1+KI)
-MN4_1   NMOS  0.50    0.13    D1 in the pull-down Q1·(D1+KI)
-MN5_1   NMOS  0.50    0.13    KI in the pull-down Q1·(D1+KI)
-MP1_1   PMOS  0.90    0.13    D1 in the pull-up !D1·!KI of Z1, on the Z1 side
-MP2_1   PMOS  0.90    0.13    KI in the pull-up !D1·!KI of Z1, on the VDD side
-MP3_1   PMOS  0.90    0.13    feedback Q1 in the pull-up !Q1·(!D1+!KI)
-MP4_1   PMOS  0.90    0.13    D1 in the pull-up !Q1·(!D1+!KI)
-MP5_1   PMOS  0.90    0.13    KI in the pull-up !Q1·(!D1+!KI)
+MN3_1   NMOS  0.50    0.13    feedback Y1 in the pull-down Y1·(D1+KI)
+MN4_1   NMOS  0.50    0.13    D1 in the pull-down Y1·(D1+KI)
+MN5_1   NMOS  0.50    0.13    KI in the pull-down Y1·(D1+KI)
+MP1_1   PMOS  0.96    0.13    D1 in the pull-up !D1·!KI of Z1, on the Z1 side
+MP2_1   PMOS  0.96    0.13    KI in the pull-up !D1·!KI of Z1, on the VDD side
+MP3_1   PMOS  0.96    0.13    feedback Y1 in the pull-up !Y1·(!D1+!KI)
+MP4_1   PMOS  0.96    0.13    D1 in the pull-up !Y1·(!D1+!KI)
+MP5_1   PMOS  0.96    0.13    KI in the pull-up !Y1·(!D1+!KI)
 MN6_1   NMOS  0.50    0.13    rail 1 output inverter, pull-down of Q1
-MP6_1   PMOS  0.90    0.13    rail 1 output inverter, pull-up of Q1
-MN7_0   NMOS  0.50    0.13    Q0 in the pull-down of KO
-MN7_1   NMOS  0.50    0.13    Q1 in the pull-down of KO
-MP7_0   PMOS  0.90    0.13    Q0 in the pull-up of KO through X0, on the VDD side
-MP8_0   PMOS  0.90    0.13    Q1 in the pull-up of KO through X0, on the KO side
-MP7_1   PMOS  0.90    0.13    Q1 in the pull-up of KO through X1, on the VDD side
-MP8_1   PMOS  0.90    0.13    Q0 in the pull-up of KO through X1, on the KO side
+MP6_1   PMOS  0.96    0.13    rail 1 output inverter, pull-up of Q1
+MN9_1   NMOS  0.50    0.13    rail 1 inner inverter, pull-down of Y1
+MP9_1   PMOS  0.96    0.13    rail 1 inner inverter, pull-up of Y1
+MN7_0   NMOS  0.50    0.13    Y0 in the pull-down of KO
+MN7_1   NMOS  0.50    0.13    Y1 in the pull-down of KO
+MP7_0   PMOS  0.96    0.13    Y0 in the pull-up of KO through X0, on the VDD side
+MP8_0   PMOS  0.96    0.13    Y1 in the pull-up of KO through X0, on the KO side
+MP7_1   PMOS  0.96    0.13    Y1 in the pull-up of KO through X1, on the VDD side
+MP8_1   PMOS  0.96    0.13    Y0 in the pull-up of KO through X1, on the KO side
 ======  ====  ======  ======  ==================================================
 
 Balanced NOR2
@@ -213,8 +222,8 @@ then rises with a delay that depends on which rail fell, so the acknowledge that
 the sender waits for depends on the data even when the two rails switch alike.
 This is the failing case of row R2.1 of the Design review. drs_nclbit_1
 therefore pulls KO up through two series stacks in opposite order. One runs from
-VDD through X0 to KO with Q0 at VDD and Q1 at KO, and the other through X1 with
-Q1 at VDD and Q0 at KO. The pull-down has one NMOS on each input. Q0 and Q1 each
+VDD through X0 to KO with Y0 at VDD and Y1 at KO, and the other through X1 with
+Y1 at VDD and Y0 at KO. The pull-down has one NMOS on each input. Y0 and Y1 each
 drive one NMOS gate, one PMOS gate at VDD and one at KO, so both see the same
 load and the same position in the stacks, and the NOR2 maps onto itself under
 the rail exchange.
@@ -251,31 +260,27 @@ steps with alterparam and takes the step with the smallest difference between
 the rise and fall delays of Q0. The sweep runs past the 0.96 um PMOS limit of
 the slice template so that a clamp to the limit would show. The run script
 converts the schematics to X instances with the width parameters wn and wp, as
-the drs_th22_1 bench does, and fails unless the copy of drs_nclbit_1 holds 14
-NMOS and 16 PMOS and the copy of drs_th22_1 holds six of each. It also fails
+the drs_th22_1 bench does, and fails unless the copy of drs_nclbit_1 holds 16
+NMOS and 18 PMOS and the copy of drs_th22_1 holds six of each. It also fails
 unless every figure of the two corners below is present. The sizes and delays
-below were made with this command, which takes about 110 s and writes its run
+below were made with this command, which takes about 90 s and writes its run
 folder build/sizing/nclbit::
 
    benches/sizing/run_nclbit.sh
 
-The rise and fall delays of Q0 cross between 0.90 um and 0.92 um, and 0.90 um
-is the closer step, so no clamp applies. The chosen PMOS width of 0.90 um
-differs from the 0.78 um of drs_th22_1. At 0.78 um the fall of Q0 is 7.3 ps
-longer than its rise. Besides the load of the drs_th22_1 bench, Q0 carries the
-NMOS gate and two PMOS gates of the NOR2, and it falls through the 0.50 um NMOS
-of the output inverter. A wider PMOS raises Z0, the gate of that NMOS, sooner.
+The rise and fall delays of Q0 cross between 0.98 um and 1.00 um, and 0.98 um
+is the closer step. It lies above the 0.96 um PMOS limit of the template, so the
+run clamps the width to 0.96 um, where the fall of Q0 is 2.0 ps longer than its
+rise. The chosen width differs from the 0.78 um of drs_th22_1, because Z0
+drives the gates of two inverters and Q0 falls through the 0.50 um NMOS of the
+output inverter. A wider PMOS raises Z0, the gate of that NMOS, sooner.
 
 =====  ======
 Type   W (um)
 =====  ======
 NMOS   0.50
-PMOS   0.90
+PMOS   0.96
 =====  ======
-
-With two NMOS on each input of the NOR2, Q0 carried one more NMOS gate and the
-run chose 0.92 um. At 0.92 um the rise of Q0 is now 1.2 ps longer than its
-fall, so the schematic holds the new 0.90 um.
 
 The run measured these delays at the chosen sizes. The ss rows are for
 information and do not enter the choice. The figures come from the schematic
@@ -286,10 +291,10 @@ for the bit: D0 to Q0 and KO, D1 to Q1 and KO, and KI to Q0, Q1 and KO.
 ======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
 Corner  Process  Supply (V)  Temperature (C)  Rail  D slew 10-90% (ps)  Q rise (ps)  Q fall (ps)  KO fall (ps)  KO rise (ps)
 ======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
-tt      mos_tt   1.20        25               0     45.3                157.9        157.8        245.9         232.3
-tt      mos_tt   1.20        25               1     45.3                157.9        157.8        245.9         232.3
-ss      mos_ss   1.08        125              0     55.9                252.4        249.2        393.9         369.4
-ss      mos_ss   1.08        125              1     55.9                252.4        249.2        393.9         369.4
+tt      mos_tt   1.20        25               0     45.6                158.1        160.1        229.7         218.7
+tt      mos_tt   1.20        25               1     45.6                158.1        160.1        229.7         218.7
+ss      mos_ss   1.08        125              0     56.9                256.5        251.3        371.5         344.1
+ss      mos_ss   1.08        125              1     56.9                256.5        251.3        371.5         344.1
 ======  =======  ==========  ===============  ====  ==================  ===========  ===========  ============  ============
 
 Rail 0 is measured from D0 and rail 1 from D1, and the two agree to the 0.1 ps
@@ -302,57 +307,46 @@ table not at the 0.1 ps of the printout.
 KO delays
 ~~~~~~~~~
 
-The same run measures KO from the rail that switches it, at the tt (mos_tt,
-1.20 V, 25 C) and ss (mos_ss, 1.08 V, 125 C) corners. KO falls after Q0 rises in
-DATA0 and after Q1 rises in DATA1, and it rises after the same rail falls in the
-following NULL, with the other rail low throughout. Delays are taken from the
-rail at half the supply to KO at half the supply. The figures come from the
-schematic at a PMOS width of 0.90 um, without layout parasitics.
+The same run measures KO from the inner rail that switches it, at the tt
+(mos_tt, 1.20 V, 25 C) and ss (mos_ss, 1.08 V, 125 C) corners. KO falls after Y0
+rises in DATA0 and after Y1 rises in DATA1, and it rises after the same rail
+falls in the following NULL, with the other rail low throughout. Delays are
+taken from the inner rail at half the supply to KO at half the supply. The
+figures come from the schematic at a PMOS width of 0.96 um, without layout
+parasitics.
 
 ======  =======  ==========  ===============  ====  =========================  =========================
-Corner  Process  Supply (V)  Temperature (C)  Rail  KO fall after Q rise (ps)  KO rise after Q fall (ps)
+Corner  Process  Supply (V)  Temperature (C)  Rail  KO fall after Y rise (ps)  KO rise after Y fall (ps)
 ======  =======  ==========  ===============  ====  =========================  =========================
-tt      mos_tt   1.20        25               0     88.0                       74.4
-tt      mos_tt   1.20        25               1     88.0                       74.4
-ss      mos_ss   1.08        125              0     141.5                      120.2
-ss      mos_ss   1.08        125              1     141.5                      120.2
+tt      mos_tt   1.20        25               0     72.5                       64.7
+tt      mos_tt   1.20        25               1     72.5                       64.7
+ss      mos_ss   1.08        125              0     117.4                      103.1
+ss      mos_ss   1.08        125              1     117.4                      103.1
 ======  =======  ==========  ===============  ====  =========================  =========================
 
 In a plain NOR2 the rise of KO would depend on which rail fell. Here the rise
-delays after Q0 and after Q1 agree in every digit that ngspice prints to
-build/sizing/nclbit/nclbit_tran.log (74.40954 ps at tt, 120.1882 ps at ss), so
+delays after Y0 and after Y1 agree in every digit that ngspice prints to
+build/sizing/nclbit/nclbit_tran.log (64.70152 ps at tt, 103.1123 ps at ss), so
 the difference is below 0.0001 ps. The fall delays agree in the same way.
-
-KO now falls through one 0.50 um NMOS where it had two in parallel. A copy of
-the bench with the width fixed at 0.90 um, run on the schematic of commit
-851ba34 with two NMOS on each input, gave a fall of KO of 65.3 ps at tt and
-105.6 ps at ss after either rail. KO therefore falls 1.35 times as slowly at tt
-and 1.34 times at ss, alike for either rail, which is well short of twice. The
-same copy gave a rise of KO of 81.1 ps at tt and 131.1 ps at ss, so KO now
-rises 6.7 ps and 10.9 ps sooner, with two NMOS drains fewer on KO. Measured
-from D, KO falls 20.2 ps later at tt and 32.3 ps later at ss.
 
 Layout
 ~~~~~~
 
 The bit is drawn as two mirror halves about its vertical centre line, with the
 TH22 of rail 0 on the left and that of rail 1 on the right. The generator file
-lists the pairs D0/D1, Q0/Q1, Z0/Z1, N2_0/N2_1 and P2_0/P2_1, and the
-diffusion-only nodes N1, P1 and X as mirror images.
+lists the pairs D0/D1, Q0/Q1, Y0/Y1, Z0/Z1, N2_0/N2_1 and P2_0/P2_1, and the
+diffusion-only nodes N1, P1 and X as mirror images. KO's n and p contacts stand
+on the centre line and are joined there by a Metal2 wire, so no KO wire runs
+along a Metal1 track across it.
 
-The NOR2 stands under the four poly columns at the centre, with the gate order
-Q0, Q1, Q0, Q1. Its two NMOS are under the inner columns, and the outer two
-columns hold a PMOS only, so their poly ends at its poly contact. KO's n and p
-contacts stand on the centre line and are joined there by a Metal2 wire, so no
-KO wire runs along a Metal1 track across it.
-
-Q0 and Q1 must reach gates on both sides of the centre line, so they cross it
-in a band (doc/generator.rst, section Crossing band). KI comes from a mirrored
-pair of Metal2 columns that Metal1 on tracks 3 and 6 closes into a ring, and Q0
-and Q1 cross between these two wires on tracks 4 and 5. Inside the band each
-rail is the other's half-turn image, and outside it their mirror images, so
-each rail has the other and KI beside it over equal runs. Under the band the
-NWell reaches down to y = 1.31 um, so that both rails lie over the well.
+Y0 and Y1 must reach gates of the NOR2 on both sides of the centre line, so
+they cross it in a band (doc/generator.rst, section Crossing band). KI comes
+from a mirrored pair of Metal2 columns that Metal1 on tracks 3 and 6 closes
+into a ring, and Y0 and Y1 cross between these two wires on tracks 4 and 5.
+Inside the band each rail is the other's half-turn image, and outside it their
+mirror images, so each rail has the other and KI beside it over equal runs.
+Under the band the NWell reaches down to y = 1.31 um, so that both rails lie
+over the well. Q0 and Q1 stay in their own halves.
 
 ===================  =====================================================
 Generator file key   Value
@@ -360,19 +354,26 @@ Generator file key   Value
 [floorplan] centre   KO
 crossing_limit       4, so that no stretch of the row carries more signal
                      nets than tracks 3 to 6 can hold past a contact
-spare_columns        2, one Metal2 column in each half beside the band
-[[band]]             pair Q0/Q1 on tracks 4 and 5, side net KI on tracks 3
+spare_columns        4, two Metal2 columns in each half
+[[band]]             pair Y0/Y1 on tracks 4 and 5, side net KI on tracks 3
                      and 6, entry 0
+[figures]            the second placement at a diffusion length of
+                     11.710 um and a wirelength of 100, with no route
+                     figures
 ===================  =====================================================
 
-Without the spare columns, z3 proved the first placement unroutable with the
-band at each entry from 0 to 2, and the unsat cores named the connections of
-D0, KI, Q0, Z0, N2 and P2 next to the band, not the pair constraints. The width
-search that set these keys, and the size and solver figures of the cell, are
-in the README (section Generator figures). scripts/railcheck.py finds the five
-pairs matched, with Q0 and Q1 at 2.267 fF and 2.265 fF
-(``python3 scripts/railcheck.py --gds build/gds/drs_nclbit_1.gds --generator
-cells/drs_nclbit_1/drs_nclbit_1.toml`` on the cell that ``make cells`` draws).
+The figure search (``drsgen --figures``) proved 11.710 um and 100 the least
+diffusion length and wirelength at the contact offset of 0.085 um. With two
+spare columns, z3 proved all eight placements at these figures unroutable. With four, it proved the first placement unroutable and routed the
+second. The route figures are left out of the generator file, so CI takes the
+first matched route, 89.060 um with 48 vias, in one solve of 12 checks
+(382 s of one core in ``make cells JOBS=2``). Under the searched route figures
+of 88.540 um and 48 vias the same solve took 27 checks, an rlimit of
+751 million against 303 million, and 914 s. scripts/railcheck.py finds
+the six pairs matched, with Y0 and Y1 at 3.0120 fF and 3.0106 fF and Q0 and Q1
+at 1.0100 fF each (``python3 scripts/railcheck.py --gds
+build/gds/drs_nclbit_1.gds --generator cells/drs_nclbit_1/drs_nclbit_1.toml``
+on the cell that ``make cells`` draws).
 
 Simulation model
 ~~~~~~~~~~~~~~~~

@@ -119,9 +119,10 @@ Run time
 --------
 
 With lib/drs_char.toml under ``taskset -c 0,1`` and ``--jobs 2`` (ngspice-45),
-drs_th22_1 alone took 26 s and 48 CPU-seconds, and drs_nclbit_1 alone took
-260 s and 431 CPU-seconds, of which its two KI processes took 233. The run of
-both cells, as ``make lib`` starts it, took 308 s and 503 CPU-seconds.
+drs_th22_1 alone took 26 s and 48 CPU-seconds, and drs_nclbit_1 alone (a copy
+of the file that lists only that cell, under ``taskset -c 2,3``) took 404 s and
+654 CPU-seconds. The run of both cells, as ``make lib`` starts it, took 438 s
+and 701 CPU-seconds.
 
 Figures
 -------
@@ -184,6 +185,16 @@ arc, a glitch and a ``nom_voltage`` that differs from the corner's supply by
 more than 1 mV. The figure ``arc_error_ratio`` is the worst error over the
 larger of 5% and 2 ps, and the row nclbit_ko_loads of signoff/regstudy.toml
 allows at most 1 at tt and at ss.
+
+On the bit as drawn, ``signoff sim signoff/regstudy.toml nclbit_ko_loads``
+gave 0.881 at tt and 0.861 at ss. The worst comparison at ss is KO rising after
+KI falls with the rails at 40 fF and KO at 0.5 fF, 347.5 ps against 363.1 ps in
+the table. tests/test_arcs_crosscheck.py runs the same stimulus directly in
+ngspice at both corners. It compares every delay and transition with
+``.measure`` lines within 0.5 ps or 0.5%, and every table value with the grid
+value read from the Liberty by a separate reader. The sign-off fault
+ko_from_rails restores a bit whose NOR2 and TH22 feedback take Q0 and Q1, and
+the row must fail on it.
 
 Liberty form
 ------------

@@ -248,20 +248,21 @@ its missing part stands in signoff/pending.
      - Fixed by a change to the plan, which had its own review (rows R3.2 to
        R3.5). KO's n and p contacts stand on the centre line and are joined
        there on Metal2. KI comes from a mirrored pair of Metal2 columns closed
-       into a ring by Metal1 on tracks 3 and 6, and Q0 and Q1 cross between
-       them on tracks 4 and 5, as a band that the generator file names. Inside
+       into a ring by Metal1 on tracks 3 and 6, and the rails that gate the
+       NOR2 (Y0 and Y1 since row R6.1) cross between them on tracks 4 and 5,
+       as a band that the generator file names. Inside
        the band each rail is the other's half-turn image and outside it their
        mirror images, so every run beside another net is equal on both rails.
        The NOR2 now has one 0.50 um NMOS for each rail, so the PMOS-only
        columns hold the outer inputs. drsgen also grows the pieces of a band's
        rails with their half-turn twins, and the router counts Metal1
        minimum area at every poly contact.
-     - ``make cells`` draws drs_nclbit_1 (12.00 um by 3.78 um, one placement
-       at a contact offset of 0.085 um, with [floorplan] spare_columns = 2
-       and [[band]] entry = 0). ``signoff run signoff/regstudy.toml``
-       passes drc, abutment, lvs, pex, lef and original on it, and
-       scripts/railcheck.py passes all five of its pairs in
-       tests/test_railcheck.py. tests/test_drsgen_band.py checks the crossing
+     - ``make cells`` draws drs_nclbit_1 (13.92 um by 3.78 um, the second
+       placement at a contact offset of 0.085 um, with [floorplan]
+       spare_columns = 4 and [[band]] entry = 0). ``signoff run
+       signoff/regstudy.toml`` passes drc, abutment, lvs, pex, lef and
+       original on it, and scripts/railcheck.py passes all six of its pairs
+       in tests/test_railcheck.py. tests/test_drsgen_band.py checks the crossing
        tracks on a small band cell.
      - covered
    * - R3.2
@@ -439,4 +440,11 @@ its missing part stands in signoff/pending.
        states each figure of drs_test_invpair_2 one step below the least and
        needs a failure that names it, and runs the figure search on the
        cell, which must print the figures its generator file states.
+     - covered
+   * - R6.1
+     - high
+     - KO's NOR2 took Q0 and Q1, so every KO arc carried the rails' loads
+       (ss: 637 ps against 330 ps in the Liberty).
+     - The NOR2 and TH22 feedback take inner rails Y0 and Y1.
+     - Row nclbit_ko_loads; fault ko_from_rails.
      - covered

@@ -186,7 +186,7 @@ tests/solver_search.py finds. It is equal on every placement case of
 tests/cases/solver whose rows leave a column empty and on the NCL bit's NOR2
 block (place_open_nor2), and at or below it on the rest. It falls below only on
 place_nand3_nor2 and place_span_stretch, whose pairs' equal spans cost width.
-On drs_nclbit_1 it is 9.33 um against a least width of 10.52 um at the contact
+On drs_nclbit_1 it is 10.35 um against a least width of 11.71 um at the contact
 offset of 0.085 um, which the bound leaves out.
 
 The cell width is the diffusion length plus 0.11 um on each side, rounded up

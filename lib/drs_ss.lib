@@ -240,59 +240,59 @@ library (drs_ss) {
     }
   }
   cell (drs_nclbit_1) {
-    area : 45.36;
-    cell_leakage_power : 1832.05;
+    area : 52.6176;
+    cell_leakage_power : 2448.91;
     leakage_power () {
       when : "!D0 & !D1 & !KI & !IQ0 & !IQ1";
-      value : 1067.91;
+      value : 1936.41;
     }
     leakage_power () {
       when : "D0 & !D1 & !KI & !IQ0 & !IQ1";
-      value : 1153.29;
+      value : 2021.17;
     }
     leakage_power () {
       when : "!D0 & D1 & !KI & !IQ0 & !IQ1";
-      value : 1153.29;
+      value : 2021.17;
     }
     leakage_power () {
       when : "!D0 & !D1 & KI & !IQ0 & !IQ1";
-      value : 1257.38;
+      value : 2124.65;
     }
     leakage_power () {
       when : "D0 & !D1 & KI & IQ0 & !IQ1";
-      value : 1954.44;
+      value : 2553.99;
     }
     leakage_power () {
       when : "!D0 & D1 & KI & !IQ0 & IQ1";
-      value : 1954.44;
+      value : 2553.99;
     }
     leakage_power () {
       when : "!D0 & !D1 & KI & IQ0 & !IQ1";
-      value : 2400.95;
+      value : 3030.89;
     }
     leakage_power () {
       when : "D0 & !D1 & !KI & IQ0 & !IQ1";
-      value : 2189.58;
+      value : 2812.1;
     }
     leakage_power () {
       when : "!D0 & !D1 & KI & !IQ0 & IQ1";
-      value : 2400.95;
+      value : 3030.89;
     }
     leakage_power () {
       when : "!D0 & D1 & !KI & !IQ0 & IQ1";
-      value : 2189.58;
+      value : 2812.1;
     }
     leakage_power () {
       when : "!D0 & D1 & KI & IQ0 & IQ1";
-      value : 1882.79;
+      value : 2153.86;
     }
     leakage_power () {
       when : "D0 & !D1 & KI & IQ0 & IQ1";
-      value : 1882.79;
+      value : 2153.86;
     }
     leakage_power () {
       when : "!D0 & !D1 & KI & IQ0 & IQ1";
-      value : 2329.3;
+      value : 2630.77;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -322,15 +322,15 @@ library (drs_ss) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00439738;
-      rise_capacitance : 0.00443667;
-      fall_capacitance : 0.0043581;
+      capacitance : 0.00405567;
+      rise_capacitance : 0.00412069;
+      fall_capacitance : 0.00399064;
       internal_power () {
         rise_power (energy_slew) {
-          values ("-0.00157033, -0.00163015, -0.00168626, -0.00172463, -0.00175305, -0.00177343");
+          values ("-0.00131381, -0.00135898, -0.001404, -0.00143497, -0.00145687, -0.00147306");
         }
         fall_power (energy_slew) {
-          values ("0.00294964, 0.00294786, 0.00294966, 0.00295052, 0.00295356, 0.00295972");
+          values ("0.0026879, 0.00268031, 0.00267796, 0.00267789, 0.00267783, 0.00267691");
         }
       }
     }
@@ -338,15 +338,15 @@ library (drs_ss) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00439744;
-      rise_capacitance : 0.00443665;
-      fall_capacitance : 0.00435824;
+      capacitance : 0.00405563;
+      rise_capacitance : 0.00412069;
+      fall_capacitance : 0.00399058;
       internal_power () {
         rise_power (energy_slew) {
-          values ("-0.00157018, -0.00163039, -0.00168612, -0.0017249, -0.00175306, -0.00177381");
+          values ("-0.00131458, -0.00135897, -0.001404, -0.0014349, -0.00145674, -0.00147285");
         }
         fall_power (energy_slew) {
-          values ("0.00295002, 0.00294759, 0.00294992, 0.00295036, 0.00295366, 0.00296019");
+          values ("0.00268811, 0.00268029, 0.00267781, 0.00267784, 0.00267745, 0.00267696");
         }
       }
     }
@@ -354,15 +354,15 @@ library (drs_ss) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0123551;
-      rise_capacitance : 0.0123256;
-      fall_capacitance : 0.0123846;
+      capacitance : 0.0151007;
+      rise_capacitance : 0.015187;
+      fall_capacitance : 0.0150145;
       internal_power () {
         rise_power (energy_slew) {
-          values ("-0.00632186, -0.00642616, -0.00650712, -0.00656007, -0.00659626, -0.00662094");
+          values ("-0.00829843, -0.00843939, -0.00855735, -0.00863911, -0.00869692, -0.00873717");
         }
         fall_power (energy_slew) {
-          values ("0.00775139, 0.00769246, 0.00767279, 0.00766394, 0.00765661, 0.00765191");
+          values ("0.00999754, 0.00996322, 0.00995221, 0.0099454, 0.00994513, 0.0099473");
         }
       }
     }
@@ -375,110 +375,110 @@ library (drs_ss) {
         related_pin : "D0";
         timing_sense : positive_unate;
         cell_rise (delay_grid) {
-          values ("0.229577, 0.239478, 0.258143, 0.287409, 0.343052, 0.451387", \
-                  "0.236078, 0.245969, 0.264666, 0.293936, 0.349658, 0.458055", \
-                  "0.253933, 0.263778, 0.282425, 0.311663, 0.36742, 0.475869", \
-                  "0.300421, 0.310156, 0.328661, 0.357836, 0.413725, 0.522482", \
-                  "0.415193, 0.425181, 0.44384, 0.473087, 0.52895, 0.638112", \
-                  "0.60365, 0.614708, 0.634679, 0.66495, 0.72131, 0.830271");
+          values ("0.195608, 0.210424, 0.234407, 0.268102, 0.324797, 0.426634", \
+                  "0.202713, 0.217511, 0.2415, 0.275171, 0.33184, 0.433699", \
+                  "0.221099, 0.235879, 0.259834, 0.293498, 0.350134, 0.451988", \
+                  "0.268273, 0.283024, 0.306906, 0.340458, 0.397021, 0.49886", \
+                  "0.387208, 0.403025, 0.427876, 0.461826, 0.518294, 0.619985", \
+                  "0.579116, 0.600643, 0.633309, 0.674337, 0.734011, 0.835729");
         }
         rise_transition (delay_grid) {
-          values ("0.086008, 0.0959484, 0.116993, 0.15302, 0.227437, 0.378862", \
-                  "0.0859553, 0.0959521, 0.116862, 0.153044, 0.227434, 0.378865", \
-                  "0.0859428, 0.0959306, 0.116812, 0.153012, 0.22737, 0.378714", \
-                  "0.0860547, 0.0960539, 0.117005, 0.153085, 0.227321, 0.378583", \
-                  "0.0906417, 0.099972, 0.119935, 0.154935, 0.228078, 0.378883", \
-                  "0.113253, 0.120507, 0.137089, 0.168191, 0.236652, 0.383432");
+          values ("0.0471086, 0.058011, 0.0792704, 0.111865, 0.176123, 0.310595", \
+                  "0.0469466, 0.0579672, 0.0792408, 0.111826, 0.176072, 0.31055", \
+                  "0.0469876, 0.0578663, 0.0791747, 0.111833, 0.175989, 0.3105", \
+                  "0.0469268, 0.0579288, 0.0791414, 0.111767, 0.17601, 0.310466", \
+                  "0.053303, 0.063451, 0.0830977, 0.113924, 0.176383, 0.310543", \
+                  "0.0781722, 0.0898521, 0.109697, 0.135238, 0.188273, 0.313464");
         }
         cell_fall (delay_grid) {
-          values ("0.237869, 0.248953, 0.269564, 0.301354, 0.361018, 0.475959", \
-                  "0.243844, 0.254927, 0.275571, 0.307384, 0.367063, 0.482039", \
-                  "0.260776, 0.271816, 0.292407, 0.324227, 0.383989, 0.498986", \
-                  "0.304929, 0.315856, 0.33635, 0.368171, 0.428088, 0.54341", \
-                  "0.407773, 0.418898, 0.439777, 0.471864, 0.532098, 0.647869", \
-                  "0.560603, 0.572552, 0.594409, 0.627446, 0.688547, 0.804807");
+          values ("0.187998, 0.204081, 0.230977, 0.26926, 0.333075, 0.447414", \
+                  "0.1945, 0.21058, 0.237447, 0.275718, 0.339533, 0.453852", \
+                  "0.212016, 0.228067, 0.254915, 0.293128, 0.356935, 0.471247", \
+                  "0.257101, 0.273094, 0.299833, 0.337929, 0.401653, 0.515976", \
+                  "0.361745, 0.379062, 0.407231, 0.446208, 0.509819, 0.624015", \
+                  "0.509561, 0.531975, 0.566879, 0.611666, 0.677694, 0.792145");
         }
         fall_transition (delay_grid) {
-          values ("0.0945262, 0.104128, 0.124622, 0.160132, 0.233247, 0.382829", \
-                  "0.0944674, 0.104057, 0.124576, 0.160068, 0.233072, 0.38254", \
-                  "0.09444, 0.104054, 0.124561, 0.160071, 0.233102, 0.382652", \
-                  "0.094628, 0.104272, 0.124742, 0.160161, 0.23309, 0.382653", \
-                  "0.100299, 0.109204, 0.128714, 0.163085, 0.234629, 0.38308", \
-                  "0.121916, 0.129018, 0.145614, 0.176696, 0.244445, 0.389045");
+          values ("0.0489408, 0.0619146, 0.0859691, 0.121316, 0.188802, 0.329976", \
+                  "0.0489077, 0.0618344, 0.085945, 0.121276, 0.188754, 0.330261", \
+                  "0.0488754, 0.0618489, 0.0859047, 0.121288, 0.188722, 0.33018", \
+                  "0.0488264, 0.0618124, 0.085932, 0.121252, 0.18866, 0.330181", \
+                  "0.0565053, 0.0689652, 0.0916377, 0.124746, 0.189722, 0.330207", \
+                  "0.0804166, 0.0939818, 0.116005, 0.143737, 0.200269, 0.333607");
         }
       }
       timing () {
         related_pin : "KI";
         timing_sense : positive_unate;
         cell_rise (delay_grid) {
-          values ("0.235849, 0.245765, 0.26441, 0.293406, 0.348347, 0.455701", \
-                  "0.242916, 0.252831, 0.271518, 0.300613, 0.3557, 0.463077", \
-                  "0.260734, 0.27059, 0.289195, 0.318271, 0.373548, 0.481114", \
-                  "0.304844, 0.31456, 0.332984, 0.362011, 0.417485, 0.525683", \
-                  "0.410459, 0.420471, 0.439309, 0.468646, 0.524529, 0.63326", \
-                  "0.594207, 0.605226, 0.625354, 0.655936, 0.712831, 0.821949");
+          values ("0.212514, 0.227309, 0.251271, 0.284864, 0.341548, 0.44301", \
+                  "0.219005, 0.233789, 0.257728, 0.291309, 0.348005, 0.44946", \
+                  "0.236311, 0.251075, 0.274983, 0.308529, 0.365203, 0.466712", \
+                  "0.280602, 0.295311, 0.319104, 0.352535, 0.409067, 0.510631", \
+                  "0.389015, 0.404631, 0.4294, 0.46326, 0.519669, 0.621233", \
+                  "0.576624, 0.596329, 0.626606, 0.665921, 0.725416, 0.827249");
         }
         rise_transition (delay_grid) {
-          values ("0.0859662, 0.0959634, 0.116828, 0.153035, 0.227421, 0.378907", \
-                  "0.0859099, 0.0958963, 0.116886, 0.152884, 0.227221, 0.378796", \
-                  "0.0858788, 0.0958679, 0.116776, 0.152984, 0.227317, 0.378732", \
-                  "0.0860933, 0.0960469, 0.117041, 0.153137, 0.227334, 0.378779", \
-                  "0.0902701, 0.0997081, 0.119887, 0.155093, 0.228338, 0.37885", \
-                  "0.107385, 0.115471, 0.133545, 0.165883, 0.235336, 0.382386");
+          values ("0.047025, 0.0578278, 0.0790588, 0.11194, 0.176076, 0.310621", \
+                  "0.0469264, 0.0578762, 0.0790274, 0.111896, 0.176073, 0.310566", \
+                  "0.0469727, 0.0578098, 0.0788699, 0.111859, 0.176061, 0.310575", \
+                  "0.0468474, 0.0577746, 0.0789822, 0.111861, 0.176024, 0.31056", \
+                  "0.0520261, 0.0623974, 0.0824153, 0.113676, 0.176195, 0.310263", \
+                  "0.0696635, 0.0812024, 0.10162, 0.129673, 0.185578, 0.312762");
         }
         cell_fall (delay_grid) {
-          values ("0.245929, 0.256966, 0.277403, 0.308781, 0.367578, 0.481448", \
-                  "0.253066, 0.264126, 0.284654, 0.316134, 0.375043, 0.488923", \
-                  "0.269721, 0.280713, 0.301216, 0.332777, 0.391861, 0.505883", \
-                  "0.308725, 0.319595, 0.339961, 0.371599, 0.431055, 0.545601", \
-                  "0.396954, 0.408128, 0.429235, 0.46158, 0.521762, 0.637129", \
-                  "0.536231, 0.548357, 0.570632, 0.604374, 0.666203, 0.782909");
+          values ("0.197808, 0.21399, 0.24109, 0.279399, 0.342497, 0.456026", \
+                  "0.205244, 0.221418, 0.248492, 0.286818, 0.34995, 0.46348", \
+                  "0.222449, 0.238608, 0.265627, 0.303903, 0.367056, 0.480651", \
+                  "0.262838, 0.278864, 0.305711, 0.343786, 0.406891, 0.520577", \
+                  "0.352368, 0.369735, 0.398208, 0.437418, 0.500447, 0.614193", \
+                  "0.487788, 0.508931, 0.542595, 0.586474, 0.652395, 0.766983");
         }
         fall_transition (delay_grid) {
-          values ("0.0945032, 0.104135, 0.124667, 0.160238, 0.233234, 0.382878", \
-                  "0.0944533, 0.104062, 0.124566, 0.160121, 0.2333, 0.382669", \
-                  "0.094444, 0.104078, 0.124608, 0.160116, 0.233243, 0.382775", \
-                  "0.0947432, 0.104347, 0.124839, 0.160281, 0.233315, 0.382748", \
-                  "0.100162, 0.109291, 0.12896, 0.163417, 0.235088, 0.383174", \
-                  "0.117111, 0.125152, 0.143116, 0.17537, 0.243813, 0.388665");
+          values ("0.0490678, 0.0621648, 0.0862999, 0.121254, 0.188348, 0.33003", \
+                  "0.0490464, 0.0621078, 0.0862615, 0.121178, 0.188251, 0.32966", \
+                  "0.0490279, 0.062051, 0.0862465, 0.121177, 0.188271, 0.329627", \
+                  "0.0489863, 0.0621088, 0.0862385, 0.121117, 0.188063, 0.32977", \
+                  "0.0554145, 0.0684981, 0.091736, 0.124427, 0.188886, 0.329549", \
+                  "0.072533, 0.0869632, 0.109927, 0.139431, 0.198636, 0.33327");
         }
       }
       internal_power () {
         related_pin : "D0";
         rise_power (energy_grid) {
-          values ("0.0112907, 0.0114001, 0.0115569, 0.011711, 0.0118488, 0.0119319", \
-                  "0.0111817, 0.0112915, 0.0114508, 0.0116095, 0.0117543, 0.0118431", \
-                  "0.0109897, 0.0110943, 0.011248, 0.0114063, 0.01156, 0.0116622", \
-                  "0.0107057, 0.0107967, 0.0109334, 0.0110833, 0.0112499, 0.0113942", \
-                  "0.0104301, 0.0105143, 0.0106408, 0.0107891, 0.0109728, 0.0111685", \
-                  "0.0106476, 0.0107161, 0.0108275, 0.0109636, 0.0111496, 0.0113559");
+          values ("0.0116228, 0.0116506, 0.0117114, 0.0117545, 0.0145404, 0.0146539", \
+                  "0.0139392, 0.0115739, 0.0116349, 0.0116778, 0.0144637, 0.0145805", \
+                  "0.0137779, 0.0114135, 0.0114729, 0.0115159, 0.014298, 0.0144169", \
+                  "0.0135445, 0.0111814, 0.0112344, 0.0112686, 0.0140409, 0.0141598", \
+                  "0.0133566, 0.0109838, 0.0110108, 0.0110263, 0.0110442, 0.0138835", \
+                  "0.0113583, 0.0113334, 0.0113217, 0.011306, 0.01396, 0.0140709");
         }
         fall_power (energy_grid) {
-          values ("0.0177125, 0.0178162, 0.0179661, 0.0181062, 0.018237, 0.0183393", \
-                  "0.0176224, 0.017727, 0.0178788, 0.0180249, 0.018161, 0.0182646", \
-                  "0.0174665, 0.0175679, 0.0177163, 0.0178633, 0.0180087, 0.0181251", \
-                  "0.0172438, 0.0173321, 0.0174679, 0.0176126, 0.0177793, 0.0179381", \
-                  "0.0170301, 0.017107, 0.0172325, 0.0173834, 0.0175767, 0.0178007", \
-                  "0.017277, 0.0173361, 0.0174394, 0.0175712, 0.0177491, 0.0179709");
+          values ("0.0194445, 0.0195072, 0.019598, 0.0197261, 0.0198773, 0.0200003", \
+                  "0.0193789, 0.0194414, 0.0195326, 0.0196609, 0.019812, 0.0199446", \
+                  "0.0192504, 0.0193136, 0.0194026, 0.0195283, 0.0196788, 0.0198035", \
+                  "0.0190704, 0.0191269, 0.0192064, 0.0193202, 0.0194652, 0.0195947", \
+                  "0.0189572, 0.0189904, 0.019042, 0.0191342, 0.0192635, 0.0193972", \
+                  "0.0193794, 0.0193721, 0.0193767, 0.0194405, 0.0195323, 0.0196444");
         }
       }
       internal_power () {
         related_pin : "KI";
         rise_power (energy_grid) {
-          values ("0.00630187, 0.00641309, 0.0065663, 0.00669554, 0.00676512, 0.00675618", \
-                  "0.00613371, 0.00624498, 0.00640436, 0.00654278, 0.00662684, 0.00662455", \
-                  "0.00592059, 0.00602634, 0.00617579, 0.0063155, 0.00641739, 0.00644248", \
-                  "0.00561382, 0.00570148, 0.00582824, 0.00596052, 0.00609144, 0.006181", \
-                  "0.00522201, 0.00530458, 0.00542637, 0.00556907, 0.00574048, 0.00590777", \
-                  "0.0053574, 0.00542807, 0.00553927, 0.00566823, 0.00584183, 0.00601483");
+          values ("0.00806114, 0.00814574, 0.00828741, 0.00844232, 0.00859327, 0.00873876", \
+                  "0.00785689, 0.00794068, 0.00808336, 0.00823683, 0.00839044, 0.00853551", \
+                  "0.0076086, 0.00769309, 0.00783292, 0.00798431, 0.00813365, 0.00827902", \
+                  "0.00728775, 0.00736806, 0.00749717, 0.00763353, 0.00777081, 0.00791639", \
+                  "0.00673185, 0.00679348, 0.00689866, 0.00702685, 0.00717643, 0.00733576", \
+                  "0.00678587, 0.00681676, 0.00688796, 0.00697276, 0.00709291, 0.00722324");
         }
         fall_power (energy_grid) {
-          values ("0.0228564, 0.0229584, 0.0230911, 0.0231851, 0.0232259, 0.0232167", \
-                  "0.0227005, 0.0228042, 0.0229449, 0.0230518, 0.0231018, 0.0231014", \
-                  "0.0225273, 0.0226271, 0.0227627, 0.0228788, 0.0229511, 0.0229701", \
-                  "0.0222693, 0.022351, 0.0224725, 0.0225962, 0.022712, 0.0227937", \
-                  "0.0219235, 0.0219986, 0.0221179, 0.0222554, 0.0224276, 0.0226037", \
-                  "0.022041, 0.0221047, 0.0222069, 0.0223346, 0.0225043, 0.0226778");
+          values ("0.0421735, 0.0423175, 0.042529, 0.0427623, 0.0429888, 0.0258125", \
+                  "0.0419522, 0.0420917, 0.0423038, 0.0425407, 0.0427747, 0.0429295", \
+                  "0.0416674, 0.0418062, 0.0420074, 0.0422363, 0.0424808, 0.0426464", \
+                  "0.0411768, 0.0412966, 0.0414635, 0.0416628, 0.0419088, 0.0421077", \
+                  "0.0402211, 0.0403149, 0.0404558, 0.0406405, 0.0409017, 0.0411637", \
+                  "0.0246074, 0.0403518, 0.0404206, 0.0405527, 0.0246433, 0.0246859");
         }
       }
     }
@@ -491,110 +491,102 @@ library (drs_ss) {
         related_pin : "D1";
         timing_sense : positive_unate;
         cell_rise (delay_grid) {
-          values ("0.229878, 0.239769, 0.258422, 0.287661, 0.343323, 0.45167", \
-                  "0.236377, 0.246259, 0.264947, 0.294207, 0.349928, 0.458327", \
-                  "0.254231, 0.264068, 0.282704, 0.311936, 0.367691, 0.476144", \
-                  "0.300717, 0.310442, 0.328931, 0.358107, 0.413992, 0.522779", \
-                  "0.41549, 0.425471, 0.444111, 0.473351, 0.529208, 0.638374", \
-                  "0.604, 0.615036, 0.634979, 0.66523, 0.721575, 0.830538");
+          values ("0.195599, 0.210397, 0.234405, 0.268098, 0.324834, 0.426664", \
+                  "0.202705, 0.217504, 0.241484, 0.275145, 0.331856, 0.433735", \
+                  "0.221089, 0.235868, 0.25983, 0.293463, 0.35015, 0.452022", \
+                  "0.268264, 0.282996, 0.306893, 0.340418, 0.397036, 0.498895", \
+                  "0.387202, 0.403009, 0.427872, 0.461813, 0.518276, 0.620017", \
+                  "0.579081, 0.600644, 0.633203, 0.674408, 0.73405, 0.835786");
         }
         rise_transition (delay_grid) {
-          values ("0.0863117, 0.0962634, 0.117307, 0.153419, 0.227761, 0.379227", \
-                  "0.0862648, 0.0962614, 0.117148, 0.153362, 0.22775, 0.379186", \
-                  "0.0862506, 0.0962424, 0.117117, 0.153329, 0.227693, 0.379048", \
-                  "0.0863653, 0.0963648, 0.117318, 0.153402, 0.227638, 0.379019", \
-                  "0.0909333, 0.100211, 0.120257, 0.155276, 0.228381, 0.379209", \
-                  "0.113524, 0.120779, 0.137368, 0.168489, 0.236959, 0.383759");
+          values ("0.0470394, 0.0579997, 0.0792615, 0.111942, 0.17617, 0.31061", \
+                  "0.0469462, 0.0579619, 0.0791793, 0.111891, 0.176122, 0.310612", \
+                  "0.0469808, 0.0578631, 0.0791736, 0.111814, 0.176056, 0.310621", \
+                  "0.0469243, 0.0579288, 0.0791305, 0.111814, 0.176056, 0.310534", \
+                  "0.0533341, 0.0634633, 0.0830598, 0.113928, 0.176583, 0.310575", \
+                  "0.0780034, 0.0900454, 0.109734, 0.135198, 0.187799, 0.313522");
         }
         cell_fall (delay_grid) {
-          values ("0.238204, 0.249257, 0.269866, 0.301647, 0.361308, 0.476251", \
-                  "0.244184, 0.25526, 0.275882, 0.307693, 0.367355, 0.482324", \
-                  "0.261124, 0.27213, 0.292693, 0.32452, 0.384273, 0.499297", \
-                  "0.305271, 0.316182, 0.336638, 0.368458, 0.42837, 0.543697", \
-                  "0.408091, 0.419222, 0.440074, 0.472157, 0.532364, 0.648159", \
-                  "0.560977, 0.572911, 0.594735, 0.627777, 0.68886, 0.805103");
+          values ("0.187987, 0.204068, 0.23096, 0.269243, 0.333096, 0.447443", \
+                  "0.19449, 0.21055, 0.237434, 0.275705, 0.339557, 0.453897", \
+                  "0.212, 0.22804, 0.254868, 0.29312, 0.356946, 0.47125", \
+                  "0.257091, 0.273079, 0.299813, 0.337921, 0.401667, 0.516022", \
+                  "0.361711, 0.379041, 0.40721, 0.446192, 0.50984, 0.62407", \
+                  "0.509534, 0.531978, 0.566842, 0.611563, 0.677817, 0.792207");
         }
         fall_transition (delay_grid) {
-          values ("0.09484, 0.104468, 0.124975, 0.160506, 0.233523, 0.383166", \
-                  "0.0948012, 0.104401, 0.124892, 0.160391, 0.233542, 0.382967", \
-                  "0.0947747, 0.10437, 0.124874, 0.160402, 0.233431, 0.382988", \
-                  "0.094998, 0.104591, 0.125054, 0.16048, 0.233526, 0.382981", \
-                  "0.100601, 0.10953, 0.129049, 0.16341, 0.234903, 0.383411", \
-                  "0.122133, 0.129296, 0.145909, 0.177074, 0.244842, 0.389349");
+          values ("0.0489373, 0.0618739, 0.0859666, 0.121355, 0.188867, 0.330253", \
+                  "0.0489016, 0.0618475, 0.0859302, 0.121299, 0.188813, 0.330185", \
+                  "0.0488537, 0.0618169, 0.0859147, 0.121299, 0.188735, 0.330282", \
+                  "0.048823, 0.0618426, 0.0859232, 0.12127, 0.188722, 0.330227", \
+                  "0.0565018, 0.0689463, 0.0916521, 0.124802, 0.18989, 0.330132", \
+                  "0.080262, 0.0939663, 0.116027, 0.143805, 0.200297, 0.333593");
         }
       }
       timing () {
         related_pin : "KI";
         timing_sense : positive_unate;
         cell_rise (delay_grid) {
-          values ("0.236149, 0.24606, 0.264681, 0.293672, 0.348639, 0.455942", \
-                  "0.243195, 0.253113, 0.271797, 0.300876, 0.355956, 0.463264", \
-                  "0.261002, 0.270834, 0.289423, 0.318504, 0.373774, 0.481331", \
-                  "0.305097, 0.314803, 0.333218, 0.362239, 0.417742, 0.525881", \
-                  "0.410876, 0.420906, 0.439695, 0.469006, 0.524854, 0.633608", \
-                  "0.594844, 0.605821, 0.625885, 0.65643, 0.713275, 0.822385");
+          values ("0.212498, 0.227303, 0.251251, 0.284848, 0.341564, 0.44303", \
+                  "0.218994, 0.233765, 0.257708, 0.291292, 0.348012, 0.449493", \
+                  "0.236261, 0.251036, 0.274934, 0.308473, 0.365186, 0.466716", \
+                  "0.280576, 0.29527, 0.319056, 0.352458, 0.409055, 0.51063", \
+                  "0.389153, 0.404741, 0.429521, 0.463372, 0.519773, 0.621368", \
+                  "0.576942, 0.596611, 0.626886, 0.666208, 0.725713, 0.827588");
         }
         rise_transition (delay_grid) {
-          values ("0.0862676, 0.096275, 0.117244, 0.153311, 0.22776, 0.379195", \
-                  "0.0862202, 0.0962138, 0.117182, 0.153339, 0.227529, 0.378996", \
-                  "0.0862167, 0.096204, 0.117084, 0.153313, 0.227504, 0.379008", \
-                  "0.0864347, 0.0963779, 0.117359, 0.153444, 0.22766, 0.379047", \
-                  "0.090583, 0.10005, 0.120116, 0.15532, 0.228594, 0.379243", \
-                  "0.107585, 0.115741, 0.133815, 0.166198, 0.235845, 0.38262");
+          values ("0.0469857, 0.0578474, 0.0790141, 0.111964, 0.176215, 0.310719", \
+                  "0.0469354, 0.0578502, 0.079026, 0.111907, 0.1761, 0.310619", \
+                  "0.0469391, 0.0578509, 0.078897, 0.111933, 0.176097, 0.31063", \
+                  "0.0469159, 0.0577824, 0.0790121, 0.111886, 0.176077, 0.310532", \
+                  "0.051917, 0.0623979, 0.0824071, 0.113692, 0.176281, 0.310432", \
+                  "0.0696281, 0.0810826, 0.101545, 0.129709, 0.185704, 0.312812");
         }
         cell_fall (delay_grid) {
-          values ("0.246266, 0.257285, 0.277707, 0.309077, 0.367873, 0.481747", \
-                  "0.253389, 0.26444, 0.284941, 0.31642, 0.375333, 0.48922", \
-                  "0.270054, 0.281036, 0.301521, 0.333063, 0.392157, 0.506178", \
-                  "0.309054, 0.319941, 0.340265, 0.371852, 0.431323, 0.545891", \
-                  "0.397283, 0.408452, 0.429545, 0.461887, 0.522056, 0.637419", \
-                  "0.536586, 0.548708, 0.57095, 0.604677, 0.666482, 0.783174");
+          values ("0.19771, 0.21382, 0.240737, 0.279039, 0.342381, 0.456069", \
+                  "0.205129, 0.221218, 0.248121, 0.286417, 0.349813, 0.463509", \
+                  "0.222281, 0.238353, 0.26521, 0.30339, 0.366868, 0.480632", \
+                  "0.262527, 0.278496, 0.305164, 0.343231, 0.406558, 0.52043", \
+                  "0.352203, 0.369432, 0.397727, 0.436916, 0.500324, 0.614207", \
+                  "0.487738, 0.508806, 0.542198, 0.586137, 0.652413, 0.767042");
         }
         fall_transition (delay_grid) {
-          values ("0.0948355, 0.104463, 0.125001, 0.160561, 0.233642, 0.382977", \
-                  "0.0947678, 0.104399, 0.124935, 0.160474, 0.233616, 0.383125", \
-                  "0.0947835, 0.104416, 0.124917, 0.160443, 0.233602, 0.383115", \
-                  "0.0950814, 0.104688, 0.125164, 0.160603, 0.233636, 0.383031", \
-                  "0.10049, 0.109621, 0.129295, 0.163745, 0.235407, 0.383584", \
-                  "0.11749, 0.125461, 0.143464, 0.175674, 0.244278, 0.388786");
+          values ("0.0489023, 0.0618689, 0.0862729, 0.121257, 0.188725, 0.330114", \
+                  "0.0488768, 0.0618576, 0.0859169, 0.121186, 0.188774, 0.330072", \
+                  "0.0488493, 0.0618578, 0.0858606, 0.121197, 0.188743, 0.329976", \
+                  "0.0487973, 0.0618403, 0.0859013, 0.121115, 0.188576, 0.329872", \
+                  "0.0552948, 0.0681907, 0.0914782, 0.12458, 0.189582, 0.32981", \
+                  "0.0724811, 0.0864255, 0.109645, 0.139765, 0.198825, 0.333415");
         }
       }
       internal_power () {
         related_pin : "D1";
         rise_power (energy_grid) {
-          values ("0.0113085, 0.0114175, 0.0115741, 0.0117278, 0.0118661, 0.0119498", \
-                  "0.0111992, 0.0113088, 0.0114679, 0.0116267, 0.0117717, 0.0118605", \
-                  "0.0110071, 0.0111115, 0.0112652, 0.0114235, 0.0115773, 0.0116799", \
-                  "0.0107226, 0.0108136, 0.0109505, 0.0111004, 0.0112671, 0.0114106", \
-                  "0.0104463, 0.0105306, 0.0106578, 0.0108058, 0.0109898, 0.0111856", \
-                  "0.0106634, 0.010732, 0.0108435, 0.0109798, 0.0111658, 0.0113726");
+          values ("0.0140345, 0.011669, 0.0117284, 0.0117731, 0.0145617, 0.0146745", \
+                  "0.0139582, 0.0115917, 0.0116526, 0.0116961, 0.0144834, 0.0146005", \
+                  "0.013797, 0.0114312, 0.0114908, 0.0115324, 0.0143176, 0.0144362", \
+                  "0.0135633, 0.0111989, 0.0112523, 0.0112856, 0.0140602, 0.0141794", \
+                  "0.0109929, 0.0110013, 0.0110283, 0.0110454, 0.0137815, 0.0139029", \
+                  "0.0113751, 0.0113508, 0.0113383, 0.0113233, 0.0113172, 0.01409");
         }
         fall_power (energy_grid) {
-          values ("0.0177531, 0.0178567, 0.0180057, 0.0181457, 0.018278, 0.0183781", \
-                  "0.0176643, 0.017769, 0.0179208, 0.0180658, 0.0182012, 0.0183051", \
-                  "0.0175073, 0.017608, 0.0177566, 0.0179047, 0.01805, 0.0181636", \
-                  "0.0172855, 0.0173732, 0.0175068, 0.0176541, 0.0178197, 0.0179791", \
-                  "0.0170687, 0.0171471, 0.017273, 0.0174221, 0.0176178, 0.0178417", \
-                  "0.0173163, 0.0173756, 0.0174789, 0.0176098, 0.0177905, 0.0180108");
+          values ("0.0194807, 0.0195424, 0.0196338, 0.0197623, 0.0199133, 0.0200334", \
+                  "0.0194148, 0.0194765, 0.0195679, 0.019697, 0.0198481, 0.0199796", \
+                  "0.0192861, 0.0193489, 0.0194387, 0.0195645, 0.019714, 0.0198387", \
+                  "0.0191062, 0.0191632, 0.0192419, 0.0193564, 0.019501, 0.0196306", \
+                  "0.0189915, 0.0190255, 0.0190769, 0.0191682, 0.0192991, 0.0194347", \
+                  "0.0194138, 0.0194063, 0.0194111, 0.0194742, 0.0195685, 0.0196751");
         }
       }
       internal_power () {
         related_pin : "KI";
         rise_power (energy_grid) {
-          values ("0.00635163, 0.00646256, 0.00661639, 0.00674385, 0.00681245, 0.00680784", \
-                  "0.00618317, 0.00629523, 0.0064537, 0.00659223, 0.00667468, 0.00667628", \
-                  "0.00597005, 0.00607445, 0.0062246, 0.00636414, 0.006468, 0.00649302", \
-                  "0.00566157, 0.0057497, 0.00587606, 0.00600798, 0.00614055, 0.00622825", \
-                  "0.00526893, 0.00535329, 0.00547497, 0.00561701, 0.00578804, 0.00595774", \
-                  "0.00540377, 0.00547445, 0.00558508, 0.00571541, 0.00588853, 0.00606317");
-        }
-        fall_power (energy_grid) {
-          values ("0.0228975, 0.0230012, 0.0231317, 0.0232258, 0.0232667, 0.0232614", \
-                  "0.0227401, 0.0228457, 0.0229841, 0.0230938, 0.0231434, 0.0231443", \
-                  "0.0225683, 0.0226672, 0.0228038, 0.0229191, 0.0229911, 0.0230111", \
-                  "0.0223099, 0.0223925, 0.0225128, 0.0226352, 0.0227514, 0.0228333", \
-                  "0.021963, 0.022038, 0.0221568, 0.0222985, 0.022469, 0.0226478", \
-                  "0.0220795, 0.0221438, 0.0222448, 0.0223734, 0.0225427, 0.0227171");
+          values ("0.00818679, 0.00827161, 0.00841695, 0.00856889, 0.00872469, 0.00886989", \
+                  "0.0079844, 0.00806822, 0.00821106, 0.00836534, 0.00852054, 0.00866554", \
+                  "0.00773505, 0.00782019, 0.00796137, 0.0081112, 0.00826236, 0.00840774", \
+                  "0.00741153, 0.00749225, 0.00762236, 0.00775735, 0.00789735, 0.00804348", \
+                  "0.006849, 0.00691202, 0.00701776, 0.00714479, 0.00729536, 0.00745397", \
+                  "0.0068983, 0.00692883, 0.007003, 0.00708713, 0.00720849, 0.00733861");
         }
       }
     }
@@ -607,108 +599,108 @@ library (drs_ss) {
         related_pin : "D0";
         timing_sense : negative_unate;
         cell_rise (delay_grid) {
-          values ("0.30273, 0.32799, 0.375943, 0.452545, 0.60144, 0.894905", \
-                  "0.308699, 0.333947, 0.381932, 0.458558, 0.607482, 0.900954", \
-                  "0.32562, 0.350836, 0.398758, 0.475387, 0.624377, 0.917909", \
-                  "0.369806, 0.394902, 0.442724, 0.519337, 0.668483, 0.962344", \
-                  "0.473552, 0.498672, 0.546511, 0.623179, 0.772517, 1.06683", \
-                  "0.630039, 0.655755, 0.704121, 0.780977, 0.930347, 1.22435");
+          values ("0.31745, 0.326327, 0.342837, 0.370138, 0.423437, 0.528981", \
+                  "0.323915, 0.332786, 0.349292, 0.376604, 0.42991, 0.535502", \
+                  "0.341299, 0.350173, 0.366686, 0.393985, 0.447283, 0.552909", \
+                  "0.385727, 0.394592, 0.411139, 0.438447, 0.491744, 0.597347", \
+                  "0.493709, 0.502244, 0.518517, 0.545658, 0.598814, 0.704324", \
+                  "0.663747, 0.670747, 0.68528, 0.711146, 0.763178, 0.868");
         }
         rise_transition (delay_grid) {
-          values ("0.0384506, 0.0506174, 0.0752659, 0.116405, 0.199254, 0.365472", \
-                  "0.0384991, 0.0505972, 0.0752116, 0.116537, 0.199318, 0.365617", \
-                  "0.0384381, 0.0506053, 0.075238, 0.116542, 0.199408, 0.365454", \
-                  "0.0384752, 0.0506024, 0.0752459, 0.116546, 0.19926, 0.365664", \
-                  "0.0387873, 0.0508348, 0.0753454, 0.116593, 0.199429, 0.365628", \
-                  "0.0407947, 0.0524077, 0.07646, 0.117271, 0.199746, 0.365561");
+          values ("0.0393835, 0.0491704, 0.0683197, 0.101267, 0.171076, 0.315226", \
+                  "0.0393835, 0.0491567, 0.0683162, 0.101255, 0.171082, 0.315484", \
+                  "0.0393665, 0.0491562, 0.0683123, 0.101227, 0.17106, 0.314863", \
+                  "0.039399, 0.0491902, 0.0683087, 0.101261, 0.171061, 0.315086", \
+                  "0.0396901, 0.049468, 0.0684514, 0.10129, 0.171135, 0.314958", \
+                  "0.0420984, 0.0517576, 0.0699788, 0.10221, 0.171369, 0.314841");
         }
         cell_fall (delay_grid) {
-          values ("0.30589, 0.332217, 0.383017, 0.465107, 0.625994, 0.944501", \
-                  "0.312382, 0.338701, 0.389494, 0.47164, 0.632583, 0.951098", \
-                  "0.330205, 0.356496, 0.407215, 0.489318, 0.650324, 0.968944", \
-                  "0.37671, 0.402877, 0.453471, 0.535475, 0.696625, 1.01554", \
-                  "0.492219, 0.518384, 0.568867, 0.650768, 0.811852, 1.13106", \
-                  "0.685826, 0.712422, 0.763086, 0.844781, 1.00525, 1.3238");
+          values ("0.334681, 0.344415, 0.362378, 0.391476, 0.448808, 0.56207", \
+                  "0.341754, 0.35148, 0.369434, 0.398551, 0.455861, 0.569145", \
+                  "0.360028, 0.369765, 0.387732, 0.416823, 0.474162, 0.587422", \
+                  "0.406773, 0.416521, 0.434467, 0.463567, 0.520888, 0.634154", \
+                  "0.527757, 0.537263, 0.554976, 0.583963, 0.6412, 0.754436", \
+                  "0.746397, 0.754405, 0.770041, 0.797517, 0.853557, 0.96616");
         }
         fall_transition (delay_grid) {
-          values ("0.0441257, 0.0570401, 0.082865, 0.125972, 0.212224, 0.384966", \
-                  "0.0441163, 0.0570569, 0.0827823, 0.12581, 0.212229, 0.384899", \
-                  "0.0441055, 0.0570521, 0.0828355, 0.125824, 0.212225, 0.384963", \
-                  "0.044159, 0.0570721, 0.0828568, 0.125835, 0.212201, 0.384897", \
-                  "0.0443333, 0.0571874, 0.082932, 0.126017, 0.212209, 0.385004", \
-                  "0.0461826, 0.0586031, 0.0838095, 0.126418, 0.212384, 0.385261");
+          values ("0.0456984, 0.0563327, 0.0769261, 0.111502, 0.184092, 0.33433", \
+                  "0.0457192, 0.0563223, 0.0769236, 0.111458, 0.184031, 0.334333", \
+                  "0.0456913, 0.0563259, 0.0769204, 0.111545, 0.184098, 0.334337", \
+                  "0.0456911, 0.0563723, 0.0768868, 0.11154, 0.18408, 0.334332", \
+                  "0.0458306, 0.0564559, 0.0769969, 0.111472, 0.184105, 0.3341", \
+                  "0.0479032, 0.0583982, 0.0783633, 0.112328, 0.184291, 0.333969");
         }
       }
       timing () {
         related_pin : "D1";
         timing_sense : negative_unate;
         cell_rise (delay_grid) {
-          values ("0.303173, 0.328413, 0.376371, 0.452966, 0.601867, 0.895283", \
-                  "0.309148, 0.334402, 0.382371, 0.459007, 0.607911, 0.90138", \
-                  "0.32608, 0.35127, 0.39918, 0.475818, 0.624807, 0.918305", \
-                  "0.370257, 0.395344, 0.443147, 0.519772, 0.668914, 0.962781", \
-                  "0.473969, 0.499107, 0.546936, 0.623601, 0.772942, 1.06727", \
-                  "0.630507, 0.656216, 0.704571, 0.781441, 0.930821, 1.22478");
+          values ("0.317886, 0.326774, 0.343296, 0.370589, 0.423897, 0.529457", \
+                  "0.324344, 0.33323, 0.349757, 0.377064, 0.430358, 0.535982", \
+                  "0.341735, 0.350605, 0.367112, 0.394448, 0.447762, 0.553325", \
+                  "0.386157, 0.395046, 0.411589, 0.438913, 0.492195, 0.597807", \
+                  "0.494137, 0.50269, 0.51897, 0.546096, 0.599251, 0.704782", \
+                  "0.664219, 0.671235, 0.68577, 0.711552, 0.763744, 0.868442");
         }
         rise_transition (delay_grid) {
-          values ("0.0385276, 0.0506747, 0.0752802, 0.116621, 0.199353, 0.365577", \
-                  "0.0384837, 0.0506638, 0.0753035, 0.116461, 0.19934, 0.365681", \
-                  "0.0384802, 0.050659, 0.0753302, 0.116607, 0.199447, 0.365563", \
-                  "0.0385227, 0.0506602, 0.0752677, 0.116493, 0.199441, 0.365733", \
-                  "0.0388927, 0.0509262, 0.0754337, 0.116645, 0.199324, 0.365701", \
-                  "0.0408496, 0.0524708, 0.076513, 0.117249, 0.19977, 0.36571");
+          values ("0.0394076, 0.0492422, 0.0683661, 0.101321, 0.171075, 0.315302", \
+                  "0.0394285, 0.0492209, 0.0683665, 0.101296, 0.171059, 0.31543", \
+                  "0.0394216, 0.0492421, 0.0683637, 0.101308, 0.171049, 0.314972", \
+                  "0.0394061, 0.0492522, 0.0683575, 0.101295, 0.17106, 0.315079", \
+                  "0.0397229, 0.0495294, 0.0684901, 0.101395, 0.171115, 0.315108", \
+                  "0.0421892, 0.0517924, 0.0700326, 0.10226, 0.171402, 0.314797");
         }
         cell_fall (delay_grid) {
-          values ("0.306332, 0.332668, 0.383463, 0.465561, 0.626451, 0.944959", \
-                  "0.312829, 0.339149, 0.389943, 0.472093, 0.633042, 0.951561", \
-                  "0.330652, 0.356943, 0.407664, 0.489771, 0.65078, 0.969404", \
-                  "0.377153, 0.403321, 0.453923, 0.535926, 0.697083, 1.01602", \
-                  "0.492652, 0.518824, 0.569318, 0.651206, 0.812302, 1.13152", \
-                  "0.686305, 0.712893, 0.763546, 0.845238, 1.00571, 1.32426");
+          values ("0.335102, 0.34486, 0.362842, 0.391947, 0.449323, 0.562526", \
+                  "0.342174, 0.351923, 0.369897, 0.399011, 0.456335, 0.569623", \
+                  "0.360458, 0.370207, 0.388195, 0.417305, 0.474636, 0.58792", \
+                  "0.407197, 0.416967, 0.434928, 0.464046, 0.521359, 0.634631", \
+                  "0.528181, 0.537683, 0.555436, 0.584428, 0.641668, 0.754904", \
+                  "0.746863, 0.754889, 0.770545, 0.798029, 0.854062, 0.966665");
         }
         fall_transition (delay_grid) {
-          values ("0.0442332, 0.0571166, 0.082939, 0.125887, 0.212282, 0.385215", \
-                  "0.0441874, 0.0571283, 0.0828899, 0.125886, 0.212318, 0.384992", \
-                  "0.0441776, 0.0571212, 0.0829127, 0.125906, 0.212301, 0.384969", \
-                  "0.0442292, 0.0571476, 0.082927, 0.125919, 0.212289, 0.385147", \
-                  "0.0443942, 0.0572473, 0.0829829, 0.126073, 0.212334, 0.385085", \
-                  "0.0462466, 0.0586729, 0.0838888, 0.126487, 0.212457, 0.385345");
+          values ("0.045761, 0.056395, 0.0769918, 0.111567, 0.18408, 0.334359", \
+                  "0.0457739, 0.0563898, 0.0769912, 0.111599, 0.184082, 0.334347", \
+                  "0.045748, 0.0563849, 0.0769869, 0.111525, 0.184135, 0.334271", \
+                  "0.0457542, 0.0564228, 0.0769426, 0.111482, 0.184116, 0.334344", \
+                  "0.0458824, 0.0565448, 0.0770679, 0.111531, 0.184153, 0.334051", \
+                  "0.0479411, 0.0584673, 0.0784273, 0.112379, 0.184333, 0.334104");
         }
       }
       timing () {
         related_pin : "KI";
         timing_sense : negative_unate;
         cell_rise (delay_grid) {
-          values ("0.322403, 0.34962, 0.401198, 0.483514, 0.643837, 0.960626", \
-                  "0.329533, 0.356786, 0.408423, 0.490861, 0.651232, 0.968063", \
-                  "0.346255, 0.37344, 0.425039, 0.507532, 0.668111, 0.985072", \
-                  "0.385378, 0.412373, 0.463845, 0.546387, 0.707312, 1.0248", \
-                  "0.475098, 0.50229, 0.553935, 0.63674, 0.798173, 1.11643", \
-                  "0.618278, 0.646233, 0.698891, 0.782635, 0.945065, 1.26373");
+          values ("0.33869, 0.347796, 0.364305, 0.391533, 0.445315, 0.551718", \
+                  "0.346098, 0.355197, 0.371704, 0.398953, 0.452748, 0.559116", \
+                  "0.363116, 0.372204, 0.388694, 0.41594, 0.469693, 0.576092", \
+                  "0.402124, 0.411211, 0.427757, 0.455013, 0.508801, 0.614944", \
+                  "0.493246, 0.502169, 0.518654, 0.545928, 0.599725, 0.705982", \
+                  "0.646865, 0.654798, 0.670075, 0.69649, 0.749528, 0.855316");
         }
         rise_transition (delay_grid) {
-          values ("0.0368246, 0.0493445, 0.0744758, 0.11629, 0.199988, 0.36822", \
-                  "0.0368109, 0.049397, 0.0743622, 0.116298, 0.200074, 0.368185", \
-                  "0.0367906, 0.0493732, 0.0743872, 0.116236, 0.200178, 0.368008", \
-                  "0.0367492, 0.0493759, 0.0744267, 0.116265, 0.200031, 0.368387", \
-                  "0.036937, 0.0494337, 0.0744126, 0.116291, 0.20004, 0.368031", \
-                  "0.0383068, 0.0506133, 0.0754043, 0.116815, 0.200301, 0.367937");
+          values ("0.0374148, 0.0475887, 0.0672406, 0.10033, 0.170253, 0.313989", \
+                  "0.0374201, 0.0476504, 0.0672189, 0.100317, 0.170206, 0.3144", \
+                  "0.0374169, 0.0475685, 0.0672092, 0.100297, 0.170245, 0.313942", \
+                  "0.0374377, 0.0475958, 0.0672594, 0.100316, 0.170248, 0.314545", \
+                  "0.037645, 0.0477707, 0.0672992, 0.100308, 0.170236, 0.314503", \
+                  "0.0391053, 0.0491113, 0.0683514, 0.100916, 0.170465, 0.313715");
         }
         cell_fall (delay_grid) {
-          values ("0.312595, 0.338965, 0.389702, 0.471552, 0.631873, 0.949596", \
-                  "0.319615, 0.345992, 0.396803, 0.478723, 0.639143, 0.956928", \
-                  "0.337427, 0.363708, 0.4144, 0.496371, 0.656938, 0.974933", \
-                  "0.381532, 0.407688, 0.45821, 0.540072, 0.70091, 1.01939", \
-                  "0.488361, 0.514602, 0.56513, 0.647084, 0.808159, 1.12726", \
-                  "0.676425, 0.703295, 0.754567, 0.837057, 0.998423, 1.31708");
+          values ("0.351965, 0.361737, 0.379756, 0.408912, 0.466439, 0.580444", \
+                  "0.358408, 0.368165, 0.386194, 0.415349, 0.472872, 0.586872", \
+                  "0.375592, 0.385354, 0.403351, 0.432503, 0.489992, 0.603909", \
+                  "0.419147, 0.428894, 0.446902, 0.476038, 0.533493, 0.647277", \
+                  "0.527869, 0.537424, 0.555363, 0.584559, 0.642098, 0.755885", \
+                  "0.735264, 0.74382, 0.760414, 0.788594, 0.845224, 0.95811");
         }
         fall_transition (delay_grid) {
-          values ("0.0442284, 0.0571495, 0.0829348, 0.126036, 0.212233, 0.384811", \
-                  "0.0441693, 0.0571173, 0.0828858, 0.125927, 0.212267, 0.384871", \
-                  "0.0442172, 0.0571466, 0.082895, 0.125883, 0.21226, 0.384845", \
-                  "0.0441851, 0.0571017, 0.0829322, 0.12593, 0.212245, 0.385067", \
-                  "0.0443309, 0.0572049, 0.0829421, 0.125944, 0.212094, 0.384791", \
-                  "0.0458951, 0.0583887, 0.0837551, 0.126425, 0.212064, 0.384781");
+          values ("0.0457998, 0.0563904, 0.0769376, 0.111594, 0.184054, 0.334357", \
+                  "0.0457957, 0.0563899, 0.0769826, 0.111492, 0.184136, 0.33422", \
+                  "0.0457926, 0.056384, 0.076985, 0.111486, 0.184131, 0.334357", \
+                  "0.0458091, 0.0563953, 0.0769806, 0.1116, 0.184103, 0.334357", \
+                  "0.0459828, 0.0565583, 0.0770385, 0.111491, 0.184064, 0.334129", \
+                  "0.047368, 0.0578939, 0.0779572, 0.111995, 0.184073, 0.333709");
         }
       }
     }

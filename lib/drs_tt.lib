@@ -240,59 +240,59 @@ library (drs_tt) {
     }
   }
   cell (drs_nclbit_1) {
-    area : 45.36;
-    cell_leakage_power : 390.609;
+    area : 52.6176;
+    cell_leakage_power : 499.087;
     leakage_power () {
       when : "!D0 & !D1 & !KI & !IQ0 & !IQ1";
-      value : 358.484;
+      value : 503.201;
     }
     leakage_power () {
       when : "D0 & !D1 & !KI & !IQ0 & !IQ1";
-      value : 358.205;
+      value : 500.76;
     }
     leakage_power () {
       when : "!D0 & D1 & !KI & !IQ0 & !IQ1";
-      value : 358.205;
+      value : 500.761;
     }
     leakage_power () {
       when : "!D0 & !D1 & KI & !IQ0 & !IQ1";
-      value : 388.415;
+      value : 528.809;
     }
     leakage_power () {
       when : "D0 & !D1 & KI & IQ0 & !IQ1";
-      value : 394.157;
+      value : 497.401;
     }
     leakage_power () {
       when : "!D0 & D1 & KI & !IQ0 & IQ1";
-      value : 394.157;
+      value : 497.401;
     }
     leakage_power () {
       when : "!D0 & !D1 & KI & IQ0 & !IQ1";
-      value : 433.295;
+      value : 540.455;
     }
     leakage_power () {
       when : "D0 & !D1 & !KI & IQ0 & !IQ1";
-      value : 440.15;
+      value : 550.974;
     }
     leakage_power () {
       when : "!D0 & !D1 & KI & !IQ0 & IQ1";
-      value : 433.295;
+      value : 540.455;
     }
     leakage_power () {
       when : "!D0 & D1 & !KI & !IQ0 & IQ1";
-      value : 440.15;
+      value : 550.974;
     }
     leakage_power () {
       when : "!D0 & D1 & KI & IQ0 & IQ1";
-      value : 346.757;
+      value : 411.293;
     }
     leakage_power () {
       when : "D0 & !D1 & KI & IQ0 & IQ1";
-      value : 346.757;
+      value : 411.294;
     }
     leakage_power () {
       when : "!D0 & !D1 & KI & IQ0 & IQ1";
-      value : 385.895;
+      value : 454.348;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -322,15 +322,15 @@ library (drs_tt) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00453431;
-      rise_capacitance : 0.0045758;
-      fall_capacitance : 0.00449281;
+      capacitance : 0.00419867;
+      rise_capacitance : 0.00426635;
+      fall_capacitance : 0.004131;
       internal_power () {
         rise_power (energy_slew) {
-          values ("-0.00199067, -0.00208323, -0.00214987, -0.002192, -0.00222363, -0.00224583");
+          values ("-0.00167189, -0.00174496, -0.00180037, -0.00183499, -0.0018601, -0.00187759");
         }
         fall_power (energy_slew) {
-          values ("0.00365874, 0.00365904, 0.00365764, 0.00365815, 0.00366165, 0.00366597");
+          values ("0.00345264, 0.00344384, 0.00344286, 0.00344261, 0.00344214, 0.00344033");
         }
       }
     }
@@ -338,15 +338,15 @@ library (drs_tt) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00453435;
-      rise_capacitance : 0.00457593;
-      fall_capacitance : 0.00449277;
+      capacitance : 0.00419881;
+      rise_capacitance : 0.00426643;
+      fall_capacitance : 0.00413119;
       internal_power () {
         rise_power (energy_slew) {
-          values ("-0.00199082, -0.00208316, -0.0021502, -0.0021921, -0.00222334, -0.00224523");
+          values ("-0.00167268, -0.00174506, -0.0018004, -0.00183507, -0.0018601, -0.00187724");
         }
         fall_power (energy_slew) {
-          values ("0.00365874, 0.00365908, 0.00365837, 0.00365839, 0.00366172, 0.00366673");
+          values ("0.00345253, 0.00344451, 0.00344286, 0.00344261, 0.003442, 0.00344072");
         }
       }
     }
@@ -354,15 +354,15 @@ library (drs_tt) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0126711;
-      rise_capacitance : 0.0126399;
-      fall_capacitance : 0.0127023;
+      capacitance : 0.0154261;
+      rise_capacitance : 0.0155083;
+      fall_capacitance : 0.015344;
       internal_power () {
         rise_power (energy_slew) {
-          values ("-0.00806493, -0.00820837, -0.00830146, -0.00835917, -0.00839961, -0.00842893");
+          values ("-0.0105173, -0.0107191, -0.01086, -0.0109488, -0.0110119, -0.0110575");
         }
         fall_power (energy_slew) {
-          values ("0.00977865, 0.00972176, 0.00970528, 0.00969773, 0.00969461, 0.00968806");
+          values ("0.0125683, 0.0125342, 0.0125238, 0.0125181, 0.0125183, 0.0125191");
         }
       }
     }
@@ -375,110 +375,110 @@ library (drs_tt) {
         related_pin : "D0";
         timing_sense : positive_unate;
         cell_rise (delay_grid) {
-          values ("0.140252, 0.146568, 0.158511, 0.177237, 0.212844, 0.282128", \
-                  "0.146735, 0.153043, 0.164987, 0.183723, 0.219356, 0.288672", \
-                  "0.164701, 0.170983, 0.182812, 0.201509, 0.23722, 0.306629", \
-                  "0.210322, 0.216561, 0.228371, 0.24705, 0.282852, 0.352608", \
-                  "0.299148, 0.305702, 0.317855, 0.336763, 0.372693, 0.442517", \
-                  "0.4297, 0.437457, 0.451256, 0.471455, 0.507874, 0.577234");
+          values ("0.117892, 0.127151, 0.142232, 0.163448, 0.199353, 0.264469", \
+                  "0.124776, 0.134024, 0.149094, 0.170297, 0.20619, 0.27131", \
+                  "0.143068, 0.152323, 0.167367, 0.188518, 0.2244, 0.289515", \
+                  "0.190157, 0.199374, 0.214344, 0.235423, 0.271199, 0.336307", \
+                  "0.282564, 0.294131, 0.311965, 0.335331, 0.371927, 0.43702", \
+                  "0.41558, 0.431187, 0.455316, 0.48507, 0.524694, 0.589445");
         }
         rise_transition (delay_grid) {
-          values ("0.0557757, 0.0621094, 0.0755924, 0.0989628, 0.14704, 0.245057", \
-                  "0.0557493, 0.0620989, 0.0755578, 0.0988787, 0.146996, 0.244965", \
-                  "0.0557844, 0.0621117, 0.0755789, 0.0988979, 0.146973, 0.24497", \
-                  "0.0563536, 0.0625862, 0.0759358, 0.0990624, 0.14696, 0.245005", \
-                  "0.0648812, 0.0701013, 0.0819295, 0.103486, 0.149753, 0.2463", \
-                  "0.0854632, 0.0893535, 0.098674, 0.116652, 0.158123, 0.250376");
+          values ("0.0291044, 0.0360114, 0.0496597, 0.0707085, 0.112592, 0.200217", \
+                  "0.0290682, 0.0359498, 0.0496255, 0.0706741, 0.112625, 0.200173", \
+                  "0.0290677, 0.0359252, 0.0495874, 0.0706235, 0.112566, 0.200145", \
+                  "0.0292816, 0.0362048, 0.0497901, 0.0706917, 0.112583, 0.200097", \
+                  "0.0401632, 0.0473541, 0.0598695, 0.0781393, 0.11633, 0.201011", \
+                  "0.0585246, 0.0678419, 0.0821668, 0.0967716, 0.126895, 0.203499");
         }
         cell_fall (delay_grid) {
-          values ("0.149534, 0.156314, 0.168871, 0.188121, 0.223933, 0.292434", \
-                  "0.155319, 0.162081, 0.174626, 0.193889, 0.229721, 0.298247", \
-                  "0.171985, 0.178682, 0.191167, 0.210416, 0.246301, 0.3149", \
-                  "0.214127, 0.220801, 0.233284, 0.252588, 0.288671, 0.357567", \
-                  "0.290413, 0.297395, 0.310299, 0.330062, 0.366719, 0.436315", \
-                  "0.39133, 0.39929, 0.413556, 0.434534, 0.47188, 0.541345");
+          values ("0.118826, 0.128931, 0.145722, 0.169339, 0.208024, 0.27629", \
+                  "0.125036, 0.135123, 0.151882, 0.175506, 0.214168, 0.282435", \
+                  "0.142093, 0.152173, 0.16889, 0.19246, 0.231094, 0.29936", \
+                  "0.185544, 0.195597, 0.212267, 0.235741, 0.274276, 0.342546", \
+                  "0.261177, 0.273397, 0.292848, 0.31855, 0.357988, 0.426493", \
+                  "0.356158, 0.372262, 0.397516, 0.42869, 0.470212, 0.538386");
         }
         fall_transition (delay_grid) {
-          values ("0.0591068, 0.0646899, 0.0768004, 0.0978449, 0.141186, 0.230256", \
-                  "0.0590748, 0.0646471, 0.0767208, 0.0977726, 0.141188, 0.230061", \
-                  "0.0591163, 0.0646946, 0.076803, 0.0977828, 0.141185, 0.230088", \
-                  "0.0598457, 0.0653269, 0.0773097, 0.0981273, 0.141262, 0.230069", \
-                  "0.0688364, 0.0735002, 0.084252, 0.103748, 0.145454, 0.232467", \
-                  "0.0883122, 0.0917627, 0.100374, 0.117038, 0.154584, 0.238028");
+          values ("0.0303911, 0.0384117, 0.053139, 0.0743294, 0.114271, 0.198145", \
+                  "0.0303656, 0.0383565, 0.0531223, 0.0742949, 0.114234, 0.197944", \
+                  "0.0303536, 0.038366, 0.0531078, 0.0742817, 0.11417, 0.197887", \
+                  "0.0311409, 0.0390011, 0.05352, 0.0744648, 0.114223, 0.197832", \
+                  "0.0417404, 0.0498288, 0.0635229, 0.08209, 0.118305, 0.199251", \
+                  "0.0596862, 0.0698363, 0.0844589, 0.099066, 0.12742, 0.201619");
         }
       }
       timing () {
         related_pin : "KI";
         timing_sense : positive_unate;
         cell_rise (delay_grid) {
-          values ("0.143677, 0.150005, 0.161932, 0.180497, 0.215684, 0.284317", \
-                  "0.150268, 0.156586, 0.168513, 0.187127, 0.222398, 0.291131", \
-                  "0.167003, 0.173248, 0.185053, 0.2036, 0.239006, 0.307942", \
-                  "0.207451, 0.21367, 0.225452, 0.244089, 0.279762, 0.349187", \
-                  "0.28859, 0.295204, 0.307486, 0.326543, 0.362572, 0.432289", \
-                  "0.415364, 0.422935, 0.436623, 0.457033, 0.493971, 0.563918");
+          values ("0.127201, 0.136485, 0.151536, 0.172713, 0.208578, 0.273446", \
+                  "0.133462, 0.142727, 0.157762, 0.178931, 0.214795, 0.279688", \
+                  "0.15004, 0.159293, 0.174293, 0.195389, 0.231233, 0.296145", \
+                  "0.191818, 0.201028, 0.215984, 0.236971, 0.272689, 0.337642", \
+                  "0.274926, 0.285924, 0.303105, 0.326062, 0.362692, 0.427788", \
+                  "0.405014, 0.419292, 0.441375, 0.469204, 0.508512, 0.573641");
         }
         rise_transition (delay_grid) {
-          values ("0.0557312, 0.0620697, 0.0755284, 0.0989003, 0.147007, 0.245081", \
-                  "0.0557348, 0.0620554, 0.075536, 0.0989021, 0.147008, 0.244978", \
-                  "0.0557786, 0.0621167, 0.0755497, 0.0989189, 0.146998, 0.245014", \
-                  "0.0565209, 0.0627315, 0.0760185, 0.0991385, 0.147104, 0.245032", \
-                  "0.0631853, 0.0687544, 0.0810231, 0.102887, 0.149402, 0.24603", \
-                  "0.0797828, 0.0842619, 0.0946991, 0.114033, 0.156992, 0.250061");
+          values ("0.0289879, 0.0359936, 0.0495043, 0.0707473, 0.112631, 0.20024", \
+                  "0.0290065, 0.0359793, 0.0494778, 0.0707225, 0.112608, 0.200277", \
+                  "0.0289795, 0.0359307, 0.0494715, 0.0707037, 0.112639, 0.200198", \
+                  "0.029591, 0.0364466, 0.0497889, 0.0707433, 0.112521, 0.20007", \
+                  "0.0372172, 0.0443628, 0.0573254, 0.0765895, 0.115549, 0.200832", \
+                  "0.0521135, 0.0606018, 0.0746752, 0.0913316, 0.12412, 0.203113");
         }
         cell_fall (delay_grid) {
-          values ("0.154277, 0.161035, 0.173491, 0.1925, 0.227811, 0.295678", \
-                  "0.160512, 0.167255, 0.179737, 0.198809, 0.234207, 0.302111", \
-                  "0.17523, 0.181898, 0.1943, 0.213381, 0.248915, 0.31697", \
-                  "0.209765, 0.216426, 0.228873, 0.248103, 0.283988, 0.352511", \
-                  "0.27399, 0.281089, 0.294214, 0.314223, 0.351044, 0.42053", \
-                  "0.364146, 0.372116, 0.386598, 0.408026, 0.446216, 0.516552");
+          values ("0.124529, 0.134716, 0.151638, 0.175277, 0.213477, 0.281291", \
+                  "0.131075, 0.141231, 0.158135, 0.181773, 0.219994, 0.287802", \
+                  "0.146295, 0.156429, 0.173258, 0.196819, 0.235031, 0.302847", \
+                  "0.182307, 0.192498, 0.209331, 0.232762, 0.270835, 0.33873", \
+                  "0.245376, 0.257322, 0.276572, 0.302122, 0.341349, 0.409805", \
+                  "0.331208, 0.346142, 0.369864, 0.399556, 0.441095, 0.509668");
         }
         fall_transition (delay_grid) {
-          values ("0.0590919, 0.0646806, 0.0767979, 0.0978506, 0.141243, 0.230276", \
-                  "0.0590781, 0.0646611, 0.0767665, 0.0978094, 0.141198, 0.230214", \
-                  "0.0591368, 0.0647362, 0.0768548, 0.097832, 0.141204, 0.230055", \
-                  "0.0601342, 0.0656135, 0.0775264, 0.0983517, 0.141408, 0.230267", \
-                  "0.0674152, 0.0723989, 0.0835456, 0.10339, 0.14513, 0.232614", \
-                  "0.0829786, 0.0870064, 0.0968222, 0.114829, 0.153767, 0.237763");
+          values ("0.0304629, 0.0385795, 0.0533282, 0.0742579, 0.11397, 0.197914", \
+                  "0.0304485, 0.0385749, 0.0533075, 0.0742432, 0.113861, 0.197883", \
+                  "0.0304286, 0.0385495, 0.053311, 0.0742307, 0.113866, 0.197705", \
+                  "0.0318603, 0.0395893, 0.0538249, 0.0742879, 0.113625, 0.197605", \
+                  "0.039057, 0.04758, 0.0618415, 0.0807373, 0.117775, 0.198768", \
+                  "0.0531074, 0.0628323, 0.0778237, 0.093871, 0.12539, 0.201399");
         }
       }
       internal_power () {
         related_pin : "D0";
         rise_power (energy_grid) {
-          values ("0.0137691, 0.0139123, 0.0141195, 0.0143282, 0.0145216, 0.0146637", \
-                  "0.0135647, 0.0137061, 0.0139134, 0.0141271, 0.0143316, 0.0144817", \
-                  "0.0132411, 0.0133713, 0.0135608, 0.0137658, 0.013985, 0.0141662", \
-                  "0.0128268, 0.012942, 0.0131153, 0.0133151, 0.0135574, 0.0138025", \
-                  "0.0128263, 0.0129217, 0.0130717, 0.0132579, 0.0135007, 0.0137786", \
-                  "0.0139825, 0.0140431, 0.0141489, 0.0143, 0.0145193, 0.0147987");
+          values ("0.0172112, 0.0173072, 0.0144469, 0.0145023, 0.0178716, 0.0180275", \
+                  "0.0170507, 0.017146, 0.0142861, 0.0143414, 0.0177125, 0.0178725", \
+                  "0.0139165, 0.0168699, 0.0140088, 0.0140564, 0.0174209, 0.0175792", \
+                  "0.0164629, 0.0165445, 0.0136689, 0.0136979, 0.0170368, 0.0171981", \
+                  "0.0166329, 0.0137721, 0.013766, 0.0137586, 0.0170061, 0.0171575", \
+                  "0.0153194, 0.0152197, 0.0151369, 0.0150523, 0.0181598, 0.0182776");
         }
         fall_power (energy_grid) {
-          values ("0.0221709, 0.022309, 0.022506, 0.0226987, 0.0228743, 0.0230282", \
-                  "0.0219935, 0.0221292, 0.0223281, 0.022522, 0.0227087, 0.0228687", \
-                  "0.0217415, 0.0218646, 0.0220501, 0.0222435, 0.0224464, 0.0226302", \
-                  "0.0214459, 0.0215547, 0.0217267, 0.0219249, 0.022165, 0.0224196", \
-                  "0.0215474, 0.0216298, 0.0217776, 0.0219503, 0.0221996, 0.0225079", \
-                  "0.0227702, 0.0228226, 0.0229214, 0.0230619, 0.0232784, 0.0235816");
+          values ("0.0243697, 0.0244383, 0.0245452, 0.0247098, 0.0249001, 0.0250717", \
+                  "0.0242289, 0.0242974, 0.024403, 0.0245681, 0.0247578, 0.0249202", \
+                  "0.0240168, 0.0240836, 0.0241824, 0.0243384, 0.0245248, 0.024692", \
+                  "0.0238158, 0.0238634, 0.0239356, 0.0240681, 0.0242412, 0.0244148", \
+                  "0.0241231, 0.0241218, 0.0241441, 0.024225, 0.0243567, 0.0245211", \
+                  "0.0257485, 0.0256532, 0.0255811, 0.0255978, 0.0256653, 0.0257831");
         }
       }
       internal_power () {
         related_pin : "KI";
         rise_power (energy_grid) {
-          values ("0.00739363, 0.00754009, 0.00774366, 0.0079214, 0.00803443, 0.00806375", \
-                  "0.00713144, 0.00727485, 0.00747801, 0.00766568, 0.00779921, 0.00784678", \
-                  "0.00679783, 0.00692299, 0.00710016, 0.00727803, 0.0074392, 0.00753583", \
-                  "0.00627434, 0.00638781, 0.00655441, 0.00674326, 0.00696501, 0.00716789", \
-                  "0.00620355, 0.0062993, 0.00644228, 0.00661949, 0.00683774, 0.00706603", \
-                  "0.00717378, 0.00724169, 0.00735876, 0.00751036, 0.00772701, 0.00799307");
+          values ("0.00957807, 0.00967892, 0.00985391, 0.0100587, 0.0102654, 0.0104736", \
+                  "0.00927334, 0.00937162, 0.00954488, 0.00974735, 0.00995292, 0.0101623", \
+                  "0.00890551, 0.00900276, 0.00917117, 0.00935776, 0.00955724, 0.00976243", \
+                  "0.00831358, 0.00838938, 0.0085307, 0.00869211, 0.00888663, 0.00910224", \
+                  "0.00803325, 0.00807965, 0.00818488, 0.0083201, 0.00849165, 0.00868192", \
+                  "0.00911831, 0.00908971, 0.00910617, 0.00915479, 0.00926573, 0.00940793");
         }
         fall_power (energy_grid) {
-          values ("0.0286143, 0.0287498, 0.028925, 0.0290586, 0.0291231, 0.0291472", \
-                  "0.0283804, 0.0285138, 0.0286938, 0.0288417, 0.0289257, 0.0289586", \
-                  "0.028115, 0.0282305, 0.0283945, 0.0285476, 0.0286636, 0.0287348", \
-                  "0.0276696, 0.0277742, 0.0279376, 0.0281169, 0.0283185, 0.0284962", \
-                  "0.0276444, 0.0277299, 0.0278759, 0.0280384, 0.0282456, 0.0285045", \
-                  "0.028616, 0.0286798, 0.0287903, 0.0289351, 0.02915, 0.0294327");
+          values ("0.0525808, 0.0527419, 0.0530031, 0.0533051, 0.0535959, 0.0321851", \
+                  "0.0522262, 0.0523846, 0.0526375, 0.0529384, 0.0532428, 0.0320171", \
+                  "0.0517637, 0.051915, 0.0521421, 0.0524175, 0.0527256, 0.0529627", \
+                  "0.0507391, 0.0508473, 0.051018, 0.0512568, 0.0515739, 0.0518863", \
+                  "0.050378, 0.0504288, 0.0505448, 0.0507241, 0.0308396, 0.0308952", \
+                  "0.0317601, 0.0316962, 0.0524194, 0.0524965, 0.0316303, 0.0316619");
         }
       }
     }
@@ -491,110 +491,102 @@ library (drs_tt) {
         related_pin : "D1";
         timing_sense : positive_unate;
         cell_rise (delay_grid) {
-          values ("0.140427, 0.14675, 0.158689, 0.177409, 0.213017, 0.282302", \
-                  "0.146908, 0.153225, 0.165166, 0.183895, 0.219528, 0.288849", \
-                  "0.164888, 0.171165, 0.183, 0.201679, 0.23739, 0.306794", \
-                  "0.210507, 0.216741, 0.228543, 0.247223, 0.283014, 0.352779", \
-                  "0.299347, 0.305886, 0.318032, 0.336923, 0.372859, 0.442681", \
-                  "0.429953, 0.437692, 0.451466, 0.471644, 0.508049, 0.577406");
+          values ("0.117889, 0.127146, 0.142219, 0.163441, 0.199363, 0.264494", \
+                  "0.124771, 0.134019, 0.149074, 0.17029, 0.206198, 0.271329", \
+                  "0.14306, 0.15232, 0.167352, 0.188526, 0.224409, 0.289536", \
+                  "0.190153, 0.199369, 0.214336, 0.235421, 0.271208, 0.336329", \
+                  "0.282557, 0.294114, 0.311953, 0.335314, 0.37194, 0.437044", \
+                  "0.415614, 0.431187, 0.455281, 0.485072, 0.524734, 0.589498");
         }
         rise_transition (delay_grid) {
-          values ("0.0559973, 0.0623162, 0.0757871, 0.0991648, 0.147247, 0.245255", \
-                  "0.0559662, 0.0622965, 0.0757381, 0.0990371, 0.147201, 0.245148", \
-                  "0.0559867, 0.0623127, 0.0757578, 0.0991026, 0.147178, 0.245187", \
-                  "0.0565446, 0.0627856, 0.0761364, 0.0992352, 0.147185, 0.245262", \
-                  "0.0650609, 0.0702828, 0.0821216, 0.103672, 0.149958, 0.246497", \
-                  "0.0856453, 0.0895321, 0.0988502, 0.116836, 0.158316, 0.25057");
+          values ("0.0291036, 0.0359759, 0.0495954, 0.0706925, 0.11263, 0.200232", \
+                  "0.0290696, 0.0359486, 0.0496236, 0.0706852, 0.112651, 0.200206", \
+                  "0.0290206, 0.0360057, 0.0496112, 0.0706649, 0.112601, 0.200162", \
+                  "0.0292801, 0.0362043, 0.0497905, 0.0707104, 0.112604, 0.200139", \
+                  "0.0401624, 0.0473613, 0.0598691, 0.0781153, 0.116381, 0.201022", \
+                  "0.0583153, 0.0676917, 0.0819715, 0.0968449, 0.126959, 0.203527");
         }
         cell_fall (delay_grid) {
-          values ("0.149739, 0.15651, 0.169053, 0.1883, 0.224112, 0.292615", \
-                  "0.155522, 0.162277, 0.174811, 0.194077, 0.229909, 0.298422", \
-                  "0.172187, 0.178876, 0.191352, 0.210605, 0.246477, 0.315079", \
-                  "0.214327, 0.220991, 0.233466, 0.252762, 0.288844, 0.357743", \
-                  "0.290626, 0.29759, 0.31049, 0.330257, 0.366885, 0.436496", \
-                  "0.39159, 0.399537, 0.413772, 0.434728, 0.472062, 0.541518");
+          values ("0.11883, 0.128934, 0.145703, 0.169341, 0.208026, 0.276321", \
+                  "0.12502, 0.135122, 0.151872, 0.1755, 0.214183, 0.282459", \
+                  "0.14209, 0.152157, 0.168883, 0.19245, 0.231106, 0.299398", \
+                  "0.185529, 0.195589, 0.212256, 0.235733, 0.274292, 0.342588", \
+                  "0.26116, 0.273384, 0.292822, 0.318537, 0.357996, 0.426526", \
+                  "0.356177, 0.372239, 0.397473, 0.428672, 0.470252, 0.538434");
         }
         fall_transition (delay_grid) {
-          values ("0.0593132, 0.0648827, 0.0769574, 0.0980163, 0.141369, 0.230453", \
-                  "0.0592626, 0.0648462, 0.0769392, 0.0979615, 0.141292, 0.230393", \
-                  "0.059317, 0.0648862, 0.0769987, 0.0980039, 0.141311, 0.2302", \
-                  "0.0600421, 0.0655277, 0.0774924, 0.0983221, 0.141455, 0.230275", \
-                  "0.0690251, 0.0736913, 0.0844702, 0.103982, 0.145666, 0.232652", \
-                  "0.0885182, 0.0919516, 0.100601, 0.117218, 0.154779, 0.238045");
+          values ("0.0303855, 0.038392, 0.0531515, 0.0743444, 0.114323, 0.198113", \
+                  "0.0303739, 0.0383604, 0.0531241, 0.074314, 0.114266, 0.19811", \
+                  "0.0303516, 0.0383642, 0.0531069, 0.0743015, 0.114222, 0.198088", \
+                  "0.0311292, 0.0390022, 0.0535223, 0.0744662, 0.114208, 0.19798", \
+                  "0.0416972, 0.0498173, 0.0635745, 0.0821326, 0.11836, 0.19912", \
+                  "0.0595968, 0.0699168, 0.0844663, 0.0991384, 0.127498, 0.201489");
         }
       }
       timing () {
         related_pin : "KI";
         timing_sense : positive_unate;
         cell_rise (delay_grid) {
-          values ("0.143863, 0.15019, 0.1621, 0.180645, 0.215854, 0.284466", \
-                  "0.150454, 0.156759, 0.168678, 0.18728, 0.222546, 0.291295", \
-                  "0.167154, 0.173387, 0.185186, 0.203739, 0.239133, 0.308089", \
-                  "0.207658, 0.213869, 0.225659, 0.244272, 0.279921, 0.349369", \
-                  "0.288908, 0.295508, 0.30778, 0.326821, 0.362809, 0.432506", \
-                  "0.415773, 0.423351, 0.437019, 0.457361, 0.494277, 0.564218");
+          values ("0.127192, 0.136471, 0.151524, 0.172693, 0.208587, 0.273458", \
+                  "0.133452, 0.142713, 0.157757, 0.178916, 0.214801, 0.279695", \
+                  "0.149999, 0.159245, 0.174254, 0.19534, 0.2312, 0.296119", \
+                  "0.191825, 0.201048, 0.215999, 0.236995, 0.27273, 0.337687", \
+                  "0.275082, 0.286029, 0.303227, 0.326181, 0.362826, 0.427933", \
+                  "0.405242, 0.419517, 0.441539, 0.469401, 0.508747, 0.573836");
         }
         rise_transition (delay_grid) {
-          values ("0.0559391, 0.0622716, 0.0757597, 0.0991501, 0.147247, 0.245212", \
-                  "0.0559213, 0.062268, 0.0757128, 0.0991144, 0.147173, 0.245161", \
-                  "0.0559951, 0.0623059, 0.0757685, 0.0990713, 0.147195, 0.245223", \
-                  "0.0567085, 0.0629152, 0.0762462, 0.0994116, 0.147298, 0.245252", \
-                  "0.0633621, 0.0689672, 0.0811854, 0.103022, 0.149574, 0.24633", \
-                  "0.0799302, 0.0843978, 0.0948693, 0.114206, 0.157086, 0.25032");
+          values ("0.0290241, 0.0359505, 0.0495148, 0.0707375, 0.11265, 0.200264", \
+                  "0.0290088, 0.0359526, 0.0495153, 0.0707363, 0.11266, 0.200251", \
+                  "0.0289698, 0.0359326, 0.0495108, 0.0707375, 0.112595, 0.200246", \
+                  "0.0295504, 0.0364219, 0.0498215, 0.0707552, 0.112535, 0.200094", \
+                  "0.0371415, 0.0442268, 0.0573803, 0.0765768, 0.115598, 0.200863", \
+                  "0.0519886, 0.0604709, 0.0745323, 0.0913889, 0.124161, 0.203139");
         }
         cell_fall (delay_grid) {
-          values ("0.15448, 0.161225, 0.173676, 0.192677, 0.227989, 0.295854", \
-                  "0.160712, 0.167448, 0.179919, 0.198988, 0.234383, 0.302283", \
-                  "0.175433, 0.182087, 0.194485, 0.213559, 0.249086, 0.317144", \
-                  "0.20996, 0.216618, 0.229055, 0.248276, 0.284165, 0.352687", \
-                  "0.274202, 0.281307, 0.294408, 0.314394, 0.351218, 0.420711", \
-                  "0.364438, 0.372389, 0.386825, 0.408227, 0.446414, 0.516724");
+          values ("0.124492, 0.134622, 0.151467, 0.175103, 0.21343, 0.281322", \
+                  "0.131006, 0.141117, 0.157912, 0.181548, 0.219928, 0.287839", \
+                  "0.146175, 0.156255, 0.173, 0.196558, 0.2349, 0.30284", \
+                  "0.182161, 0.192302, 0.209071, 0.232502, 0.270719, 0.338723", \
+                  "0.245346, 0.257226, 0.276322, 0.301883, 0.341368, 0.409844", \
+                  "0.331188, 0.346131, 0.369748, 0.39952, 0.441126, 0.509728");
         }
         fall_transition (delay_grid) {
-          values ("0.0592904, 0.0648943, 0.0770096, 0.0980371, 0.141438, 0.23049", \
-                  "0.0592753, 0.0648592, 0.0769681, 0.0980486, 0.1414, 0.230423", \
-                  "0.0593504, 0.0649332, 0.0770374, 0.0980338, 0.141407, 0.230335", \
-                  "0.0603337, 0.0658051, 0.0776821, 0.0985601, 0.141622, 0.230391", \
-                  "0.0676088, 0.0726007, 0.0837526, 0.103595, 0.145344, 0.232842", \
-                  "0.0831492, 0.0871965, 0.097009, 0.114974, 0.153957, 0.238038");
+          values ("0.0303413, 0.0383774, 0.0533192, 0.0742651, 0.114302, 0.197947", \
+                  "0.0303606, 0.0383796, 0.0532954, 0.0742416, 0.114294, 0.197915", \
+                  "0.0303038, 0.0383542, 0.0533011, 0.0742358, 0.114232, 0.19788", \
+                  "0.0317755, 0.0393971, 0.0538194, 0.0743039, 0.114002, 0.197716", \
+                  "0.0389044, 0.0473047, 0.0618677, 0.0807729, 0.117847, 0.198885", \
+                  "0.0531367, 0.0628149, 0.0778371, 0.0942076, 0.125469, 0.201461");
         }
       }
       internal_power () {
         related_pin : "D1";
         rise_power (energy_grid) {
-          values ("0.0137897, 0.0139337, 0.0141408, 0.0143494, 0.0145429, 0.0146853", \
-                  "0.0135851, 0.0137274, 0.0139347, 0.0141483, 0.0143529, 0.0145033", \
-                  "0.0132623, 0.0133924, 0.013582, 0.0137869, 0.0140063, 0.0141875", \
-                  "0.0128471, 0.0129625, 0.0131358, 0.0133361, 0.0135778, 0.013825", \
-                  "0.0128461, 0.0129414, 0.0130914, 0.013277, 0.0135212, 0.0137993", \
-                  "0.0140015, 0.0140619, 0.0141682, 0.0143195, 0.0145393, 0.0148191");
+          values ("0.0172349, 0.0173305, 0.0144684, 0.0145238, 0.0178959, 0.0180558", \
+                  "0.0170744, 0.0171694, 0.0143068, 0.014364, 0.0177367, 0.017897", \
+                  "0.0139384, 0.0139646, 0.0140306, 0.0140793, 0.0174449, 0.0176036", \
+                  "0.0164859, 0.0165671, 0.0136901, 0.0137192, 0.0170606, 0.0172218", \
+                  "0.0166552, 0.0137937, 0.0137869, 0.0137778, 0.0170288, 0.0171804", \
+                  "0.0153393, 0.0152409, 0.0151513, 0.0150741, 0.018182, 0.0183");
         }
         fall_power (energy_grid) {
-          values ("0.0222224, 0.0223601, 0.0225556, 0.0227457, 0.0229259, 0.0230809", \
-                  "0.0220444, 0.02218, 0.0223776, 0.0225725, 0.0227594, 0.0229168", \
-                  "0.0217919, 0.0219152, 0.0221002, 0.0222929, 0.0224963, 0.0226802", \
-                  "0.0214957, 0.0216043, 0.021777, 0.0219762, 0.0222147, 0.02247", \
-                  "0.0215967, 0.0216787, 0.0218279, 0.0219981, 0.0222482, 0.022558", \
-                  "0.0228195, 0.0228706, 0.0229694, 0.0231081, 0.0233272, 0.023628");
+          values ("0.0244152, 0.0244835, 0.0245883, 0.0247546, 0.0249448, 0.025117", \
+                  "0.0242735, 0.0243431, 0.0244471, 0.0246126, 0.0248018, 0.0249689", \
+                  "0.0240614, 0.0241285, 0.0242263, 0.0243828, 0.0245689, 0.0247391", \
+                  "0.0238596, 0.0239066, 0.023979, 0.0241113, 0.0242846, 0.02446", \
+                  "0.0241642, 0.024164, 0.024185, 0.0242676, 0.0243987, 0.0245631", \
+                  "0.0257884, 0.0256955, 0.025621, 0.0256392, 0.0257049, 0.0258242");
         }
       }
       internal_power () {
         related_pin : "KI";
         rise_power (energy_grid) {
-          values ("0.00745691, 0.00760165, 0.00780733, 0.00798326, 0.00809563, 0.00812402", \
-                  "0.00719407, 0.00733572, 0.00754033, 0.00772699, 0.0078599, 0.00790941", \
-                  "0.00685816, 0.00698242, 0.00716032, 0.00733768, 0.00749894, 0.00759904", \
-                  "0.00633286, 0.00644656, 0.0066147, 0.00680396, 0.00702345, 0.0072307", \
-                  "0.00626016, 0.00635617, 0.00650162, 0.00667863, 0.00689709, 0.00712413", \
-                  "0.00722446, 0.00729277, 0.00741103, 0.0075648, 0.00778036, 0.00805009");
-        }
-        fall_power (energy_grid) {
-          values ("0.0286646, 0.0287995, 0.0289756, 0.0291108, 0.0291741, 0.0291997", \
-                  "0.0284314, 0.0285634, 0.0287437, 0.0288901, 0.0289759, 0.0290095", \
-                  "0.0281645, 0.0282795, 0.0284443, 0.0285956, 0.0287134, 0.0287854", \
-                  "0.0277179, 0.0278232, 0.0279867, 0.0281658, 0.0283676, 0.0285489", \
-                  "0.0276936, 0.0277791, 0.0279258, 0.0280874, 0.0282952, 0.0285575", \
-                  "0.0286641, 0.0287285, 0.0288399, 0.0289837, 0.0291997, 0.0294783");
+          values ("0.00974008, 0.00983831, 0.0100161, 0.0102187, 0.0104275, 0.0106377", \
+                  "0.00943391, 0.00953263, 0.00970973, 0.00990841, 0.0101174, 0.0103243", \
+                  "0.0090644, 0.0091607, 0.00933378, 0.00951763, 0.00971606, 0.00992274", \
+                  "0.00846472, 0.00854051, 0.00868568, 0.00884594, 0.00904098, 0.00925733", \
+                  "0.00817644, 0.00822405, 0.00833064, 0.00846582, 0.0086364, 0.00883132", \
+                  "0.00924612, 0.00921962, 0.00923523, 0.00928365, 0.0093964, 0.0095365");
         }
       }
     }
@@ -607,108 +599,108 @@ library (drs_tt) {
         related_pin : "D0";
         timing_sense : negative_unate;
         cell_rise (delay_grid) {
-          values ("0.188238, 0.203734, 0.233, 0.279519, 0.369559, 0.54655", \
-                  "0.194016, 0.209492, 0.238747, 0.285273, 0.375333, 0.55236", \
-                  "0.210683, 0.226098, 0.255286, 0.3018, 0.391911, 0.569022", \
-                  "0.252881, 0.26826, 0.297431, 0.343987, 0.43428, 0.611677", \
-                  "0.330478, 0.346065, 0.375444, 0.422149, 0.512789, 0.690482", \
-                  "0.434321, 0.450821, 0.481156, 0.528426, 0.618921, 0.796247");
+          values ("0.198799, 0.2044, 0.214906, 0.232248, 0.266124, 0.333125", \
+                  "0.204957, 0.210549, 0.221045, 0.238409, 0.272271, 0.339303", \
+                  "0.221834, 0.227436, 0.237927, 0.255292, 0.289136, 0.356208", \
+                  "0.264617, 0.270204, 0.28073, 0.298089, 0.331937, 0.398992", \
+                  "0.348866, 0.353746, 0.363575, 0.380447, 0.4139, 0.48064", \
+                  "0.462376, 0.466126, 0.474657, 0.490544, 0.523125, 0.589329");
         }
         rise_transition (delay_grid) {
-          values ("0.0245581, 0.0322887, 0.0480695, 0.0744097, 0.127403, 0.233899", \
-                  "0.0245487, 0.032286, 0.0480292, 0.0744214, 0.127366, 0.233744", \
-                  "0.0245508, 0.0323399, 0.0480558, 0.0744181, 0.127372, 0.233745", \
-                  "0.0245804, 0.0323097, 0.048078, 0.0744223, 0.127379, 0.233738", \
-                  "0.0253587, 0.0329739, 0.0484952, 0.0746434, 0.127565, 0.233766", \
-                  "0.0273505, 0.0346064, 0.0496369, 0.0753208, 0.127813, 0.234064");
+          values ("0.0251533, 0.0315291, 0.0438226, 0.065076, 0.110023, 0.202902", \
+                  "0.0251911, 0.0315654, 0.0438251, 0.0650731, 0.110021, 0.202796", \
+                  "0.0251953, 0.0315378, 0.043826, 0.0650719, 0.110012, 0.202612", \
+                  "0.0252466, 0.0315552, 0.0438211, 0.0650811, 0.110025, 0.202607", \
+                  "0.0261663, 0.0324843, 0.0443981, 0.0653834, 0.110106, 0.202782", \
+                  "0.0287083, 0.0348187, 0.0460461, 0.0663194, 0.110476, 0.202776");
         }
         cell_fall (delay_grid) {
-          values ("0.18613, 0.202484, 0.233955, 0.284742, 0.384121, 0.580708", \
-                  "0.192604, 0.208947, 0.240413, 0.291225, 0.390618, 0.587226", \
-                  "0.210567, 0.22687, 0.258252, 0.308999, 0.408468, 0.605187", \
-                  "0.25623, 0.272469, 0.303793, 0.354524, 0.454097, 0.651098", \
-                  "0.346633, 0.362912, 0.394148, 0.444723, 0.544209, 0.741103", \
-                  "0.4819, 0.498894, 0.530796, 0.58146, 0.680306, 0.876306");
+          values ("0.203773, 0.209774, 0.220812, 0.238536, 0.272918, 0.340271", \
+                  "0.210611, 0.21661, 0.227654, 0.245373, 0.279763, 0.347128", \
+                  "0.228786, 0.234791, 0.245842, 0.263555, 0.297943, 0.365297", \
+                  "0.275264, 0.281252, 0.292293, 0.310015, 0.344393, 0.411762", \
+                  "0.376967, 0.382278, 0.392551, 0.409711, 0.443712, 0.510855", \
+                  "0.5319, 0.536102, 0.544773, 0.560793, 0.593863, 0.660425");
         }
         fall_transition (delay_grid) {
-          values ("0.0272962, 0.0351861, 0.0509349, 0.0773005, 0.130033, 0.23567", \
-                  "0.0273015, 0.0351736, 0.050941, 0.0772745, 0.130032, 0.235547", \
-                  "0.0272985, 0.0351651, 0.0509517, 0.0772849, 0.130026, 0.235677", \
-                  "0.0273304, 0.0351853, 0.0509533, 0.0772491, 0.130006, 0.235631", \
-                  "0.0278935, 0.0356711, 0.0511997, 0.0774181, 0.130017, 0.235618", \
-                  "0.0298339, 0.0371517, 0.0522212, 0.077994, 0.130223, 0.235601");
+          values ("0.0282806, 0.0347139, 0.0469883, 0.0674589, 0.110493, 0.199815", \
+                  "0.0282977, 0.0347124, 0.0469885, 0.067482, 0.11053, 0.199855", \
+                  "0.0282866, 0.0347144, 0.0469572, 0.0674839, 0.110505, 0.199843", \
+                  "0.0283314, 0.0347103, 0.0469313, 0.0674833, 0.11052, 0.19978", \
+                  "0.0289596, 0.0353447, 0.0474178, 0.0676521, 0.110579, 0.199872", \
+                  "0.031123, 0.0374171, 0.0490653, 0.0686757, 0.110996, 0.199971");
         }
       }
       timing () {
         related_pin : "D1";
         timing_sense : negative_unate;
         cell_rise (delay_grid) {
-          values ("0.188501, 0.203997, 0.233252, 0.279773, 0.369819, 0.546833", \
-                  "0.194278, 0.209756, 0.239, 0.285536, 0.375601, 0.552613", \
-                  "0.210945, 0.226357, 0.255544, 0.302061, 0.392171, 0.569268", \
-                  "0.25314, 0.268519, 0.297688, 0.344238, 0.434532, 0.611936", \
-                  "0.330746, 0.346322, 0.375705, 0.422422, 0.513033, 0.690746", \
-                  "0.434634, 0.451125, 0.481436, 0.528693, 0.619184, 0.796492");
+          values ("0.199059, 0.204675, 0.215172, 0.232531, 0.266395, 0.33337", \
+                  "0.205217, 0.210827, 0.221323, 0.238688, 0.272547, 0.339579", \
+                  "0.222098, 0.227698, 0.238207, 0.255565, 0.28941, 0.356457", \
+                  "0.264871, 0.270471, 0.280999, 0.298359, 0.332196, 0.399202", \
+                  "0.349128, 0.354023, 0.363851, 0.380731, 0.41417, 0.480965", \
+                  "0.462691, 0.466454, 0.474969, 0.490856, 0.523432, 0.58962");
         }
         rise_transition (delay_grid) {
-          values ("0.0245885, 0.0323134, 0.0480498, 0.0744612, 0.127392, 0.233922", \
-                  "0.0245785, 0.0323793, 0.04809, 0.0744373, 0.127403, 0.233925", \
-                  "0.0245815, 0.0323706, 0.0480931, 0.0744359, 0.127388, 0.233743", \
-                  "0.0246126, 0.0323897, 0.0481086, 0.0744879, 0.127396, 0.233765", \
-                  "0.025389, 0.0330101, 0.0485015, 0.0746397, 0.127594, 0.233776", \
-                  "0.0274367, 0.0346347, 0.0496606, 0.0753796, 0.127841, 0.233907");
+          values ("0.0252277, 0.031601, 0.0438239, 0.0651038, 0.110033, 0.202858", \
+                  "0.0252238, 0.0316028, 0.0438208, 0.0651033, 0.110032, 0.202971", \
+                  "0.0252298, 0.0316018, 0.043868, 0.0650849, 0.110024, 0.202984", \
+                  "0.0252732, 0.0315837, 0.0438136, 0.065108, 0.110017, 0.202863", \
+                  "0.0262077, 0.0325027, 0.0444697, 0.0654101, 0.110083, 0.202607", \
+                  "0.0286975, 0.0348747, 0.0460685, 0.0663691, 0.110477, 0.202575");
         }
         cell_fall (delay_grid) {
-          values ("0.186396, 0.202759, 0.234232, 0.28502, 0.384402, 0.580993", \
-                  "0.192867, 0.209222, 0.240697, 0.291496, 0.3909, 0.587511", \
-                  "0.21084, 0.227144, 0.258523, 0.309277, 0.40875, 0.605473", \
-                  "0.256497, 0.27274, 0.304065, 0.354803, 0.454382, 0.651382", \
-                  "0.346911, 0.363191, 0.394423, 0.444986, 0.544489, 0.741383", \
-                  "0.482225, 0.499208, 0.531097, 0.581751, 0.680593, 0.876589");
+          values ("0.204032, 0.210048, 0.221097, 0.238829, 0.273216, 0.340588", \
+                  "0.210874, 0.216888, 0.227941, 0.245666, 0.28006, 0.347426", \
+                  "0.229049, 0.235067, 0.246124, 0.263856, 0.298239, 0.365595", \
+                  "0.275526, 0.281524, 0.292573, 0.310305, 0.344688, 0.412061", \
+                  "0.37724, 0.382562, 0.392844, 0.410009, 0.444009, 0.511167", \
+                  "0.532224, 0.536435, 0.545116, 0.561136, 0.594205, 0.660765");
         }
         fall_transition (delay_grid) {
-          values ("0.0273505, 0.0352261, 0.0510049, 0.077345, 0.130086, 0.23571", \
-                  "0.0273465, 0.0352134, 0.0510409, 0.0772893, 0.130081, 0.235592", \
-                  "0.027338, 0.035213, 0.0510377, 0.0773368, 0.130077, 0.23575", \
-                  "0.0273711, 0.0352343, 0.0510023, 0.0772931, 0.13006, 0.235674", \
-                  "0.027934, 0.0357158, 0.051247, 0.0774299, 0.130042, 0.23566", \
-                  "0.0298753, 0.0371972, 0.0522695, 0.0780426, 0.130271, 0.235649");
+          values ("0.0283367, 0.0347601, 0.0470049, 0.0675243, 0.110521, 0.199783", \
+                  "0.0283382, 0.0347547, 0.0469945, 0.0675229, 0.110558, 0.199911", \
+                  "0.0283503, 0.0347505, 0.0470158, 0.0675092, 0.110533, 0.199857", \
+                  "0.0283699, 0.0347675, 0.046994, 0.0675243, 0.110536, 0.199772", \
+                  "0.0290097, 0.035383, 0.0474483, 0.0677425, 0.1106, 0.19996", \
+                  "0.0311583, 0.0374475, 0.0490799, 0.0687093, 0.111024, 0.199974");
         }
       }
       timing () {
         related_pin : "KI";
         timing_sense : negative_unate;
         cell_rise (delay_grid) {
-          values ("0.200308, 0.217036, 0.24857, 0.298634, 0.395746, 0.587207", \
-                  "0.206552, 0.22327, 0.254826, 0.304958, 0.402145, 0.593672", \
-                  "0.22131, 0.237947, 0.269413, 0.319545, 0.416877, 0.608525", \
-                  "0.255948, 0.272539, 0.304037, 0.354285, 0.45194, 0.644082", \
-                  "0.322065, 0.339047, 0.371049, 0.421852, 0.519994, 0.712705", \
-                  "0.415193, 0.4329, 0.465848, 0.517431, 0.616341, 0.809585");
+          values ("0.211757, 0.217529, 0.228073, 0.245427, 0.279624, 0.347129", \
+                  "0.218258, 0.224014, 0.234543, 0.251904, 0.286076, 0.35365", \
+                  "0.233126, 0.238888, 0.249421, 0.266781, 0.300959, 0.368485", \
+                  "0.267632, 0.273371, 0.283936, 0.301316, 0.335496, 0.403146", \
+                  "0.337916, 0.343272, 0.353436, 0.370537, 0.404459, 0.471712", \
+                  "0.438758, 0.443327, 0.452477, 0.468903, 0.502287, 0.569357");
         }
         rise_transition (delay_grid) {
-          values ("0.0235822, 0.03161, 0.047687, 0.0744071, 0.128132, 0.235839", \
-                  "0.0235766, 0.0316061, 0.047662, 0.0744071, 0.128144, 0.23583", \
-                  "0.0235857, 0.0316655, 0.0476888, 0.074399, 0.128149, 0.235833", \
-                  "0.0236112, 0.0316527, 0.0477018, 0.0743985, 0.128094, 0.235856", \
-                  "0.0241931, 0.0321437, 0.0480339, 0.0743842, 0.128035, 0.235815", \
-                  "0.0254766, 0.0332454, 0.0488534, 0.0752029, 0.128615, 0.236144");
+          values ("0.0240949, 0.0306065, 0.0431883, 0.0645106, 0.109497, 0.202051", \
+                  "0.0240931, 0.0306315, 0.0431753, 0.0645245, 0.109529, 0.202005", \
+                  "0.0240831, 0.0306031, 0.0431761, 0.0645238, 0.109525, 0.202021", \
+                  "0.0241643, 0.0306734, 0.0431886, 0.0645223, 0.109534, 0.202092", \
+                  "0.0247136, 0.0312006, 0.0435761, 0.0647608, 0.109378, 0.202026", \
+                  "0.0262183, 0.0326701, 0.0446396, 0.0653417, 0.109909, 0.20243");
         }
         cell_fall (delay_grid) {
-          values ("0.189822, 0.206187, 0.237651, 0.288269, 0.387295, 0.583393", \
-                  "0.196406, 0.212755, 0.244202, 0.294889, 0.393994, 0.59012", \
-                  "0.213113, 0.229378, 0.260712, 0.311338, 0.410561, 0.606918", \
-                  "0.253669, 0.269892, 0.301213, 0.351896, 0.451373, 0.648166", \
-                  "0.336603, 0.353058, 0.384575, 0.435352, 0.534898, 0.731872", \
-                  "0.466985, 0.484061, 0.516273, 0.567549, 0.667213, 0.864015");
+          values ("0.213314, 0.219344, 0.230424, 0.248192, 0.28273, 0.35061", \
+                  "0.219542, 0.225565, 0.236632, 0.254409, 0.288928, 0.356787", \
+                  "0.235912, 0.241919, 0.252981, 0.270738, 0.30523, 0.373024", \
+                  "0.276464, 0.282441, 0.293513, 0.311299, 0.345823, 0.413559", \
+                  "0.366426, 0.371998, 0.382603, 0.400028, 0.434121, 0.501545", \
+                  "0.513975, 0.518653, 0.528035, 0.544684, 0.578276, 0.645105");
         }
         fall_transition (delay_grid) {
-          values ("0.0273268, 0.0352449, 0.051004, 0.0773262, 0.130036, 0.235479", \
-                  "0.0273386, 0.0352333, 0.0510376, 0.0773228, 0.130059, 0.235503", \
-                  "0.0273518, 0.0352672, 0.0510347, 0.0772798, 0.130048, 0.23559", \
-                  "0.0273774, 0.0352534, 0.0510295, 0.0773281, 0.130028, 0.235512", \
-                  "0.0278384, 0.0356192, 0.0512223, 0.0771079, 0.129878, 0.235255", \
-                  "0.0294434, 0.0369092, 0.0521394, 0.0779844, 0.130376, 0.235756");
+          values ("0.0283472, 0.0347457, 0.0469818, 0.0675163, 0.110514, 0.199837", \
+                  "0.0283443, 0.0347405, 0.0469984, 0.0675171, 0.110534, 0.199817", \
+                  "0.0283506, 0.0347476, 0.0469957, 0.0675103, 0.110514, 0.199756", \
+                  "0.0283852, 0.0348055, 0.0470169, 0.0675092, 0.110507, 0.199861", \
+                  "0.028756, 0.0351405, 0.047202, 0.0673833, 0.110272, 0.199725", \
+                  "0.0306042, 0.0368698, 0.0485789, 0.0684749, 0.110847, 0.199792");
         }
       }
     }

@@ -7,7 +7,7 @@ drs_nclbit_1 PMOS width for equal Q0 rise and fall delay
 
 .control
 set num_threads=1
-save d0 d1 ki q0 q1 ko
+save d0 d1 ki q0 q1 ko xdut.y0 xdut.y1
 
 * ngspice's own progress lines cannot be silenced, so the results go to a file of their own
 set results = nclbit_sizing.txt
@@ -86,8 +86,8 @@ compose ko_expected values 1 1 0 0 1 1 0 0 1
 let samples = length(sample_ns)
 let width = chosen*1e-6
 echo >> $results
-echo "Q and KO delays from D, Q to KO delays from the rail that switches KO" >> $results
-echo "corner	supply/V	temp/C	rail	Q rise/ps	Q fall/ps	KO fall/ps	KO rise/ps	D slew/ps	Q to KO fall/ps	Q to KO rise/ps" >> $results
+echo "Q and KO delays from D, Y to KO delays from the inner rail that switches KO" >> $results
+echo "corner	supply/V	temp/C	rail	Q rise/ps	Q fall/ps	KO fall/ps	KO rise/ps	D slew/ps	Y to KO fall/ps	Y to KO rise/ps" >> $results
 
 let corner = 0
 while corner < 2
@@ -118,7 +118,7 @@ while corner < 2
     echo ".include $inputdir/nclbit_bench.spice" >> nclbit_ss.cir
     echo ".end" >> nclbit_ss.cir
     source nclbit_ss.cir
-    save d0 d1 ki q0 q1 ko
+    save d0 d1 ki q0 q1 ko xdut.y0 xdut.y1
   end
   tran 5p 9n >> nclbit_tran.log
 
@@ -154,10 +154,10 @@ while corner < 2
   let ko_fall_1 = -1
   let ko_rise_1 = -1
   let d1_slew = -1
-  let q0_ko_fall = -1
-  let q0_ko_rise = -1
-  let q1_ko_fall = -1
-  let q1_ko_rise = -1
+  let y0_ko_fall = -1
+  let y0_ko_rise = -1
+  let y1_ko_fall = -1
+  let y1_ko_rise = -1
   meas tran q0_rise trig v(d0) val=$half rise=1 targ v(q0) val=$half rise=1 >> nclbit_tran.log
   meas tran q0_fall trig v(d0) val=$half fall=1 targ v(q0) val=$half fall=1 >> nclbit_tran.log
   meas tran ko_fall_0 trig v(d0) val=$half rise=1 targ v(ko) val=$half fall=1 >> nclbit_tran.log
@@ -169,16 +169,16 @@ while corner < 2
   meas tran ko_rise_1 trig v(d1) val=$half fall=1 targ v(ko) val=$half rise=2 >> nclbit_tran.log
   meas tran d1_slew trig v(d1) val=$low rise=1 targ v(d1) val=$high rise=1 >> nclbit_tran.log
 
-  * KO from the rail that switches it
-  meas tran q0_ko_fall trig v(q0) val=$half rise=1 targ v(ko) val=$half fall=1 >> nclbit_tran.log
-  meas tran q0_ko_rise trig v(q0) val=$half fall=1 targ v(ko) val=$half rise=1 >> nclbit_tran.log
-  meas tran q1_ko_fall trig v(q1) val=$half rise=1 targ v(ko) val=$half fall=2 >> nclbit_tran.log
-  meas tran q1_ko_rise trig v(q1) val=$half fall=1 targ v(ko) val=$half rise=2 >> nclbit_tran.log
-  if q0_rise <= 0 or q0_fall <= 0 or ko_fall_0 <= 0 or ko_rise_0 <= 0 or d0_slew <= 0 or q0_ko_fall <= 0 or q0_ko_rise <= 0
+  * KO from the inner rail that switches it
+  meas tran y0_ko_fall trig v(xdut.y0) val=$half rise=1 targ v(ko) val=$half fall=1 >> nclbit_tran.log
+  meas tran y0_ko_rise trig v(xdut.y0) val=$half fall=1 targ v(ko) val=$half rise=1 >> nclbit_tran.log
+  meas tran y1_ko_fall trig v(xdut.y1) val=$half rise=1 targ v(ko) val=$half fall=2 >> nclbit_tran.log
+  meas tran y1_ko_rise trig v(xdut.y1) val=$half fall=1 targ v(ko) val=$half rise=2 >> nclbit_tran.log
+  if q0_rise <= 0 or q0_fall <= 0 or ko_fall_0 <= 0 or ko_rise_0 <= 0 or d0_slew <= 0 or y0_ko_fall <= 0 or y0_ko_rise <= 0
     echo "error: no rail 0 delay at $name" >> $results
     quit 1
   end
-  if q1_rise <= 0 or q1_fall <= 0 or ko_fall_1 <= 0 or ko_rise_1 <= 0 or d1_slew <= 0 or q1_ko_fall <= 0 or q1_ko_rise <= 0
+  if q1_rise <= 0 or q1_fall <= 0 or ko_fall_1 <= 0 or ko_rise_1 <= 0 or d1_slew <= 0 or y1_ko_fall <= 0 or y1_ko_rise <= 0
     echo "error: no rail 1 delay at $name" >> $results
     quit 1
   end
@@ -192,12 +192,12 @@ while corner < 2
   let ko_fall_1_ps = floor(ko_fall_1*1e13+0.5)/10
   let ko_rise_1_ps = floor(ko_rise_1*1e13+0.5)/10
   let d1_slew_ps = floor(d1_slew*1e13+0.5)/10
-  let q0_ko_fall_ps = floor(q0_ko_fall*1e13+0.5)/10
-  let q0_ko_rise_ps = floor(q0_ko_rise*1e13+0.5)/10
-  let q1_ko_fall_ps = floor(q1_ko_fall*1e13+0.5)/10
-  let q1_ko_rise_ps = floor(q1_ko_rise*1e13+0.5)/10
-  echo "$name	$supply	$temperature	0	$&q0_rise_ps	$&q0_fall_ps	$&ko_fall_0_ps	$&ko_rise_0_ps	$&d0_slew_ps	$&q0_ko_fall_ps	$&q0_ko_rise_ps" >> $results
-  echo "$name	$supply	$temperature	1	$&q1_rise_ps	$&q1_fall_ps	$&ko_fall_1_ps	$&ko_rise_1_ps	$&d1_slew_ps	$&q1_ko_fall_ps	$&q1_ko_rise_ps" >> $results
+  let y0_ko_fall_ps = floor(y0_ko_fall*1e13+0.5)/10
+  let y0_ko_rise_ps = floor(y0_ko_rise*1e13+0.5)/10
+  let y1_ko_fall_ps = floor(y1_ko_fall*1e13+0.5)/10
+  let y1_ko_rise_ps = floor(y1_ko_rise*1e13+0.5)/10
+  echo "$name	$supply	$temperature	0	$&q0_rise_ps	$&q0_fall_ps	$&ko_fall_0_ps	$&ko_rise_0_ps	$&d0_slew_ps	$&y0_ko_fall_ps	$&y0_ko_rise_ps" >> $results
+  echo "$name	$supply	$temperature	1	$&q1_rise_ps	$&q1_fall_ps	$&ko_fall_1_ps	$&ko_rise_1_ps	$&d1_slew_ps	$&y1_ko_fall_ps	$&y1_ko_rise_ps" >> $results
   destroy
   let corner = corner + 1
 end

@@ -33,7 +33,7 @@ convert() {
         exit failed
     }' "$1"
 }
-convert cells/drs_nclbit_1/drs_nclbit_1.spice 1 14 16 > "$run/drs_nclbit_1_sim.spice"
+convert cells/drs_nclbit_1/drs_nclbit_1.spice 1 16 18 > "$run/drs_nclbit_1_sim.spice"
 convert cells/drs_th22_1/drs_th22_1.spice 0 6 6 > "$run/drs_th22_1_sim.spice"
 
 cd "$run"

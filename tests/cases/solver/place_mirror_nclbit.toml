@@ -1,7 +1,7 @@
 [case]
 name = "place_mirror_nclbit"
 kind = "place"
-about = "The NCL register bit drs_nclbit_1, one TH22 per rail and the balanced NOR2 for KO, 30 transistors placed as mirror images about KO with one empty n slot in each half."
+about = "An NCL register bit with one TH22 per rail and the balanced NOR2 for KO gated by the output rails, as drs_nclbit_1 was before its inner rails, 30 transistors placed as mirror images about KO with one empty n slot in each half."
 derivation = "exhaustive search"
 rlimit = 50000000
 # N1, P1 and X are pairs only because the mirror takes the image of each net from the pairs

@@ -40,20 +40,20 @@ scripts/setup.sh installs the Debian and PyPI packages where they are missing an
 | cell | function | size (um) | state |
 |---|---|---|---|
 | drs_th22_1 | TH22 hysteresis gate, 12 transistors | 4.32 by 3.78 | placed and routed by drsgen; characterised at tt and ss by drschar; passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
-| drs_nclbit_1 | NCL register bit, two TH22 and a balanced NOR2, 30 transistors | 12.00 by 3.78 | placed and routed by drsgen with Q0 and Q1 crossing in a band; characterised at tt and ss by drschar; passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs; railcheck.py finds its five pairs matched |
+| drs_nclbit_1 | NCL register bit, two TH22 with buffered outputs and a balanced NOR2 on the inner rails, 34 transistors | 13.92 by 3.78 | placed and routed by drsgen with Y0 and Y1 crossing in a band; characterised at tt and ss by drschar; passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs, and its KO arcs hold with the rails and KO loaded unlike (row nclbit_ko_loads); railcheck.py finds its six pairs matched |
 
-The sizes are from `signoff run signoff/regstudy.toml` (figures drs_th22_1.area_um2 = 16.33 um2 and drs_nclbit_1.area_um2 = 45.36 um2). Everything else that the specification names stands in signoff/pending.
+The sizes are from `signoff run signoff/regstudy.toml` (figures drs_th22_1.area_um2 = 16.33 um2 and drs_nclbit_1.area_um2 = 52.62 um2). Everything else that the specification names stands in signoff/pending.
 
 ## Generator figures
 
-Every generator file states its cell's figures in a `[figures]` table: the contact offset, the width and wirelength of the placement, and the route length and Via1 count (doc/generator.rst, Stated figures). `make cells` draws each cell by one decided solve of each stage at those figures, and fails on an unsat or exhausted solve. The figures come from the figure search, a run of drsgen outside CI, which prints them with the proof of each:
+Every generator file states its cell's figures in a `[figures]` table: the contact offset, the width and wirelength of the placement, and, where given, the route length and Via1 count (doc/generator.rst, Stated figures). `make cells` draws each cell by one decided solve of each stage at those figures, and fails on an unsat or exhausted solve. The figures come from the figure search, a run of drsgen outside CI, which prints them with the proof of each:
 
     build/cmake/drsgen --template template/sg13g2_slice.toml --cell FOLDER --figures
 
 | cell | width (um) and wirelength | route (um) and vias | proved least by the figure search |
 |---|---|---|---|
 | drs_th22_1 | 3.795 and 28, the 8th placement at these figures, offset 0 um | 13.815 and 5 | route; the least width at offset 0 um is 3.285 um (equal to the bound), where every placement tried was proved unroutable, so the width is that of the first placement that routes |
-| drs_nclbit_1 | 10.520 and 88, offset 0.085 um | 73.420 and 38 | width (bound 9.330 um) and wirelength; the route had one improvement round |
+| drs_nclbit_1 | 11.710 and 100, the 2nd placement at these figures, offset 0.085 um | none stated; the search reached 88.540 and 48 with one improvement round | width (bound 10.350 um) and wirelength |
 | drs_test_aoi21 | 1.830 and 6 | 4.470 and 2 | all four |
 | drs_test_aoi22 | 2.340 and 10 | 5.910 and 2 | all four |
 | drs_test_invpair_1 | 1.320 and 0 | 4.200 and 4 | all four |
@@ -64,14 +64,14 @@ Every generator file states its cell's figures in a `[figures]` table: the conta
 | drs_test_band_3 | 2.340 and 6 | none | width and wirelength; the cell fails at the band, as it must |
 | drs_test_cross_1 | 4.380 and 28 | none | width and wirelength; the routes at its first two placements were not drawn (listed miss) |
 
-Each row is from `drsgen --figures` on that cell at the commit that brought the stated figures. The least width at the first offset tried equals the graph bound on every cell and case but drs_test_bufpair_1 and drs_nclbit_1. The search took 60 s for drs_th22_1, which routed 14 placements and proved the first 13 unroutable (`placement_tries = 16` in its generator file), and 79 s for drs_nclbit_1.
+Each row is from `drsgen --figures` on that cell at the commit that brought the stated figures. The least width at the first offset tried equals the graph bound on every cell and case but drs_test_bufpair_1 and drs_nclbit_1. The search took 60 s for drs_th22_1, which routed 14 placements and proved the first 13 unroutable (`placement_tries = 16` in its generator file), and 454 s for drs_nclbit_1, which proved placement 1 unroutable in 105 s and routed placement 2. drs_nclbit_1 states no route figures, so CI takes the first matched route, because under the searched ones its route solve took longer (doc/cells.rst, drs_nclbit_1, Layout).
 
 In CI each cell and case was then drawn on one core, one drsgen process a core and all at once (`taskset -c N build/cmake/drsgen --template template/sg13g2_slice.toml --cell FOLDER --gds FILE --lef FILE`). The rlimits are those of the two stages in CI, and the checks count the router's solve again after each loop it cuts. The route drawn may be shorter than the stated figure, which is a bound.
 
 | cell | size (um) | placement rlimit | routing rlimit | routing checks | wire (um) | vias | wall time on one core (s) | before (s) |
 |---|---|---|---|---|---|---|---|---|
 | drs_th22_1 | 4.32 by 3.78 | 634,901 | 7,355,392 | 1 | 13.815 | 5 | 3.1 | 47.8 |
-| drs_nclbit_1 | 12.00 by 3.78 | 4,385,746 | 126,747,131 | 14 | 68.940 | 38 | 123.7 | 60.6 |
+| drs_nclbit_1 | 13.92 by 3.78 | 7,527,125 | 303,204,788 | 12 | 89.060 | 48 | 368.2 | 60.6 |
 | drs_test_aoi21 | 2.40 by 3.78 | 37,645 | 2,562,628 | 1 | 4.470 | 2 | 1.0 | 3.7 |
 | drs_test_invpair_1 | 1.92 by 3.78 | 10,936 | 1,694,459 | 1 | 4.200 | 4 | 1.3 | 1.4 |
 | drs_test_invpair_2 | 2.88 by 3.78 | 52,560 | 2,766,222 | 3 | 5.220 | 4 | 1.7 | 7.3 |
@@ -80,22 +80,21 @@ In CI each cell and case was then drawn on one core, one drsgen process a core a
 | drs_test_band_2 | 2.88 by 3.78 | 58,911 | 1,650,586 | 2 | 5.100 | 2 | 1.4 | 8.5 |
 | drs_test_cross_1 | 4.80 by 3.78 | 372,829 | 52,105,851 | 6 | 25.500 | 15 | 80.5, then fails in the drawing stage (listed miss) | 49.6 |
 
-The before column is the same measurement at the commit that added drs_test_bufpair_1, when CI searched for the least route of each cell. drs_th22_1 then routed seven placements and proved its route least in 606 solves. drs_nclbit_1 and drs_test_band_1 now take longer, because one solve under the stated route length and via count needs more checks than a first route and one improvement round did. `make cells` took 131 s on 8 cores and 128 s under `taskset -c 0,1` (`make cells JOBS=8` and `taskset -c 0,1 make cells JOBS=2` after removing build/gds), against 100 s and 80 s in the CI run of be14704, with the machine lightly loaded. drs_nclbit_1 sets both. drs_test_band_3 fails at its stated placement, as it must. drs_test_aoi22 is not drawn in CI.
+The before column is the same measurement at the commit that added drs_test_bufpair_1, when CI searched for the least route of each cell. drs_th22_1 then routed seven placements and proved its route least in 606 solves. drs_test_band_1 now takes longer, because one solve under the stated route length and via count needs more checks than a first route and one improvement round did. drs_nclbit_1 then had 30 transistors and now has 34, and its row is from a run of that cell alone (`taskset -c 2`) while other drsgen runs shared the machine. drs_nclbit_1 sets the time of `make cells`, which is given for the CI runs below. drs_test_band_3 fails at its stated placement, as it must. drs_test_aoi22 is not drawn in CI.
 
-The spare columns and the band entry of drs_nclbit_1 were set by the width search, a separate run outside CI, with the placer of an earlier commit:
-
-    build/cmake/drsgen --template template/sg13g2_slice.toml --cell cells/drs_nclbit_1 \
-        --search 2 --entries 3 --placements 1
-
-It proved placement 1 unroutable without spare columns at the band entries 0, 1 and 2 (about 75 s each, rlimits 65.6 to 94.5 million), and called that width undecided, because it tried one placement only. With 2 spare columns it routed the bit at entry 0 in 78 s.
+The spare columns of drs_nclbit_1 were set by running the figure search on copies of its generator file with `spare_columns` at 2 and at 4. With 2, z3 proved all eight placements at 11.710 um and 100 unroutable (49 to 86 s each) and then the first one it routed at a wirelength of 104, and the run was stopped there. With 4, it proved placement 1 unroutable and routed placement 2.
 
 ## Characterisation
 
-drschar characterises each cell on the netlist that `signoff extract` writes, with one ngspice process for each cell, related pin and corner (doc/characterisation.rst). That is four processes for drs_th22_1 and six for drs_nclbit_1, each of which steps a 6 by 6 grid of input slew and load. `build/cmake/drschar --config lib/drs_char.toml --out build/lib --work build/char --jobs 2` took 308 s under `taskset -c 0,1` (503 CPU-seconds), of which drs_nclbit_1 took 431, and `make lib JOBS=4` took 200 s on 8 cores. The ctest drschar_budget fails when a dry run would start more than one process for each arc and corner.
+drschar characterises each cell on the netlist that `signoff extract` writes, with one ngspice process for each cell, related pin and corner (doc/characterisation.rst). That is four processes for drs_th22_1 and six for drs_nclbit_1, each of which steps a 6 by 6 grid of input slew and load. `build/cmake/drschar --config lib/drs_char.toml --out build/lib --work build/char --jobs 2` took 438 s under `taskset -c 0,1` (701 CPU-seconds), and drs_nclbit_1 alone took 654 CPU-seconds of it in a separate run. `make lib JOBS=8` took 185 s on 8 cores. The ctest drschar_budget fails when a dry run would start more than one process for each arc and corner.
 
 ## TH22 hold bench
 
 benches/th22_null_hold.sp holds the extracted drs_th22_1 in each of its four hold cases for 1 us, and drsmeasure reads its raw file (doc/study.rst). `signoff sim signoff/regstudy.toml th22_null_hold` gave a largest droop of 0.000038% at tt and 0.000079% at ss (limit 10%) and a largest hold current of 0.69 nA at tt and 1.52 nA at ss (limit 500 nA). With the planted feedback cut, the sign-off's faults item measured a droop of 100% at both corners.
+
+## KO arcs under unequal loads
+
+benches/nclbit_ko_loads.sp runs the extracted drs_nclbit_1 with Q0 and Q1 loaded unlike KO, and `drsmeasure arcs` compares every KO edge with lib/drs_tt.lib or lib/drs_ss.lib at KO's own load (doc/characterisation.rst, Loads on the other outputs). `signoff sim signoff/regstudy.toml nclbit_ko_loads` gave a worst error of 0.881 times the allowed 5% or 2 ps at tt and 0.861 times at ss (limit 1). With the planted fault ko_from_rails, a bit whose NOR2 and TH22 feedback take Q0 and Q1, the sign-off's faults item measured 15.6 at tt and 22.8 at ss.
 
 ## Comparison with the kit's C-element
 
@@ -116,7 +115,7 @@ tests/test_kitcmp.py measures the tt rise delay of both circuits in one direct n
 
 ## Solver cases
 
-tests/cases/solver holds 36 placement and routing cases, each with at least one pair and its matched-length optimum, found by tests/solver_search.py, an exhaustive search that shares no code with drsgen. Five of them place a row that leaves columns empty, and six are unsat by construction and must make drsgen fail. place_th22_rails (24 transistors, the two TH22 rails of the NCL bit) and place_mirror_nclbit (30 transistors, the whole bit mirrored about KO) are the large placement cases. The search settles them by branch and bound in about 2 s and 4 s of one core, and drsgen places them in 16 s and 35 s. `python3 -m pytest -rP tests/test_solver_cases.py` printed a hit rate of 100% (36 of 36), so no case stands in signoff/pending as a miss. tests/test_width_bound.py holds drsgen's width bound to the least width of each placement case. It is equal on all five cases with empty columns and on place_open_nor2, and at or below it on the rest.
+tests/cases/solver holds 36 placement and routing cases, each with at least one pair and its matched-length optimum, found by tests/solver_search.py, an exhaustive search that shares no code with drsgen. Five of them place a row that leaves columns empty, and six are unsat by construction and must make drsgen fail. place_th22_rails (24 transistors, the two TH22 rails of the NCL bit) and place_mirror_nclbit (30 transistors, the NCL bit with KO gated by its output rails, as drawn before its inner rails, mirrored about KO) are the large placement cases. The search settles them by branch and bound in about 2 s and 4 s of one core, and drsgen places them in 16 s and 35 s. `python3 -m pytest -rP tests/test_solver_cases.py` printed a hit rate of 100% (36 of 36), so no case stands in signoff/pending as a miss. tests/test_width_bound.py holds drsgen's width bound to the least width of each placement case. It is equal on all five cases with empty columns and on place_open_nor2, and at or below it on the rest.
 
 ## CI
 
