@@ -272,9 +272,9 @@ def test_waveform_faults(name, fault):
 # faults against the Liberty
 
 @pytest.mark.parametrize("name, fault", [
-    ("slew_above_grid", r"slew 0\.5 ns lies outside index_1, 0\.02 to 0\.32 ns"),
-    ("load_above_grid", r"load 0\.05 pF lies outside index_2, 0\.002 to 0\.04 pF"),
-    ("load_below_grid", r"load 0\.001 pF lies outside index_2"),
+    ("slew_above_grid", r"slew 0\.5 ns lies outside cell_\w+ index_1, 0\.02 to 0\.32 ns"),
+    ("load_above_grid", r"load 0\.05 pF lies outside cell_\w+ index_2, 0\.002 to 0\.04 pF"),
+    ("load_below_grid", r"load 0\.001 pF lies outside cell_\w+ index_2"),
     ("no_arc", r"arc A2 => Y: no timing group"),
 ])
 def test_off_the_tables(name, fault):

@@ -1,6 +1,7 @@
 #include "specify.hpp"
 
 #include "liberty/liberty_reader.hpp"
+#include "liberty/liberty_table.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -120,68 +121,6 @@ Units library_units(const drs::Liberty& liberty)
     return units;
 }
 
-// bilinear between the grid points around the operating point, which must lie inside the index
-double lookup(const drs::LibertyTable& table, const Options& options, const Units& units, const std::string& where)
-{
-    if (table.variables.empty())
-        return table.values[0][0];
-    if (table.variables.size() > 2)
-        throw Error(where + ": " + table.name + " has " + std::to_string(table.variables.size()) +
-                    " variables, where a delay table has at most two");
-
-    std::size_t lower_point[2] = {0, 0};
-    double fraction[2] = {0, 0};
-    for (std::size_t k = 0; k < table.variables.size(); ++k) {
-        const std::string& variable = table.variables[k];
-        double point = 0, scale = 1;
-        std::string quantity, unit;
-        if (variable == "input_net_transition") {
-            point = options.slew;
-            scale = units.time;
-            quantity = "slew";
-            unit = " ns";
-        } else if (variable == "total_output_net_capacitance") {
-            point = options.load;
-            scale = units.load;
-            quantity = "load";
-            unit = " pF";
-        } else {
-            throw Error(where + ": " + table.name + " (" + table.template_name + ") varies with " + variable +
-                        ", not with input_net_transition or total_output_net_capacitance");
-        }
-
-        // the slack keeps a point on the edge of the index inside after conversion to the library's units
-        const std::vector<double>& index = table.index[k];
-        const double slack = 1e-9 * std::max(std::abs(index.front()), std::abs(index.back()));
-        double x = point / scale;
-        if (x < index.front() - slack || x > index.back() + slack)
-            throw Error(where + ": " + quantity + " " + shortest(point) + unit + " lies outside " + table.name +
-                        " index_" + std::to_string(k + 1) + ", " + shortest(index.front() * scale) + " to " +
-                        shortest(index.back() * scale) + unit);
-        x = std::clamp(x, index.front(), index.back());
-        if (index.size() == 1)
-            continue;
-        std::size_t i = 0;
-        while (i + 2 < index.size() && x > index[i + 1])
-            ++i;
-        lower_point[k] = i;
-        fraction[k] = (x - index[i]) / (index[i + 1] - index[i]);
-    }
-
-    const auto& values = table.values;
-    if (table.variables.size() == 1) {
-        const std::size_t i = lower_point[0];
-        const double next = table.index[0].size() > 1 ? values[0][i + 1] : values[0][i];
-        return values[0][i] + fraction[0] * (next - values[0][i]);
-    }
-    const std::size_t i = lower_point[0], j = lower_point[1];
-    const std::size_t i1 = table.index[0].size() > 1 ? i + 1 : i;
-    const std::size_t j1 = table.index[1].size() > 1 ? j + 1 : j;
-    const double near = values[i][j] + fraction[1] * (values[i][j1] - values[i][j]);
-    const double far = values[i1][j] + fraction[1] * (values[i1][j1] - values[i1][j]);
-    return near + fraction[0] * (far - near);
-}
-
 double slowest(const drs::Liberty& liberty, const std::string& cell, const Arc& arc, const std::string& table,
              const Options& options, const Units& units)
 {
@@ -191,7 +130,7 @@ double slowest(const drs::Liberty& liberty, const std::string& cell, const Arc& 
         std::string where = liberty.at(entry.line) + ": cell " + cell + ", arc " + arc.related_pin + " => " + arc.pin;
         if (!entry.when.empty())
             where += " when \"" + entry.when + "\"";
-        const double value = lookup(entry, options, units, where) * units.time;
+        const double value = drs::table_value(entry, options.slew, options.load, units.time, units.load, where) * units.time;
         if (value < 0)
             throw Error(where + ": " + table + " is " + shortest(value) + " ns, which is no path delay");
         result = first ? value : std::max(result, value);

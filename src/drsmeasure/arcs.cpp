@@ -1,6 +1,7 @@
 #include "drsmeasure/arcs.hpp"
 
 #include "gds/layout.hpp"
+#include "liberty/liberty_table.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -195,49 +196,6 @@ std::string arc_name(const std::string& cell, const ArcEvent& event, const ArcOu
     return "cell " + cell + ", arc " + event.pin + " => " + output.pin;
 }
 
-// bilinear inside the index, with the two variables in either order; no point is extrapolated
-double lookup(const Liberty& liberty, const LibertyTable& table, double slew, double load, const std::string& where,
-              const std::string& origin)
-{
-    const std::string what = liberty.at(table.line) + ": " + where + ": " + table.name + " (" + table.template_name + ")";
-    const bool known = table.variables.size() == 2 && table.variables[0] != table.variables[1] &&
-                       std::all_of(table.variables.begin(), table.variables.end(), [](const std::string& variable) {
-                           return variable == "input_net_transition" || variable == "total_output_net_capacitance";
-                       });
-    if (!known)
-        throw Error(what + " must vary with input_net_transition and total_output_net_capacitance");
-
-    std::size_t below[2] = {0, 0}, above[2] = {0, 0};
-    double fraction[2] = {0, 0};
-    for (std::size_t k = 0; k < 2; ++k) {
-        const bool is_slew = table.variables[k] == "input_net_transition";
-        const double point = is_slew ? slew : load;
-        const std::vector<double>& index = table.index[k];
-
-        // the slack keeps a point on the end of the index inside after rounding
-        const double slack = 1e-9 * std::max(std::fabs(index.front()), std::fabs(index.back()));
-        const std::string unit = is_slew ? " ns" : " pF";
-        if (point < index.front() - slack || point > index.back() + slack)
-            throw Error(what + ": " + (is_slew ? "slew " : "load ") + shortest(point) + unit + " lies outside index_" +
-                        std::to_string(k + 1) + ", " + shortest(index.front()) + " to " + shortest(index.back()) + unit +
-                        origin);
-        const double x = std::clamp(point, index.front(), index.back());
-        if (index.size() == 1)
-            continue;
-        std::size_t i = 0;
-        while (i + 2 < index.size() && x > index[i + 1])
-            ++i;
-        below[k] = i;
-        above[k] = i + 1;
-        fraction[k] = (x - index[i]) / (index[i + 1] - index[i]);
-    }
-
-    const auto& values = table.values;
-    const double near = values[below[0]][below[1]] + fraction[1] * (values[below[0]][above[1]] - values[below[0]][below[1]]);
-    const double far = values[above[0]][below[1]] + fraction[1] * (values[above[0]][above[1]] - values[above[0]][below[1]]);
-    return near + fraction[0] * (far - near);
-}
-
 // the slowest side state over every timing group of the arc
 double largest(const Liberty& liberty, const Context& context, const std::string& cell, const ArcOutput& output,
                const std::string& name, double slew, std::size_t& groups)
@@ -248,7 +206,8 @@ double largest(const Liberty& liberty, const Context& context, const std::string
         std::string where = arc_name(cell, context.event, output);
         if (!tables[k].when.empty())
             where += " when \"" + tables[k].when + "\"";
-        const double value = lookup(liberty, tables[k], slew, output.load, where, context.origin());
+        const double value =
+            table_value(tables[k], slew, output.load, 1, 1, liberty.at(tables[k].line) + ": " + where + context.origin());
         result = k == 0 ? value : std::max(result, value);
     }
     groups = tables.size();

@@ -2,11 +2,14 @@
 #include "drsmeasure/hold.hpp"
 #include "gds/layout.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
+#include <map>
 #include <string>
+#include <vector>
 
 namespace {
 
@@ -14,28 +17,39 @@ const char* usage =
     "usage: drsmeasure hold --raw FILE --holds N [--output NET] [--source NAME]\n"
     "       drsmeasure arcs --raw FILE --liberty FILE --cell NAME --events FILE --vdd VOLTS\n";
 
-int hold(int argc, char** argv)
+// --name value pairs of the subcommand, each name one of those given
+std::map<std::string, std::string> options(int argc, char** argv, const std::vector<std::string>& names)
 {
-    std::string raw, output = "y", source = "vdut";
-    long holds = 0;
+    std::map<std::string, std::string> given;
     for (int i = 2; i < argc; ++i) {
         std::string arg = argv[i];
         if (i + 1 >= argc)
             throw drs::Error(arg + " needs a value\n" + usage);
-        std::string value = argv[++i];
-        if (arg == "--raw")
-            raw = value;
-        else if (arg == "--output")
-            output = value;
-        else if (arg == "--source")
-            source = value;
-        else if (arg == "--holds") {
-            char* end = nullptr;
-            holds = std::strtol(value.c_str(), &end, 10);
-            if (*end != '\0' || holds < 1)
-                throw drs::Error("--holds must be a whole number above zero");
-        } else
+        if (std::find(names.begin(), names.end(), arg) == names.end())
             throw drs::Error("unknown argument '" + arg + "'\n" + usage);
+        given[arg] = argv[++i];
+    }
+    return given;
+}
+
+std::string option(const std::map<std::string, std::string>& given, const std::string& name, const std::string& otherwise = "")
+{
+    auto found = given.find(name);
+    return found == given.end() ? otherwise : found->second;
+}
+
+int hold(int argc, char** argv)
+{
+    const auto given = options(argc, argv, {"--raw", "--output", "--source", "--holds"});
+    const std::string raw = option(given, "--raw"), output = option(given, "--output", "y"),
+                      source = option(given, "--source", "vdut");
+    long holds = 0;
+    if (given.count("--holds")) {
+        const std::string value = given.at("--holds");
+        char* end = nullptr;
+        holds = std::strtol(value.c_str(), &end, 10);
+        if (*end != '\0' || holds < 1)
+            throw drs::Error("--holds must be a whole number above zero");
     }
     if (raw.empty() || holds == 0)
         throw drs::Error(std::string("missing arguments\n") + usage);
@@ -52,28 +66,16 @@ int hold(int argc, char** argv)
 
 int arcs(int argc, char** argv)
 {
-    std::string raw, liberty, cell, events;
+    const auto given = options(argc, argv, {"--raw", "--liberty", "--cell", "--events", "--vdd"});
+    const std::string raw = option(given, "--raw"), liberty = option(given, "--liberty"), cell = option(given, "--cell"),
+                      events = option(given, "--events");
     double vdd = 0;
-    for (int i = 2; i < argc; ++i) {
-        std::string arg = argv[i];
-        if (i + 1 >= argc)
-            throw drs::Error(arg + " needs a value\n" + usage);
-        std::string value = argv[++i];
-        if (arg == "--raw")
-            raw = value;
-        else if (arg == "--liberty")
-            liberty = value;
-        else if (arg == "--cell")
-            cell = value;
-        else if (arg == "--events")
-            events = value;
-        else if (arg == "--vdd") {
-            char* end = nullptr;
-            vdd = std::strtod(value.c_str(), &end);
-            if (value.empty() || *end != '\0' || !std::isfinite(vdd) || vdd <= 0)
-                throw drs::Error("--vdd must be a supply in volts above zero");
-        } else
-            throw drs::Error("unknown argument '" + arg + "'\n" + usage);
+    if (given.count("--vdd")) {
+        const std::string value = given.at("--vdd");
+        char* end = nullptr;
+        vdd = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0' || !std::isfinite(vdd) || vdd <= 0)
+            throw drs::Error("--vdd must be a supply in volts above zero");
     }
     if (raw.empty() || liberty.empty() || cell.empty() || events.empty() || vdd == 0)
         throw drs::Error(std::string("missing arguments\n") + usage);
