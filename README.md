@@ -121,18 +121,18 @@ tests/cases/solver holds 36 placement and routing cases, each with at least one 
 
 .ci/run installs its packages, runs `make check`, prints the time of each step and the pending list, and fails unless the sign-off ends in SIGNOFF PASS or SIGNOFF OPEN.
 
-The step times below were measured with `bash .ci/run` from a fresh clone and an empty HOME: on 8 cores at commit c425b1c, while drsgen and pytest runs of this work shared the machine, and under `taskset -c 0,1` at commit b7046aa with the machine otherwise idle. The two commits draw the same cells. The packages were already installed, so the install step only checked them. The last two columns are the same runs at be14704, before the stated figures.
+The step times below were measured with `bash .ci/run` from a fresh clone and an empty HOME, with the machine otherwise idle: under `taskset -c 0,1` at commit 08b0033 and on 8 cores at commit 20534fc. The two commits draw the same cells. The packages were already installed, so the install step only checked them. The last two columns are the runs of b7046aa (2 cores) and c425b1c (8 cores, while other runs shared the machine), before drs_nclbit_1 had its inner rails and the fault ko_from_rails.
 
-| step | 8 cores (s) | 2 cores (s) | 8 cores, be14704 (s) | 2 cores, be14704 (s) |
+| step | 8 cores (s) | 2 cores (s) | 8 cores, c425b1c (s) | 2 cores, b7046aa (s) |
 |---|---|---|---|---|
-| install | 4 | 2 | 4 | 3 |
-| make setup | 3 | 3 | 4 | 3 |
-| make tools | 44 | 121 | 39 | 91 |
-| make cells | 136 | 86 | 100 | 80 |
-| make extract | 3 | 1 | 3 | 3 |
-| make lib | 177 | 304 | 157 | 304 |
-| make unit | 402 | 352 | 244 | 274 |
-| make signoff | 412 | 625 | 331 | 665 |
-| total | 1181 | 1494 | 882 | 1423 |
+| install | 3 | 4 | 4 | 2 |
+| make setup | 2 | 3 | 3 | 3 |
+| make tools | 33 | 133 | 44 | 121 |
+| make cells | 272 | 399 | 136 | 86 |
+| make extract | 2 | 3 | 3 | 1 |
+| make lib | 149 | 451 | 177 | 304 |
+| make unit | 366 | 515 | 402 | 352 |
+| make signoff | 526 | 902 | 412 | 625 |
+| total | 1353 | 2410 | 1181 | 1494 |
 
-On 2 cores the faults item took 560 s of the sign-off's 625 s, and on 8 cores 389 s of 412 s. Each of the two feedback-cut faults builds the tools and drs_th22_1 again in its own copy, and the swap fault builds the tools and drs_nclbit_1, which keeps its placement and route because its patch exchanges the two names back as drsgen reads them. `make cells` runs its two cells at once, so on 2 cores it takes about as long as drs_nclbit_1 alone. pytest runs one test at a time, so the unit step gains little from more cores. The drsgen cases of the generator table above take about 175 s of one core between them, of which drs_test_band_1 and drs_test_cross_1 take 86 s and 81 s. The two large placement cases add about 50 s to the solver cases, which test_width_bound.py reads again without a second run.
+On 2 cores the faults item took 763 s of the sign-off's 902 s, and on 8 cores 480 s of 526 s. Each of the two feedback-cut faults builds the tools and drs_th22_1 again in its own copy. The swap fault builds the tools and drs_nclbit_1, which keeps its placement and route because its patch exchanges the two names back as drsgen reads them, and ko_from_rails builds the tools and the bit of its patch. `make cells` runs its two cells at once, so it takes about as long as drs_nclbit_1 alone, whose route solve sets it. pytest runs one test at a time, so the unit step gains little from more cores. tests/test_arcs_crosscheck.py spends about 65 s in ngspice at the two corners. The drsgen cases of the generator table above take about 175 s of one core between them, of which drs_test_band_1 and drs_test_cross_1 take 86 s and 81 s. The two large placement cases add about 50 s to the solver cases, which test_width_bound.py reads again without a second run.
