@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+import drsmeasure_output
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("DRS_BUILD", ROOT / "build" / "cmake"))
 if not BUILD.is_absolute():
@@ -33,16 +35,6 @@ PRINTED = 1e-4
 
 LIMITS = ROOT / "signoff" / "regstudy.limits.toml"
 CORNERS = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-
-LINE = re.compile(
-    r"# (?P<pin>\S+) (?P<vector>\S+) (?P<edge>rise|fall) from (?P<related>\S+) (?P<input_edge>rise|fall), "
-    r"(?P<start>\S+) to (?P<end>\S+) ns, slew (?P<slew>\S+) ns, load (?P<load>\S+) pF: "
-    r"delay (?P<delay>\S+) ns against (?P<delay_table>cell_rise|cell_fall) (?P<delay_library>\S+) ns"
-    r"(?: \(largest of \d+ when groups\))?, ratio (?P<delay_ratio>\S+); "
-    r"transition (?P<transition>\S+) ns against (?P<transition_table>rise_transition|fall_transition) "
-    r"(?P<transition_library>\S+) ns(?: \(largest of \d+ when groups\))?, ratio (?P<transition_ratio>\S+)")
-NUMBERS = ("start", "end", "slew", "load", "delay", "delay_library", "delay_ratio", "transition",
-           "transition_library", "transition_ratio")
 
 
 # kit and deck
@@ -285,22 +277,6 @@ class Tables:
         return max(values)
 
 
-def parse(text, where):
-    lines = text.splitlines()
-    assert lines, f"{where}: no output"
-    figure = re.fullmatch(r"arc_error_ratio = (\S+)", lines[-1])
-    assert figure, f"{where}: the last line is {lines[-1]!r}"
-    comparisons = []
-    for line in lines[:-1]:
-        match = LINE.fullmatch(line)
-        assert match, f"{where}: unparsed line {line!r}"
-        comparison = match.groupdict()
-        for key in NUMBERS:
-            comparison[key] = float(comparison[key])
-        comparisons.append(comparison)
-    return comparisons, float(figure.group(1))
-
-
 # one run per corner
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
@@ -359,7 +335,7 @@ def corner_run(request):
                             cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
     (folder / "drsmeasure.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, f"drsmeasure exited with {result.returncode}: {result.stderr}"
-    comparisons, figure = parse(result.stdout, "drsmeasure arcs")
+    comparisons, figure = drsmeasure_output.parse_arcs(result.stdout, "drsmeasure arcs")
 
     # each comparison belongs to exactly one event and output
     matched = {}

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+import drsmeasure_output
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("DRS_BUILD", ROOT / "build" / "cmake"))
 if not BUILD.is_absolute():
@@ -15,17 +17,6 @@ LIBERTY = ROOT / "tests" / "cases" / "drsmeasure" / "arcs.lib"
 CELL = "arc_aoi21"
 VDD = 1.2
 CASES = None
-
-LINE = re.compile(
-    r"# (?P<pin>\S+) (?P<vector>\S+) (?P<edge>rise|fall) from (?P<related>\S+) (?P<input_edge>rise|fall), "
-    r"(?P<start>\S+) to (?P<end>\S+) ns, slew (?P<slew>\S+) ns, load (?P<load>\S+) pF: "
-    r"delay (?P<delay>\S+) ns against (?P<delay_table>cell_rise|cell_fall) (?P<delay_library>\S+) ns"
-    r"(?: \(largest of (?P<groups>\d+) when groups\))?, ratio (?P<delay_ratio>\S+); "
-    r"transition (?P<transition>\S+) ns against (?P<transition_table>rise_transition|fall_transition) "
-    r"(?P<transition_library>\S+) ns(?: \(largest of \d+ when groups\))?, ratio (?P<transition_ratio>\S+)")
-NUMBERS = ("start", "end", "slew", "load", "delay", "delay_library", "delay_ratio", "transition",
-           "transition_library", "transition_ratio")
-
 
 # the raw and events files are written for each session by make_arc_raws.py
 @pytest.fixture(scope="session", autouse=True)
@@ -55,27 +46,10 @@ def case(name):
     return raw, events
 
 
-def parse(text, where):
-    """The comparison lines and the one figure that drsmeasure arcs printed; any other line fails."""
-    lines = text.splitlines()
-    assert lines, f"{where}: no output"
-    figure = re.fullmatch(r"arc_error_ratio = (\S+)", lines[-1])
-    assert figure, f"{where}: the last line is {lines[-1]!r}"
-    comparisons = []
-    for line in lines[:-1]:
-        match = LINE.fullmatch(line)
-        assert match, f"{where}: unparsed line {line!r}"
-        comparison = match.groupdict()
-        for key in NUMBERS:
-            comparison[key] = float(comparison[key])
-        comparisons.append(comparison)
-    return comparisons, float(figure.group(1))
-
-
 def measure(name, **options):
     result = run(*case(name), **options)
     assert result.returncode == 0, f"{name}: exit {result.returncode}: {result.stderr}"
-    return parse(result.stdout, name)
+    return drsmeasure_output.parse_arcs(result.stdout, name)
 
 
 def fails(result, path, fault):
@@ -240,7 +214,7 @@ def test_comments_and_blank_lines(tmp_path):
                       "event A1 v(a1) 4.5 8.5\t# A1 rises\n")
     result = run(raw, events)
     assert result.returncode == 0, result.stderr
-    comparisons, worst = parse(result.stdout, "commented.events")
+    comparisons, worst = drsmeasure_output.parse_arcs(result.stdout, "commented.events")
     assert len(comparisons) == 1
     assert worst < 1e-9
 
