@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 import drsmeasure_output
+import ngspice_run
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("DRS_BUILD", ROOT / "build" / "cmake"))
@@ -38,21 +39,6 @@ CORNERS = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text()
 
 
 # kit and deck
-
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    kit = Path(root) / "ihp-sg13g2"
-    assert kit.is_dir(), f"{kit} is missing"
-    return kit
-
-
-def spiceinit(kit):
-    lines = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text().splitlines()
-    osdi = [line.replace("$PDK_ROOT/$PDK", str(kit)) for line in lines if line.startswith("osdi")]
-    assert osdi, "the kit's .spiceinit loads no OSDI models"
-    return "\n".join(["set num_threads=1"] + osdi) + "\n"
-
 
 def models(kit, corner):
     folder = kit / "libs.tech" / "ngspice" / "models"
@@ -292,7 +278,7 @@ def corner_run(request):
     assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run signoff extract signoff/regstudy.toml {CELL}"
     liberty = ROOT / "lib" / f"drs_{corner}.lib"
     assert liberty.is_file(), f"{liberty} is missing"
-    pdk = kit()
+    pdk = ngspice_run.kit()
 
     # run folder
     folder = RUNS / corner
@@ -311,21 +297,11 @@ def corner_run(request):
     outputs, events = read_events(EVENTS)
     expected = sequence(outputs, events, input_edges(bench, vdd))
     lines = measure_lines(expected, vdd)
-    (folder / ".spiceinit").write_text(spiceinit(pdk))
+    (folder / ".spiceinit").write_text(ngspice_run.spiceinit(pdk))
     (folder / "nclbit_ko_loads.sp").write_text(deck(pdk, corner, bench, netlist, lines))
 
     # simulation
-    log = folder / "ngspice.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with log.open("w") as output:
-        status = subprocess.run(["ngspice", "-b", "nclbit_ko_loads.sp"], cwd=folder, env=environment,
-                                stdout=output, stderr=subprocess.STDOUT, timeout=TIMEOUT).returncode
-    text = log.read_text()
-    assert status == 0, f"ngspice exited with {status}, see {log}"
-
-    # a failed statement leaves the exit status at 0
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I) or "failed!" in line]
-    assert not errors, f"ngspice reported {errors[0].strip()!r}, see {log}"
+    text, log = ngspice_run.run(folder, "nclbit_ko_loads.sp", TIMEOUT)
     assert (folder / RAW).is_file(), f"ngspice wrote no {RAW} in {folder}"
     for arc in expected.values():
         arc["ngspice"] = [1e9 * measured(text, name, log) for name in arc["names"]]

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 import drsmeasure_output
+import ngspice_run
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("DRS_BUILD", ROOT / "build" / "cmake"))
@@ -49,14 +50,6 @@ meas tran hold_current_all max all_current
 """
 
 
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    kit = Path(root) / "ihp-sg13g2"
-    assert kit.is_dir(), f"{kit} is missing"
-    return kit
-
-
 def deck(kit, corner, variant):
     assert BENCH.is_file(), f"{BENCH} is missing"
     assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run signoff extract signoff/regstudy.toml drs_th22_1"
@@ -81,13 +74,6 @@ def deck(kit, corner, variant):
     return header + bench
 
 
-def spiceinit(kit):
-    lines = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text().splitlines()
-    osdi = [line.replace("$PDK_ROOT/$PDK", str(kit)) for line in lines if line.startswith("osdi")]
-    assert osdi, "the kit's .spiceinit loads no OSDI models"
-    return "\n".join(["set num_threads=1"] + osdi) + "\n"
-
-
 def measured(text, name, log):
     found = re.findall(rf"^{name}\s*=\s*(\S+)\s+at=\s*(\S+)", text, re.M)
     assert len(found) == 1, f"{len(found)} results of {name} in {log}"
@@ -102,27 +88,17 @@ def simulation(request):
     drsmeasure = BUILD / "drsmeasure"
     assert drsmeasure.is_file(), f"{drsmeasure} is not built"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    pdk = kit()
+    pdk = ngspice_run.kit()
 
     # run folder
     folder = RUNS / f"{corner}-{variant}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit(pdk))
+    (folder / ".spiceinit").write_text(ngspice_run.spiceinit(pdk))
     (folder / "th22_null_hold.sp").write_text(deck(pdk, corner, variant))
 
-    log = folder / "ngspice.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with log.open("w") as output:
-        status = subprocess.run(["ngspice", "-b", "th22_null_hold.sp"], cwd=folder, env=environment,
-                                stdout=output, stderr=subprocess.STDOUT, timeout=TIMEOUT).returncode
-    text = log.read_text()
-    assert status == 0, f"ngspice exited with {status}, see {log}"
-
-    # a failed statement leaves the exit status at 0
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
-    assert not errors, f"ngspice reported {errors[0].strip()!r}, see {log}"
+    text, log = ngspice_run.run(folder, "th22_null_hold.sp", TIMEOUT)
     assert (folder / RAW).is_file(), f"ngspice wrote no {RAW} in {folder}"
 
     result = subprocess.run([str(drsmeasure), "hold", "--raw", str(folder / RAW), "--holds", str(HOLDS)],
